@@ -1,0 +1,51 @@
+# eddy-phase build
+CELLS := ed_ecrl_buf_x1
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+JOBS ?= $(shell nproc)
+PACKAGES := cmake g++ make pkg-config rsync libboost-graph-dev libtomlplusplus-dev nlohmann-json3-dev catch2
+
+BUILD := build
+TOOLS := $(BUILD)/cmake
+LAYOUT := $(TOOLS)/ed-layout
+
+.PHONY: all packages tools cells views schematics unit signoff test bench clean
+
+all: cells schematics
+
+# Install the Debian packages that are missing
+packages:
+	@missing=""; for p in $(PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
+	if [ -n "$$missing" ]; then echo "packages: installing$$missing"; \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
+	else echo "packages: all present"; fi
+
+tools: packages
+	cmake -S . -B $(TOOLS) -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(TOOLS) -j $(JOBS)
+
+# Draw, route and write every cell
+cells: tools
+	$(LAYOUT) --out $(BUILD) --site-lef $(BUILD)/lef/ed_site.lef $(CELLS:%=cells/%.toml)
+
+# Refresh the committed views from the build; signoff's rebuilt check compares the two
+views: cells
+	cp $(BUILD)/lef/ed_site.lef $(CELLS:%=$(BUILD)/lef/%.lef) lef/
+
+schematics:
+	schematics/netlist.sh $(BUILD)/schematics
+
+unit: tools
+	cd $(TOOLS) && ctest --output-on-failure -j $(JOBS)
+
+# The signoff run's last line decides: only SIGNOFF PASS is signed off
+signoff: all
+	signoff run signoff/ed.toml
+
+test: unit signoff
+
+bench: tools
+	tests/bench_layout.sh $(LAYOUT)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,36 @@
+// Cell template
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "geom/geometry.hpp"
+
+namespace ed {
+
+// The numbers of cells/template.toml in nanometres; rows and columns count grid pitches
+struct CellTemplate {
+    std::string site;
+    Coord height = 0;
+    Coord site_width = 0;
+    Coord rail_width = 0;
+    Coord tap_activ_half_height = 0;
+    Coord tap_psd_half_height = 0;
+    Coord nwell_lower_edge = 0;
+    Coord nwell_side_overhang = 0;
+    Coord psd_lower_edge = 0;
+    Coord psd_upper_edge = 0;
+    Coord psd_side_overhang = 0;
+    Coord nmos_activ_bottom = 0;
+    Coord pmos_activ_bottom = 0;
+    int nmos_gate_row = 0;
+    int pmos_gate_row = 0;
+    int phase_row = 0;
+    int first_contact_column = 0;
+    std::vector<int> blocked_rows;
+};
+
+// Reads the template; throws SourceError naming the file and line
+CellTemplate read_template(const std::string& path);
+
+}  // namespace ed

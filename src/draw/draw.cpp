@@ -1,0 +1,687 @@
+// Cell drawer
+#include "draw/draw.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+#include <set>
+
+namespace ed {
+
+namespace {
+
+Coord round_to(Coord value, Coord grid) {
+    const Coord half = grid / 2;
+    return value >= 0 ? (value + half) / grid * grid : -((-value + half) / grid * grid);
+}
+
+Coord ceil_to(Coord value, Coord grid) {
+    return value >= 0 ? (value + grid - 1) / grid * grid : -((-value) / grid * grid);
+}
+
+Rect centred(Point at, Coord width, Coord height) {
+    return {at.x - width / 2, at.y - height / 2, at.x - width / 2 + width, at.y - height / 2 + height};
+}
+
+// A fixed shape seen by the grid set-up
+struct Fixed {
+    Rect rect;
+    std::string net;
+};
+
+// What a candidate wire, pad or cut may do beside the fixed shapes
+struct Verdict {
+    bool blocked = false;
+    std::string owner;  // empty: free for every net
+};
+
+Verdict judge(const Rect& candidate, const std::vector<Fixed>& fixed, Coord space) {
+    std::set<std::string> touched;
+    std::set<std::string> near;
+    for (const Fixed& f : fixed) {
+        if (candidate.touches(f.rect))
+            touched.insert(f.net);
+        else if (gap(candidate, f.rect) < static_cast<double>(space))
+            near.insert(f.net);
+    }
+    Verdict v;
+    if (touched.size() > 1) {
+        v.blocked = true;
+        return v;
+    }
+    if (touched.empty()) {
+        v.blocked = !near.empty();
+        return v;
+    }
+    v.owner = *touched.begin();
+    for (const std::string& n : near)
+        if (n != v.owner) v.blocked = true;
+    return v;
+}
+
+Verdict combine(const Verdict& a, const Verdict& b) {
+    if (a.blocked || b.blocked) return {true, ""};
+    if (!a.owner.empty() && !b.owner.empty() && a.owner != b.owner) return {true, ""};
+    return {false, a.owner.empty() ? b.owner : a.owner};
+}
+
+// One device strip laid out along x
+struct LaidStrip {
+    struct Contact {
+        std::string net;
+        Coord x = 0;
+    };
+    struct Gate {
+        std::string net;
+        Coord left = 0;
+        Coord right_contact = 0;  // x of the diffusion to its right
+        Coord width = 0;          // channel width
+    };
+    struct Run {
+        Coord x0 = 0;
+        Coord x1 = 0;
+        Coord width = 0;
+        std::vector<Contact> contacts;
+    };
+    std::vector<Run> runs;
+    std::vector<Gate> gates;
+};
+
+class Drawer {
+public:
+    Drawer(const CellSource& source, const CellTemplate& t, const Kit& kit)
+        : source_(source), t_(t), kit_(kit) {
+        cell_.rules = DrawRules::from_kit(kit);
+        r_ = cell_.rules;
+    }
+
+    DrawnCell run();
+
+private:
+    const CellSource& source_;
+    const CellTemplate& t_;
+    const Kit& kit_;
+    DrawnCell cell_;
+    DrawRules r_;
+    std::vector<Point> strap_vias_lower_;
+    std::map<Coord, bool> upper_phase_columns_;
+
+    Coord width() const { return cell_.width; }
+    Coord height() const { return t_.height; }
+    Coord row_y(int row) const { return row * r_.row_pitch; }
+    Coord column_x(int column) const { return column * r_.column_pitch; }
+    int nearest_column(Coord x) const {
+        return static_cast<int>(std::llround(static_cast<double>(x) / r_.column_pitch));
+    }
+
+    Rect place(const Rect& r, bool upper) const {
+        return upper ? Rect{r.x0, height() - r.y1, r.x1, height() - r.y0} : r;
+    }
+
+    void add(const std::string& layer, const Rect& rect, const std::string& net = "") {
+        cell_.layout.shapes.push_back({layer, "drawing", rect, net});
+    }
+
+    std::string where(bool upper, bool pmos) const {
+        return std::string(upper ? "upper " : "lower ") + (pmos ? "pmos" : "nmos");
+    }
+
+    void draw_frame();
+    LaidStrip lay_strip(const Strip& strip, bool upper, bool pmos);
+    void draw_strip(const LaidStrip& laid, bool upper, bool pmos);
+    void draw_straps();
+    void build_grid();
+};
+
+void Drawer::draw_frame() {
+    const Coord w = width();
+    const Coord h = height();
+    const Coord rail = t_.rail_width / 2;
+
+    // Draw the rails
+    add("Metal1", {0, -rail, w, rail}, "VSS");
+    add("Metal1", {0, h / 2 - rail, w, h / 2 + rail}, "VDD");
+    add("Metal1", {0, h - rail, w, h + rail}, "VSS");
+
+    // Draw the tap strips with a contact in every site
+    const Coord tap = t_.tap_activ_half_height;
+    for (const Coord y : {Coord{0}, h / 2, h}) {
+        add("Activ", {0, y - tap, w, y + tap});
+        for (int site = 0; site < source_.sites; ++site) {
+            const Point at{site * t_.site_width + t_.site_width / 2, y};
+            add("Cont", centred(at, r_.contact, r_.contact), y == h / 2 ? "VDD" : "VSS");
+        }
+    }
+
+    // Draw the wells and implants
+    const Coord psd = t_.tap_psd_half_height;
+    const Coord side = t_.psd_side_overhang;
+    add("pSD", {-side, -psd, w + side, psd});
+    add("pSD", {-side, h - psd, w + side, h + psd});
+    add("pSD", {-side, t_.psd_lower_edge, w + side, t_.psd_upper_edge});
+    add("pSD", place({-side, t_.psd_lower_edge, w + side, t_.psd_upper_edge}, true));
+    add("NWell", {-t_.nwell_side_overhang, t_.nwell_lower_edge, w + t_.nwell_side_overhang, h - t_.nwell_lower_edge});
+}
+
+LaidStrip Drawer::lay_strip(const Strip& strip, bool upper, bool pmos) {
+    LaidStrip laid;
+    Coord x = column_x(t_.first_contact_column);
+    bool new_run = true;
+    Coord previous_activ_right = 0;
+    Coord run_width = 0;
+    const std::string place = source_.path + ":" + std::to_string(strip.line);
+
+    // Find the channel width of each run
+    std::vector<Coord> widths;
+    for (std::size_t i = 0; i < strip.elements.size(); ++i) {
+        if (i == 0 || strip.elements[i].kind == StripElement::Kind::Break) widths.push_back(0);
+        const StripElement& e = strip.elements[i];
+        if (e.kind != StripElement::Kind::Gate) continue;
+        const Coord w = round_to(to_nm(e.width_um), r_.grid);
+        if (widths.back() != 0 && widths.back() != w)
+            throw DrawError(place + ": gates of one diffusion run must share a width (" + where(upper, pmos) + ")");
+        widths.back() = w;
+    }
+
+    std::size_t run_index = 0;
+    for (std::size_t i = 0; i < strip.elements.size(); ++i) {
+        const StripElement& e = strip.elements[i];
+        if (e.kind == StripElement::Kind::Break) {
+            // Start the next run a diffusion space away, on a column
+            previous_activ_right = laid.runs.back().x1;
+            const Coord least = previous_activ_right + r_.activ_space + r_.activ_over_contact + r_.contact / 2;
+            x = column_x(static_cast<int>((least + r_.column_pitch - 1) / r_.column_pitch));
+            new_run = true;
+            ++run_index;
+            continue;
+        }
+        if (e.kind == StripElement::Kind::Diffusion) {
+            if (new_run) {
+                run_width = widths[run_index];
+                laid.runs.push_back({x - r_.contact / 2 - r_.activ_over_contact, 0, run_width, {}});
+                new_run = false;
+            }
+            laid.runs.back().contacts.push_back({e.net, x});
+            laid.runs.back().x1 = x + r_.contact / 2 + r_.activ_over_contact;
+            if (!laid.gates.empty() && laid.gates.back().right_contact == 0) laid.gates.back().right_contact = x;
+            continue;
+        }
+
+        // Place a gate and the contact after it
+        LaidStrip::Gate gate;
+        gate.net = e.net;
+        gate.left = x + r_.contact / 2 + r_.contact_to_gate;
+        gate.width = run_width;
+        laid.gates.push_back(gate);
+        x = gate.left + r_.gate_length + r_.contact_to_gate + r_.contact / 2;
+    }
+
+    // Check that every contact reaches a column
+    for (const LaidStrip::Run& run : laid.runs) {
+        for (const LaidStrip::Contact& c : run.contacts) {
+            const Coord off = std::llabs(c.x - column_x(nearest_column(c.x)));
+            if (off > r_.column_reach())
+                throw DrawError(place + ": " + where(upper, pmos) + " diffusion " + c.net + " at x = " +
+                                std::to_string(to_um(c.x)) + " um has no Metal2 column within reach (" +
+                                std::to_string(to_um(off)) + " um off, reach " + std::to_string(to_um(r_.column_reach())) +
+                                " um); close the run with a diffusion break");
+        }
+        if (run.x1 > width() - r_.activ_space / 2)
+            throw DrawError(place + ": " + where(upper, pmos) + " strip does not fit in " + std::to_string(source_.sites) + " sites");
+    }
+    return laid;
+}
+
+void Drawer::draw_strip(const LaidStrip& laid, bool upper, bool pmos) {
+    const Coord bottom = pmos ? t_.pmos_activ_bottom : t_.nmos_activ_bottom;
+    const std::string rail_net = pmos ? "VDD" : "VSS";
+    const Coord rail_y = pmos ? height() / 2 : 0;
+
+    for (const LaidStrip::Run& run : laid.runs) {
+        const Coord top = bottom + run.width;
+        add("Activ", place({run.x0, bottom, run.x1, top}, upper));
+
+        // Fit the contacts of each diffusion into the channel width
+        const Coord pitch = r_.contact + r_.contact_space;
+        const Coord room = run.width - 2 * r_.activ_over_contact;
+        const int count = std::max<int>(1, static_cast<int>((room + r_.contact_space) / pitch));
+        const Coord stack = count * r_.contact + (count - 1) * r_.contact_space;
+        const Coord first = round_to(bottom + (run.width - stack) / 2, r_.grid);
+
+        // Lengthen a strip to the least Metal1 area, downwards first, keeping clear of the rails
+        const auto lengthen = [&](Rect& strip, const std::string& net) {
+            const Coord least = ceil_to(static_cast<Coord>(std::ceil(r_.metal1_area * 1e6 / strip.width())), r_.grid);
+            const Coord floor = pmos ? row_y(t_.pmos_gate_row - 1) : t_.rail_width / 2 + r_.metal1_space;
+            const Coord ceiling = pmos ? height() / 2 - t_.rail_width / 2 - r_.metal1_space
+                                       : row_y(t_.nmos_gate_row) - r_.metal1_width - r_.metal1_space;
+            if (strip.height() < least) strip.y0 = std::max(floor, strip.y1 - least);
+            if (strip.height() < least) strip.y1 = std::min(ceiling, strip.y0 + least);
+            if (strip.height() < least)
+                throw DrawError(source_.path + ": " + where(upper, pmos) + " diffusion " + net + " has no room for the least Metal1 area");
+        };
+
+        for (const LaidStrip::Contact& c : run.contacts) {
+            for (int k = 0; k < count; ++k)
+                add("Cont", place({c.x - r_.contact / 2, first + k * pitch, c.x + r_.contact / 2, first + k * pitch + r_.contact}, upper), c.net);
+            Rect strip{c.x - r_.contact / 2, first - r_.metal1_endcap, c.x + r_.contact / 2, first + stack + r_.metal1_endcap};
+
+            // Tie a rail net to its rail
+            if (c.net == rail_net) {
+                strip.y0 = std::min(strip.y0, rail_y);
+                strip.y1 = std::max(strip.y1, rail_y);
+                add("Metal1", place(strip, upper), c.net);
+                continue;
+            }
+
+            // Carry the phase up to the strap via
+            if (c.net == source_.phase) {
+                if (!pmos)
+                    throw DrawError(source_.path + ": the phase " + c.net + " may feed only PMOS sources");
+                const Point via{column_x(nearest_column(c.x)), row_y(t_.phase_row)};
+                const Rect pad = r_.via_pad_metal1(via);
+                strip.y1 = std::max(strip.y1, pad.y1);
+                strip.y0 = std::min(strip.y0, pad.y0);
+                lengthen(strip, c.net);
+                add("Metal1", place(strip, upper), c.net);
+                add("Metal1", place(pad, upper), c.net);
+                if (upper)
+                    upper_phase_columns_[via.x] = true;
+                else
+                    strap_vias_lower_.push_back(via);
+                continue;
+            }
+
+            // Stretch the strip over its nearest Metal1 row
+            const Coord centre = (strip.y0 + strip.y1) / 2;
+            const Coord row = row_y(static_cast<int>(std::llround(static_cast<double>(centre) / r_.row_pitch)));
+            strip.y0 = std::min(strip.y0, row - r_.metal1_width / 2);
+            strip.y1 = std::max(strip.y1, row + r_.metal1_width / 2);
+
+            lengthen(strip, c.net);
+            add("Metal1", place(strip, upper), c.net);
+            cell_.terminals.push_back({c.net, place(strip, upper), where(upper, pmos) + " diffusion " + c.net, true});
+        }
+    }
+
+    // Draw each gate with its poly jog and contact pad on the gate row
+    std::set<int> pad_columns;
+    for (const LaidStrip::Gate& g : laid.gates) {
+        const Coord top = bottom + g.width;
+        const int pad_row = pmos ? t_.pmos_gate_row : t_.nmos_gate_row;
+        const int pad_column = nearest_column(g.right_contact) + 1;
+        const std::string what = where(upper, pmos) + " gate " + g.net;
+        if (!pad_columns.insert(pad_column).second)
+            throw DrawError(source_.path + ": " + what + " has no free pad column; close the run with a diffusion break");
+        if (pad_column >= source_.sites)
+            throw DrawError(source_.path + ": " + what + " has its pad column on the cell side; widen the cell");
+
+        const Point pad_at{column_x(pad_column), row_y(pad_row)};
+        const Rect contact = centred(pad_at, r_.contact, r_.contact);
+        const Coord clearance = pmos ? bottom - contact.y1 : contact.y0 - top;
+        if (clearance < r_.poly_contact_to_activ)
+            throw DrawError(source_.path + ": " + what + " pad on row " + std::to_string(pad_row) +
+                            " is too close to its diffusion");
+
+        const Coord poly_low = std::min(bottom - r_.gate_endcap, pad_at.y - r_.gate_length / 2);
+        const Coord poly_high = std::max(top + r_.gate_endcap, pad_at.y + r_.gate_length / 2);
+        add("GatPoly", place({g.left, poly_low, g.left + r_.gate_length, poly_high}, upper), g.net);
+        add("GatPoly", place({g.left, pad_at.y - r_.gate_length / 2, pad_at.x, pad_at.y - r_.gate_length / 2 + r_.gate_length}, upper), g.net);
+        const Coord poly_pad = r_.contact + 2 * r_.poly_over_contact;
+        add("GatPoly", place(centred(pad_at, poly_pad, poly_pad), upper), g.net);
+        add("Cont", place(contact, upper), g.net);
+
+        // Size the Metal1 pad for a via and for the least area
+        const Rect via_pad = r_.via_pad_metal1(pad_at);
+        Coord pad_width = std::max(via_pad.width(), r_.contact);
+        Coord pad_height = std::max(via_pad.height(), r_.contact + 2 * r_.metal1_endcap);
+        const double least = r_.metal1_area * 1e6;
+        if (static_cast<double>(pad_width) * pad_height < least)
+            pad_height = ceil_to(static_cast<Coord>(std::ceil(least / pad_width)), 2 * r_.grid);
+        const Rect pad = place(centred(pad_at, pad_width, pad_height), upper);
+        add("Metal1", pad, g.net);
+        cell_.terminals.push_back({g.net, pad, what, false});
+    }
+}
+
+void Drawer::draw_straps() {
+    for (const Point& low : strap_vias_lower_) {
+        if (!upper_phase_columns_.count(low.x))
+            throw DrawError(source_.path + ": the phase source at x = " + std::to_string(to_um(low.x)) +
+                            " um has no partner in the upper half for its strap");
+        const Point high{low.x, height() - low.y};
+        const Rect strap{low.x - r_.metal2_width / 2, r_.via_pad_metal2(low).y0, low.x + r_.metal2_width / 2,
+                         r_.via_pad_metal2(high).y1};
+        add("Metal2", strap, source_.phase);
+        for (const Point& at : {low, high}) {
+            add("Via1", r_.via_cut(at), source_.phase);
+            add("Metal2", r_.via_pad_metal2(at), source_.phase);
+        }
+        cell_.layout.pins.push_back({source_.phase, "", "", {{source_.phase, "Metal2", strap}}});
+    }
+}
+
+void Drawer::build_grid() {
+    const int columns = source_.sites + 1;
+    const int rows = static_cast<int>(height() / r_.row_pitch) + 1;
+    cell_.grid = RoutingGrid(columns, rows);
+    RoutingGrid& grid = cell_.grid;
+
+    // Collect the fixed metal by layer
+    std::vector<Fixed> metal1, metal2, via1;
+    for (const Shape& s : cell_.layout.shapes) {
+        if (s.layer == "Metal1") metal1.push_back({s.rect, s.net});
+        if (s.layer == "Metal2") metal2.push_back({s.rect, s.net});
+        if (s.layer == "Via1") via1.push_back({s.rect, s.net});
+    }
+
+    const auto node_rect = [&](const GridNode& n) {
+        const Point p = cell_.node_point(n);
+        const Coord w = n.layer == kMetal1 ? r_.metal1_width : r_.metal2_width;
+        return centred(p, w, w);
+    };
+    const auto edge_rect = [&](const GridNode& a, const GridNode& b) {
+        const Rect ra = node_rect(a);
+        const Rect rb = node_rect(b);
+        return Rect{std::min(ra.x0, rb.x0), std::min(ra.y0, rb.y0), std::max(ra.x1, rb.x1), std::max(ra.y1, rb.y1)};
+    };
+    const auto apply_node = [&](const GridNode& n, const Verdict& v) {
+        if (v.blocked) grid.block(n);
+        else if (!v.owner.empty()) grid.reserve(n, v.owner);
+    };
+    const auto apply_edge = [&](const GridNode& a, const GridNode& b, const Verdict& v) {
+        if (v.blocked) grid.block_edge(a, b);
+        else if (!v.owner.empty()) grid.reserve_edge(a, b, v.owner);
+    };
+
+    for (int c = 0; c < columns; ++c) {
+        for (int r = 0; r < rows; ++r) {
+            const GridNode m1{c, r, kMetal1};
+            const GridNode m2{c, r, kMetal2};
+
+            // Block the cell sides and the rows beside the rails
+            const int mirrored = rows - 1 - r;
+            const bool side = c == 0 || c == columns - 1;
+            const bool beside_rail =
+                std::find(t_.blocked_rows.begin(), t_.blocked_rows.end(), std::min(r, mirrored)) != t_.blocked_rows.end();
+            if (side) {
+                grid.block(m1);
+                grid.block(m2);
+            }
+            if (beside_rail) grid.block(m1);
+
+            // Judge nodes, wires and vias against the fixed metal
+            apply_node(m1, judge(node_rect(m1), metal1, r_.metal1_space));
+            apply_node(m2, judge(node_rect(m2), metal2, r_.metal2_space));
+            if (c + 1 < columns) {
+                const GridNode right{c + 1, r, kMetal1};
+                apply_edge(m1, right, judge(edge_rect(m1, right), metal1, r_.metal1_space));
+            }
+            if (r + 1 < rows) {
+                const GridNode up1{c, r + 1, kMetal1};
+                const GridNode up2{c, r + 1, kMetal2};
+                apply_edge(m1, up1, judge(edge_rect(m1, up1), metal1, r_.metal1_space));
+                apply_edge(m2, up2, judge(edge_rect(m2, up2), metal2, r_.metal2_space));
+            }
+            const Point at = cell_.node_point(m1);
+            Verdict via = combine(judge(r_.via_pad_metal1(at), metal1, r_.metal1_space),
+                                  judge(r_.via_pad_metal2(at), metal2, r_.metal2_space));
+            via = combine(via, judge(r_.via_cut(at), via1, r_.via1_space));
+            apply_edge(m1, m2, via);
+
+            // Keep another net's wires clear of a via's landing pads
+            for (int dc = -1; dc <= 1; ++dc) {
+                for (int dr = -1; dr <= 1; ++dr) {
+                    if (dc == 0 && dr == 0) continue;
+                    const GridNode n1{c + dc, r + dr, kMetal1};
+                    const GridNode n2{c + dc, r + dr, kMetal2};
+                    if (!grid.inside(n1)) continue;
+                    if (gap(r_.via_pad_metal1(at), node_rect(n1)) < r_.metal1_space) grid.add_via_conflict(c, r, n1);
+                    if (gap(r_.via_pad_metal2(at), node_rect(n2)) < r_.metal2_space) grid.add_via_conflict(c, r, n2);
+                }
+            }
+        }
+    }
+
+    // Gather each net's terminals as the grid nodes that touch them
+    std::map<std::string, NetRequest> requests;
+    for (const Terminal& t : cell_.terminals) {
+        std::vector<GridNode> access;
+        for (int c = 0; c < columns; ++c)
+            for (int r = 0; r < rows; ++r) {
+                const GridNode n{c, r, kMetal1};
+                if (node_rect(n).touches(t.metal1) && grid.usable(n, t.net)) access.push_back(n);
+            }
+        if (access.empty())
+            throw DrawError(source_.path + ": " + t.name + " has no grid node within reach");
+        NetRequest& request = requests[t.net];
+        request.name = t.net;
+        request.terminals.push_back(access);
+    }
+    for (const Pin& strap : cell_.layout.pins) {
+        std::vector<GridNode> access;
+        for (int c = 0; c < columns; ++c)
+            for (int r = 0; r < rows; ++r) {
+                const GridNode n{c, r, kMetal2};
+                if (node_rect(n).touches(strap.shapes.front().rect) && grid.usable(n, strap.name)) access.push_back(n);
+            }
+        if (access.empty()) throw DrawError(source_.path + ": the strap of " + strap.name + " has no grid node");
+        NetRequest& request = requests[strap.name];
+        request.name = strap.name;
+        request.terminals.push_back(access);
+    }
+    for (auto& [name, request] : requests)
+        if (request.terminals.size() > 1) cell_.nets.push_back(request);
+}
+
+DrawnCell Drawer::run() {
+    if (t_.site_width != r_.column_pitch)
+        throw DrawError(source_.template_path + ": the site width differs from the Metal2 pitch");
+    if (t_.height % r_.row_pitch != 0 || (t_.height / 2) % r_.row_pitch != 0)
+        throw DrawError(source_.template_path + ": the half height is not a whole number of Metal1 pitches");
+
+    cell_.width = source_.sites * t_.site_width;
+    cell_.phase = source_.phase;
+    cell_.pin_declarations = source_.pins;
+    cell_.layout.name = source_.name;
+    cell_.layout.outline = {0, 0, cell_.width, t_.height};
+    cell_.layout.site = t_.site;
+
+    draw_frame();
+    for (const bool upper : {false, true}) {
+        const Half& half = upper ? source_.upper : source_.lower;
+        draw_strip(lay_strip(half.nmos, upper, false), upper, false);
+        draw_strip(lay_strip(half.pmos, upper, true), upper, true);
+    }
+    draw_straps();
+    build_grid();
+    return cell_;
+}
+
+}  // namespace
+
+DrawRules DrawRules::from_kit(const Kit& kit) {
+    DrawRules r;
+    r.contact = kit.rule_nm("Cnt_a");
+    r.contact_space = kit.rule_nm("Cnt_b");
+    r.activ_over_contact = kit.rule_nm("Cnt_c");
+    r.poly_over_contact = kit.rule_nm("Cnt_d");
+    r.poly_contact_to_activ = kit.rule_nm("Cnt_e");
+    r.contact_to_gate = kit.rule_nm("Cnt_f");
+    r.gate_length = kit.rule_nm("Gat_a");
+    r.gate_endcap = kit.rule_nm("Gat_c");
+    r.activ_space = kit.rule_nm("Act_b");
+    r.metal1_width = kit.rule_nm("M1_a");
+    r.metal1_space = kit.rule_nm("M1_b");
+    r.metal1_endcap = kit.rule_nm("M1_c1");
+    r.metal1_area = kit.rule("M1_d");
+    r.via1 = kit.rule_nm("V1_a");
+    r.via1_space = kit.rule_nm("V1_b");
+    r.metal1_over_via = kit.rule_nm("V1_c");
+    r.metal1_endcap_over_via = kit.rule_nm("V1_c1");
+    r.metal2_width = kit.rule_nm("Mn_a");
+    r.metal2_space = kit.rule_nm("Mn_b");
+    r.metal2_over_via = kit.rule_nm("Mn_c");
+    // M2.c1 has no key of its own in the rule table; Vn_c1 carries the same endcap value
+    r.metal2_endcap_over_via = kit.rule_nm("Vn_c1");
+    r.metal2_area = kit.rule("Mn_d");
+    r.row_pitch = kit.routing("Metal1").pitch;
+    r.column_pitch = kit.routing("Metal2").pitch;
+    r.grid = kit.manufacturing_grid();
+    return r;
+}
+
+Rect DrawRules::via_pad_metal1(Point at) const {
+    return centred(at, via1 + 2 * metal1_endcap_over_via, via1 + 2 * metal1_over_via);
+}
+
+Rect DrawRules::via_pad_metal2(Point at) const {
+    return centred(at, via1 + 2 * metal2_over_via, via1 + 2 * metal2_endcap_over_via);
+}
+
+Rect DrawRules::via_cut(Point at) const { return centred(at, via1, via1); }
+
+Coord DrawRules::column_reach() const {
+    return (via1 + 2 * metal1_endcap_over_via - metal1_width) / 2;
+}
+
+Point DrawnCell::node_point(const GridNode& node) const {
+    return {node.column * rules.column_pitch, node.row * rules.row_pitch};
+}
+
+DrawnCell draw_cell(const CellSource& source, const CellTemplate& cell_template, const Kit& kit) {
+    Drawer drawer(source, cell_template, kit);
+    return drawer.run();
+}
+
+double union_area(const std::vector<Rect>& rects) {
+    std::vector<Coord> xs, ys;
+    for (const Rect& r : rects) {
+        xs.push_back(r.x0);
+        xs.push_back(r.x1);
+        ys.push_back(r.y0);
+        ys.push_back(r.y1);
+    }
+    std::sort(xs.begin(), xs.end());
+    xs.erase(std::unique(xs.begin(), xs.end()), xs.end());
+    std::sort(ys.begin(), ys.end());
+    ys.erase(std::unique(ys.begin(), ys.end()), ys.end());
+    double area = 0;
+    for (std::size_t i = 0; i + 1 < xs.size(); ++i)
+        for (std::size_t j = 0; j + 1 < ys.size(); ++j) {
+            const Rect cell{xs[i], ys[j], xs[i + 1], ys[j + 1]};
+            for (const Rect& r : rects)
+                if (r.contains(cell)) {
+                    area += static_cast<double>(cell.width()) * cell.height();
+                    break;
+                }
+        }
+    return area;
+}
+
+}  // namespace ed
+
+namespace ed {
+
+namespace {
+
+// Connected pieces of one net's rectangles on one layer
+std::vector<std::vector<Rect>> pieces(const std::vector<Rect>& rects) {
+    std::vector<int> parent(rects.size());
+    for (std::size_t i = 0; i < rects.size(); ++i) parent[i] = static_cast<int>(i);
+    const auto find = [&](int i) {
+        while (parent[i] != i) i = parent[i] = parent[parent[i]];
+        return i;
+    };
+    for (std::size_t i = 0; i < rects.size(); ++i)
+        for (std::size_t j = i + 1; j < rects.size(); ++j)
+            if (rects[i].touches(rects[j])) parent[find(static_cast<int>(i))] = find(static_cast<int>(j));
+    std::map<int, std::vector<Rect>> groups;
+    for (std::size_t i = 0; i < rects.size(); ++i) groups[find(static_cast<int>(i))].push_back(rects[i]);
+    std::vector<std::vector<Rect>> out;
+    for (auto& [root, group] : groups) out.push_back(group);
+    return out;
+}
+
+}  // namespace
+
+void finish_cell(DrawnCell& cell, const RouteResult& routes) {
+    const DrawRules& r = cell.rules;
+
+    // Draw each routed wire and via
+    for (const RoutedNet& net : routes.nets) {
+        for (const GridEdge& e : net.edges) {
+            const Point a = cell.node_point(e.from);
+            const Point b = cell.node_point(e.to);
+            if (e.is_via()) {
+                cell.layout.shapes.push_back({"Via1", "drawing", r.via_cut(a), net.name});
+                cell.layout.shapes.push_back({"Metal1", "drawing", r.via_pad_metal1(a), net.name});
+                cell.layout.shapes.push_back({"Metal2", "drawing", r.via_pad_metal2(a), net.name});
+                continue;
+            }
+            const bool metal1 = e.from.layer == kMetal1;
+            const Coord half = (metal1 ? r.metal1_width : r.metal2_width) / 2;
+            const Rect wire{std::min(a.x, b.x) - half, std::min(a.y, b.y) - half, std::max(a.x, b.x) + half,
+                            std::max(a.y, b.y) + half};
+            cell.layout.shapes.push_back({metal1 ? "Metal1" : "Metal2", "drawing", wire, net.name});
+        }
+    }
+
+    // Stretch any piece of metal under the least area along its layer's direction
+    for (const auto& [layer, least_um2] : {std::pair<std::string, double>{"Metal1", r.metal1_area},
+                                           std::pair<std::string, double>{"Metal2", r.metal2_area}}) {
+        std::map<std::string, std::vector<Rect>> by_net;
+        for (const Shape& s : cell.layout.shapes)
+            if (s.layer == layer) by_net[s.net].push_back(s.rect);
+        for (const auto& [net, rects] : by_net) {
+            for (const std::vector<Rect>& piece : pieces(rects)) {
+                const double least = least_um2 * 1e6;
+                const double area = union_area(piece);
+                if (area >= least) continue;
+                Rect box = piece.front();
+                for (const Rect& p : piece)
+                    box = {std::min(box.x0, p.x0), std::min(box.y0, p.y0), std::max(box.x1, p.x1), std::max(box.y1, p.y1)};
+                const bool tall = layer == "Metal2";
+                const Coord across = tall ? box.width() : box.height();
+                const Coord grow = ((static_cast<Coord>(std::ceil((least - area) / across)) + 2 * r.grid - 1) /
+                                    (2 * r.grid)) * r.grid;
+                const Rect longer = tall ? Rect{box.x0, box.y0 - grow, box.x1, box.y1 + grow}
+                                         : Rect{box.x0 - grow, box.y0, box.x1 + grow, box.y1};
+                // Stretch only the narrowest strip of the piece, so the added metal stays on its track
+                Rect core = piece.front();
+                for (const Rect& p : piece)
+                    if ((tall ? p.height() : p.width()) > (tall ? core.height() : core.width())) core = p;
+                const Rect stretched = tall ? Rect{core.x0, longer.y0, core.x1, longer.y1}
+                                            : Rect{longer.x0, core.y0, longer.x1, core.y1};
+                cell.layout.shapes.push_back({layer, "drawing", stretched, net});
+            }
+        }
+    }
+
+    // Make pins: rails, the phase strap, and each signal net's terminals
+    std::vector<Pin> pins;
+    for (const PinDeclaration& declared : cell.pin_declarations) {
+        Pin pin{declared.name, declared.direction, declared.use, {}};
+        if (declared.use == "POWER" || declared.use == "GROUND") {
+            for (const Shape& s : cell.layout.shapes)
+                if (s.layer == "Metal1" && s.net == declared.name && s.rect.width() == cell.width)
+                    pin.shapes.push_back({declared.name, "Metal1", s.rect});
+        } else if (declared.name == cell.phase) {
+            for (const Pin& strap : cell.layout.pins)
+                for (const PinShape& shape : strap.shapes) pin.shapes.push_back(shape);
+        } else {
+            for (const Terminal& t : cell.terminals)
+                if (t.net == declared.name) pin.shapes.push_back({declared.name, "Metal1", t.metal1});
+        }
+        if (pin.shapes.empty()) throw DrawError(cell.layout.name + ": pin " + declared.name + " has no metal");
+        pins.push_back(pin);
+    }
+    cell.layout.pins = pins;
+
+    // Label every pin shape, so that the rails in separate pieces each carry their name
+    cell.layout.labels.clear();
+    for (const Pin& pin : cell.layout.pins)
+        for (const PinShape& s : pin.shapes)
+            cell.layout.labels.push_back({s.layer, "text", {(s.rect.x0 + s.rect.x1) / 2, (s.rect.y0 + s.rect.y1) / 2}, pin.name});
+}
+
+}  // namespace ed

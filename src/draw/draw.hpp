@@ -1,0 +1,88 @@
+// Cell drawer
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "draw/cell_template.hpp"
+#include "geom/geometry.hpp"
+#include "kit/kit.hpp"
+#include "route/router.hpp"
+#include "symbolic/source.hpp"
+
+namespace ed {
+
+// Raised when a source cannot be drawn: a terminal out of reach of any column, or a cell too narrow
+class DrawError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// A device terminal or gate pad: fixed Metal1 that the router must reach
+struct Terminal {
+    std::string net;
+    Rect metal1;
+    std::string name;  // for messages, e.g. "lower nmos diffusion 2"
+    bool diffusion = false;
+};
+
+// The rule values that the drawer uses, read once from the kit
+struct DrawRules {
+    Coord contact = 0;               // Cnt.a
+    Coord contact_space = 0;         // Cnt.b
+    Coord activ_over_contact = 0;    // Cnt.c
+    Coord poly_over_contact = 0;     // Cnt.d
+    Coord poly_contact_to_activ = 0; // Cnt.e
+    Coord contact_to_gate = 0;       // Cnt.f
+    Coord gate_length = 0;           // Gat.a
+    Coord gate_endcap = 0;           // Gat.c
+    Coord activ_space = 0;           // Act.b
+    Coord metal1_width = 0;          // M1.a
+    Coord metal1_space = 0;          // M1.b
+    Coord metal1_endcap = 0;         // M1.c1
+    double metal1_area = 0;          // M1.d, um2
+    Coord via1 = 0;                  // V1.a
+    Coord via1_space = 0;            // V1.b
+    Coord metal1_over_via = 0;       // V1.c
+    Coord metal1_endcap_over_via = 0;// V1.c1
+    Coord metal2_width = 0;          // M2.a
+    Coord metal2_space = 0;          // M2.b
+    Coord metal2_over_via = 0;       // M2.c
+    Coord metal2_endcap_over_via = 0;// M2.c1
+    double metal2_area = 0;          // M2.d, um2
+    Coord row_pitch = 0;             // Metal1 pitch of the technology LEF
+    Coord column_pitch = 0;          // Metal2 pitch of the technology LEF
+    Coord grid = 5;
+
+    static DrawRules from_kit(const Kit& kit);
+    Rect via_pad_metal1(Point at) const;
+    Rect via_pad_metal2(Point at) const;
+    Rect via_cut(Point at) const;
+    // How far a diffusion contact may sit from a Metal2 column and still land a via
+    Coord column_reach() const;
+};
+
+struct DrawnCell {
+    CellLayout layout;
+    std::vector<Terminal> terminals;
+    std::vector<NetRequest> nets;
+    RoutingGrid grid{1, 1};
+    DrawRules rules;
+    std::string phase;
+    std::vector<PinDeclaration> pin_declarations;
+    Coord width = 0;
+
+    Point node_point(const GridNode& node) const;
+};
+
+// Draws devices, taps, rails, wells, implants, terminals and the phase strap, and sets up the routing grid
+DrawnCell draw_cell(const CellSource& source, const CellTemplate& cell_template, const Kit& kit);
+
+// Turns routes into wires and vias, meets the minimum areas, and adds pins and labels
+void finish_cell(DrawnCell& cell, const RouteResult& routes);
+
+// Area of the union of rectangles, in nm2
+double union_area(const std::vector<Rect>& rects);
+
+}  // namespace ed
