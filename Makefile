@@ -20,7 +20,10 @@ packages:
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
 	else echo "packages: all present"; fi
 
+# Configure afresh where the tree was copied, since CMake's cache holds the old path
 tools: packages
+	@if [ -f $(TOOLS)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(TOOLS)/CMakeCache.txt; then \
+	  echo "tools: the tree has moved, configuring afresh"; rm -rf $(TOOLS); fi
 	cmake -S . -B $(TOOLS) -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build $(TOOLS) -j $(JOBS)
 

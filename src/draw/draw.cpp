@@ -187,10 +187,12 @@ LaidStrip Drawer::lay_strip(const Strip& strip, bool upper, bool pmos) {
     for (std::size_t i = 0; i < strip.elements.size(); ++i) {
         const StripElement& e = strip.elements[i];
         if (e.kind == StripElement::Kind::Break) {
-            // Start the next run a diffusion space away, on a column
+            // Start the next run a diffusion space away, on a column past the last pad and a crossing column
             previous_activ_right = laid.runs.back().x1;
             const Coord least = previous_activ_right + r_.activ_space + r_.activ_over_contact + r_.contact / 2;
-            x = column_x(static_cast<int>((least + r_.column_pitch - 1) / r_.column_pitch));
+            int column = static_cast<int>((least + r_.column_pitch - 1) / r_.column_pitch);
+            if (!laid.gates.empty()) column = std::max(column, nearest_column(laid.gates.back().right_contact) + 3);
+            x = column_x(column);
             new_run = true;
             ++run_index;
             continue;
