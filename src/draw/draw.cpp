@@ -224,8 +224,8 @@ LaidStrip Drawer::lay_strip(const Strip& strip, bool upper, bool pmos) {
             const Coord off = std::llabs(c.x - column_x(nearest_column(c.x)));
             if (off > r_.column_reach())
                 throw DrawError(place + ": " + where(upper, pmos) + " diffusion " + c.net + " at x = " +
-                                std::to_string(to_um(c.x)) + " um has no Metal2 column within reach (" +
-                                std::to_string(to_um(off)) + " um off, reach " + std::to_string(to_um(r_.column_reach())) +
+                                format_microns(c.x) + " um has no Metal2 column within reach (" +
+                                format_microns(off) + " um off, reach " + format_microns(r_.column_reach()) +
                                 " um); close the run with a diffusion break");
         }
         if (run.x1 > width() - r_.activ_space / 2)
@@ -348,7 +348,7 @@ void Drawer::draw_strip(const LaidStrip& laid, bool upper, bool pmos) {
 void Drawer::draw_straps() {
     for (const Point& low : strap_vias_lower_) {
         if (!upper_phase_columns_.count(low.x))
-            throw DrawError(source_.path + ": the phase source at x = " + std::to_string(to_um(low.x)) +
+            throw DrawError(source_.path + ": the phase source at x = " + format_microns(low.x) +
                             " um has no partner in the upper half for its strap");
         const Point high{low.x, height() - low.y};
         const Rect strap{low.x - r_.metal2_width / 2, r_.via_pad_metal2(low).y0, low.x + r_.metal2_width / 2,
@@ -459,18 +459,8 @@ void Drawer::build_grid() {
         request.name = t.net;
         request.terminals.push_back(access);
     }
-    for (const Pin& strap : cell_.layout.pins) {
-        std::vector<GridNode> access;
-        for (int c = 0; c < columns; ++c)
-            for (int r = 0; r < rows; ++r) {
-                const GridNode n{c, r, kMetal2};
-                if (node_rect(n).touches(strap.shapes.front().rect) && grid.usable(n, strap.name)) access.push_back(n);
-            }
-        if (access.empty()) throw DrawError(source_.path + ": the strap of " + strap.name + " has no grid node");
-        NetRequest& request = requests[strap.name];
-        request.name = strap.name;
-        request.terminals.push_back(access);
-    }
+
+    // Leave the phase straps apart: each is a pin piece that the block's router joins
     for (auto& [name, request] : requests)
         if (request.terminals.size() > 1) cell_.nets.push_back(request);
 }

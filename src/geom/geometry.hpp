@@ -18,6 +18,9 @@ inline Coord to_nm(double microns) {
 
 inline double to_um(Coord nm) { return static_cast<double>(nm) / kNanometresPerMicron; }
 
+// Microns with up to three decimals and no trailing zeros, 480 as "0.48"
+std::string format_microns(Coord nm);
+
 struct Point {
     Coord x = 0;
     Coord y = 0;

@@ -126,21 +126,6 @@ void write_obstructions(std::ostringstream& out, const CellLayout& cell, const L
 
 }  // namespace
 
-std::string format_microns(Coord nm) {
-    const bool negative = nm < 0;
-    const Coord magnitude = negative ? -nm : nm;
-    std::string text = std::to_string(magnitude / kNanometresPerMicron);
-
-    // Append the fraction without trailing zeros
-    Coord fraction = magnitude % kNanometresPerMicron;
-    if (fraction != 0) {
-        std::string digits = std::to_string(fraction);
-        digits.insert(0, 3 - digits.size(), '0');
-        while (digits.back() == '0') digits.pop_back();
-        text += "." + digits;
-    }
-    return negative ? "-" + text : text;
-}
 
 void write_cell_lef(const std::string& path, const CellLayout& cell, const LefOptions& options) {
     // Check what the macro header needs

@@ -27,7 +27,5 @@ void write_cell_lef(const std::string& path, const CellLayout& cell, const LefOp
 void write_site_lef(const std::string& path, const std::string& site_name, Coord width, Coord height,
                     const std::string& generator_note);
 
-// Nanometres as microns with at most three decimals and no trailing zeros: 480 gives "0.48"
-std::string format_microns(Coord nm);
 
 }  // namespace ed

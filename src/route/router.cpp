@@ -256,10 +256,10 @@ private:
 
 // What one search may enter and what it is looking for
 struct Search {
-    std::vector<char> open_node;  // by vertex, hard limits of the net
-    std::vector<char> open_edge;  // by edge index, hard limits of the net
-    std::vector<char> in_tree;    // by vertex
-    std::vector<char> goal;       // by vertex
+    const std::vector<char>* open_node = nullptr;  // by vertex, hard limits of the net
+    const std::vector<char>* open_edge = nullptr;  // by edge index, hard limits of the net
+    std::vector<char> in_tree;                     // by vertex
+    std::vector<char> goal;                        // by vertex
 };
 
 // Keeps source edges into the tree and grid edges the net may use
@@ -273,7 +273,7 @@ public:
         const std::size_t index = index_[e];
         const Vertex to = boost::target(e, grid_->graph());
         if (grid_->step(index) == Step::Source) return search_->in_tree[to] != 0;
-        return search_->open_edge[index] != 0 && search_->open_node[to] != 0;
+        return (*search_->open_edge)[index] != 0 && (*search_->open_node)[to] != 0;
     }
 
 private:
@@ -364,6 +364,8 @@ public:
         result.nets.resize(requests_.size());
         for (std::size_t i = 0; i < requests_.size(); ++i) result.nets[i].name = requests_[i].name;
         unroutable_.assign(requests_.size(), false);
+        open_nodes_.assign(requests_.size(), {});
+        open_edges_.assign(requests_.size(), {});
 
         std::vector<std::size_t> order(requests_.size());
         for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;
@@ -433,6 +435,26 @@ private:
         return (base_cost(step) + history) * (1.0 + present_ * count);
     }
 
+    // Mark once the nodes and edges a net may use
+    void mark_limits(std::size_t index) {
+        if (!open_nodes_[index].empty()) return;
+        const std::string& net = requests_[index].name;
+        std::vector<char>& nodes = open_nodes_[index];
+        nodes.assign(graph_.vertices(), 0);
+        for (Vertex v = 0; v < 2 * graph_.sites(); ++v) nodes[v] = grid_.usable(graph_.node(v), net);
+
+        std::vector<char>& edges = open_edges_[index];
+        edges.assign(graph_.edges(), 0);
+        const auto index_map = boost::get(boost::edge_index, graph_.graph());
+        for (const Edge& e : boost::make_iterator_range(boost::edges(graph_.graph()))) {
+            const std::size_t edge = index_map[e];
+            if (graph_.step(edge) == Step::Source) continue;
+            const GridNode from = graph_.node(boost::source(e, graph_.graph()));
+            const GridNode to = graph_.node(boost::target(e, graph_.graph()));
+            edges[edge] = grid_.edge_usable(from, to, net);
+        }
+    }
+
     // Grow the tree of one net from its first terminal, nearest terminal first
     RoutedNet route_net(std::size_t index) {
         const NetRequest& request = requests_[index];
@@ -440,19 +462,10 @@ private:
         routed.name = request.name;
         unroutable_[index] = false;
 
-        // Mark the nodes and edges the net may use
+        mark_limits(index);
         Search search;
-        search.open_node.assign(graph_.vertices(), 0);
-        for (Vertex v = 0; v < 2 * graph_.sites(); ++v) search.open_node[v] = grid_.usable(graph_.node(v), request.name);
-        search.open_edge.assign(graph_.edges(), 0);
-        const auto index_map = boost::get(boost::edge_index, graph_.graph());
-        for (const Edge& e : boost::make_iterator_range(boost::edges(graph_.graph()))) {
-            const std::size_t edge = index_map[e];
-            if (graph_.step(edge) == Step::Source) continue;
-            const GridNode from = graph_.node(boost::source(e, graph_.graph()));
-            const GridNode to = graph_.node(boost::target(e, graph_.graph()));
-            search.open_edge[edge] = grid_.edge_usable(from, to, request.name);
-        }
+        search.open_node = &open_nodes_[index];
+        search.open_edge = &open_edges_[index];
 
         // Keep the usable nodes of each terminal
         std::vector<std::vector<Vertex>> terminals;
@@ -460,7 +473,7 @@ private:
             std::vector<Vertex> open;
             for (const GridNode& n : terminal) {
                 const Vertex v = graph_.vertex(n);
-                if (search.open_node[v] != 0) open.push_back(v);
+                if (open_nodes_[index][v] != 0) open.push_back(v);
             }
             terminals.push_back(open);
         }
@@ -615,6 +628,8 @@ private:
     std::vector<double> history_;                      // by vertex
     std::vector<double> via_history_;                  // by site
     std::vector<bool> unroutable_;                     // by net
+    std::vector<std::vector<char>> open_nodes_;        // by net, then vertex
+    std::vector<std::vector<char>> open_edges_;        // by net, then edge index
 
     // Conflicts of the grid by vertex and site
     std::vector<std::vector<Vertex>> partners_;

@@ -198,17 +198,21 @@ CellSource read_cell_source(const std::string& path) {
 
     // Check that every net is declared and every pin is driven
     std::set<std::string> used;
+    std::set<std::string> driven;
     for (const Strip* strip : {&cell.lower.pmos, &cell.lower.nmos, &cell.upper.pmos, &cell.upper.nmos}) {
         for (const StripElement& e : strip->elements) {
             if (e.kind == StripElement::Kind::Break) continue;
             if (!cell.is_net(e.net))
                 throw SourceError(path + ":" + std::to_string(strip->line) + ": unknown net " + e.net);
             used.insert(e.net);
+            if (e.kind == StripElement::Kind::Diffusion) driven.insert(e.net);
         }
     }
     for (const PinDeclaration& pin : cell.pins) {
         if (pin.use == "POWER" || pin.use == "GROUND") continue;
         if (!used.count(pin.name)) fail(place_of(path, pins), "pin " + pin.name + " is not connected to any device");
+        if (pin.direction == "OUTPUT" && !driven.count(pin.name))
+            fail(place_of(path, pins), "output " + pin.name + " is driven by no diffusion");
     }
 
     // Reject unknown top-level tables

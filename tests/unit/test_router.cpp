@@ -129,6 +129,10 @@ void build_wall(RoutingGrid& grid, int column, const std::set<int>& gaps) {
     }
 }
 
+std::vector<NetRequest> parallel_rows() {
+    return {two_point("A", metal1(0, 0), metal1(4, 0)), two_point("B", metal1(0, 1), metal1(4, 1))};
+}
+
 }  // namespace
 
 TEST_CASE("a lone net takes the cheapest path", "[router]") {
@@ -160,14 +164,58 @@ TEST_CASE("nets that would cross on one layer route apart", "[router]") {
                                        two_point("B", metal1(2, 0), metal1(2, 4))};
     reserve_terminals(grid, nets);
 
-    const RouteResult result = route(grid, nets);
-    REQUIRE(result.complete);
-    CHECK(result.failed.empty());
-    CHECK(shared_nets(result.nets, grid).empty());
-    CHECK(most_users(result.nets) == 1);
-    CHECK(connected(find_net(result, "A"), nets[0]));
-    CHECK(connected(find_net(result, "B"), nets[1]));
-    CHECK(find_net(result, "A").nodes.count(metal1(2, 2)) + find_net(result, "B").nodes.count(metal1(2, 2)) <= 1);
+    // With vertical Metal1 as cheap as Metal2, B alone would run straight through A's row
+    RouterOptions flat;
+    flat.metal1_vertical = 1.0;
+    const RouteResult alone = route(grid, {nets[1]}, flat);
+    REQUIRE(alone.complete);
+    REQUIRE(alone.nets[0].nodes.count(metal1(2, 2)) == 1);
+
+    for (const RouterOptions& options : {RouterOptions{}, flat}) {
+        const RouteResult result = route(grid, nets, options);
+        REQUIRE(result.complete);
+        CHECK(result.failed.empty());
+        CHECK(shared_nets(result.nets, grid).empty());
+        CHECK(most_users(result.nets) == 1);
+        CHECK(connected(find_net(result, "A"), nets[0]));
+        CHECK(connected(find_net(result, "B"), nets[1]));
+        CHECK(find_net(result, "A").nodes.count(metal1(2, 2)) + find_net(result, "B").nodes.count(metal1(2, 2)) <= 1);
+    }
+}
+
+TEST_CASE("congestion costs steer later nets around earlier ones", "[router]") {
+    progress("congestion costs");
+    // B may climb straight through A's row on Metal1 or hop over it on Metal2 for slightly more
+    RoutingGrid grid(5, 3);
+    const std::vector<NetRequest> nets{two_point("A", metal1(0, 1), metal1(4, 1)),
+                                       two_point("B", metal1(2, 0), metal1(2, 2))};
+    reserve_terminals(grid, nets);
+    RouterOptions options;
+    options.metal1_vertical = 1.0;
+    options.via_cost = 0.5;
+
+    // Steer within the first pass by the present cost alone
+    options.max_iterations = 1;
+    const RouteResult steered = route(grid, nets, options);
+    CHECK(steered.complete);
+    CHECK(steered.iterations == 1);
+    CHECK(find_net(steered, "B").nodes.count(metal2(2, 1)) == 1);
+
+    options.present_factor = 0.0;
+    const RouteResult blind = route(grid, nets, options);
+    CHECK_FALSE(blind.complete);
+    CHECK(blind.failed == std::vector<std::string>{"A", "B"});
+
+    // Settle on later passes by the history cost alone, and never without either cost
+    options.max_iterations = 10;
+    const RouteResult remembered = route(grid, nets, options);
+    CHECK(remembered.complete);
+    CHECK(remembered.iterations > 1);
+
+    options.history_increment = 0.0;
+    const RouteResult stuck = route(grid, nets, options);
+    CHECK_FALSE(stuck.complete);
+    CHECK(stuck.iterations == 10);
 }
 
 TEST_CASE("random small grids keep complete nets apart and connected", "[router]") {
@@ -336,113 +384,125 @@ TEST_CASE("grid rules answer as they were set", "[router]") {
     CHECK_THROWS_AS(grid.add_via_conflict(4, 0, metal1(3, 0)), std::out_of_range);
 }
 
-TEST_CASE("reserved nodes and edges are honoured", "[router]") {
-    progress("reserved nodes and edges");
+TEST_CASE("a node reserved to another net is avoided", "[router]") {
+    progress("node reserved to another net");
+    RoutingGrid grid(5, 3);
+    grid.reserve(metal1(2, 1), "B");
     const NetRequest request = two_point("A", metal1(0, 1), metal1(4, 1));
+    const RouteResult result = route(grid, {request});
+    REQUIRE(result.complete);
+    CHECK(find_net(result, "A").nodes.count(metal1(2, 1)) == 0);
+    CHECK(connected(find_net(result, "A"), request));
+    CHECK(within_rules(find_net(result, "A"), grid));
+}
 
-    SECTION("a node reserved to another net is avoided") {
-        RoutingGrid grid(5, 3);
-        grid.reserve(metal1(2, 1), "B");
-        const RouteResult result = route(grid, {request});
-        REQUIRE(result.complete);
-        CHECK(find_net(result, "A").nodes.count(metal1(2, 1)) == 0);
-        CHECK(connected(find_net(result, "A"), request));
-    }
-    SECTION("a node reserved to the net itself is used") {
-        RoutingGrid grid(5, 3);
-        grid.reserve(metal1(2, 1), "A");
-        const RouteResult result = route(grid, {request});
-        REQUIRE(result.complete);
-        CHECK(find_net(result, "A").nodes.count(metal1(2, 1)) == 1);
-        CHECK(find_net(result, "A").edges.size() == 4);
-    }
-    SECTION("an edge reserved to another net is avoided") {
-        RoutingGrid grid(5, 3);
-        grid.reserve_edge(metal1(1, 1), metal1(2, 1), "B");
-        const RouteResult result = route(grid, {request});
-        REQUIRE(result.complete);
-        CHECK_FALSE(has_step(find_net(result, "A"), metal1(1, 1), metal1(2, 1)));
-        CHECK(connected(find_net(result, "A"), request));
-    }
-    SECTION("a blocked edge is avoided") {
-        RoutingGrid grid(5, 3);
-        grid.block_edge(metal1(2, 1), metal1(1, 1));
-        const RouteResult result = route(grid, {request});
+TEST_CASE("a node reserved to the net itself is used", "[router]") {
+    progress("node reserved to its own net");
+    RoutingGrid grid(5, 3);
+    grid.reserve(metal1(2, 1), "A");
+    const RouteResult result = route(grid, {two_point("A", metal1(0, 1), metal1(4, 1))});
+    REQUIRE(result.complete);
+    CHECK(find_net(result, "A").nodes.count(metal1(2, 1)) == 1);
+    CHECK(find_net(result, "A").edges.size() == 4);
+}
+
+TEST_CASE("blocked edges and edges reserved to another net are avoided", "[router]") {
+    progress("blocked and reserved edges");
+    const NetRequest request = two_point("A", metal1(0, 1), metal1(4, 1));
+    RoutingGrid reserved(5, 3);
+    reserved.reserve_edge(metal1(1, 1), metal1(2, 1), "B");
+    RoutingGrid blocked(5, 3);
+    blocked.block_edge(metal1(2, 1), metal1(1, 1));
+
+    for (const RoutingGrid* grid : {&reserved, &blocked}) {
+        const RouteResult result = route(*grid, {request});
         REQUIRE(result.complete);
         CHECK_FALSE(has_step(find_net(result, "A"), metal1(1, 1), metal1(2, 1)));
         CHECK(connected(find_net(result, "A"), request));
-    }
-    SECTION("an edge reserved to the net itself is used") {
-        RoutingGrid grid(5, 3);
-        grid.reserve_edge(metal1(1, 1), metal1(2, 1), "A");
-        const RouteResult result = route(grid, {request});
-        REQUIRE(result.complete);
-        CHECK(has_step(find_net(result, "A"), metal1(1, 1), metal1(2, 1)));
-    }
-    SECTION("a net whose only way is reserved to another has no path") {
-        RoutingGrid grid(5, 1);
-        grid.block(metal2(0, 0));
-        grid.reserve_edge(metal1(1, 0), metal1(2, 0), "B");
-        const RouteResult result = route(grid, {two_point("A", metal1(0, 0), metal1(4, 0))});
-        CHECK_FALSE(result.complete);
-        CHECK(result.failed == std::vector<std::string>{"A"});
+        CHECK(within_rules(find_net(result, "A"), *grid));
     }
 }
 
-TEST_CASE("conflict pairs are honoured", "[router]") {
-    progress("conflict pairs");
-    const std::vector<NetRequest> nets{two_point("A", metal1(0, 0), metal1(4, 0)),
-                                       two_point("B", metal1(0, 1), metal1(4, 1))};
+TEST_CASE("an edge reserved to the net itself is used", "[router]") {
+    progress("edge reserved to its own net");
+    RoutingGrid grid(5, 3);
+    grid.reserve_edge(metal1(1, 1), metal1(2, 1), "A");
+    const RouteResult result = route(grid, {two_point("A", metal1(0, 1), metal1(4, 1))});
+    REQUIRE(result.complete);
+    CHECK(has_step(find_net(result, "A"), metal1(1, 1), metal1(2, 1)));
+}
 
-    SECTION("two nets are kept apart when another way exists") {
-        RoutingGrid grid(5, 4);
-        reserve_terminals(grid, nets);
-        grid.add_conflict(metal1(2, 0), metal1(2, 1));
-        const RouteResult result = route(grid, nets);
-        REQUIRE(result.complete);
-        CHECK(shared_nets(result.nets, grid).empty());
-        const bool a_on_pair = find_net(result, "A").nodes.count(metal1(2, 0)) == 1;
-        const bool b_on_pair = find_net(result, "B").nodes.count(metal1(2, 1)) == 1;
-        CHECK_FALSE((a_on_pair && b_on_pair));
-        CHECK(connected(find_net(result, "A"), nets[0]));
-        CHECK(connected(find_net(result, "B"), nets[1]));
-    }
-    SECTION("two nets are reported when no other way exists") {
-        RoutingGrid grid(5, 2);
-        for (int column = 0; column < 5; ++column) {
-            grid.reserve(metal1(column, 0), "A");
-            grid.reserve(metal1(column, 1), "B");
-            grid.block(metal2(column, 0));
-            grid.block(metal2(column, 1));
-        }
-        const RouteResult apart = route(grid, nets);
-        CHECK(apart.complete);
+TEST_CASE("a net whose only way is reserved to another has no path", "[router]") {
+    progress("only way reserved to another net");
+    RoutingGrid grid(5, 1);
+    grid.block(metal2(1, 0));
+    grid.reserve_edge(metal1(1, 0), metal1(2, 0), "B");
+    const RouteResult result = route(grid, {two_point("A", metal1(0, 0), metal1(4, 0))});
+    CHECK_FALSE(result.complete);
+    CHECK(result.failed == std::vector<std::string>{"A"});
+    CHECK(result.iterations == 1);
+}
 
-        grid.add_conflict(metal1(2, 0), metal1(2, 1));
-        const RouteResult result = route(grid, nets);
-        CHECK_FALSE(result.complete);
-        CHECK(result.failed == std::vector<std::string>{"A", "B"});
+TEST_CASE("a conflict pair keeps two nets apart when another way exists", "[router]") {
+    progress("conflict pair with another way");
+    const std::vector<NetRequest> nets = parallel_rows();
+    RoutingGrid grid(5, 4);
+    reserve_terminals(grid, nets);
+    grid.add_conflict(metal1(2, 0), metal1(2, 1));
+
+    const RouteResult result = route(grid, nets);
+    REQUIRE(result.complete);
+    CHECK(shared_nets(result.nets, grid).empty());
+    const bool a_on_pair = find_net(result, "A").nodes.count(metal1(2, 0)) == 1;
+    const bool b_on_pair = find_net(result, "B").nodes.count(metal1(2, 1)) == 1;
+    CHECK_FALSE((a_on_pair && b_on_pair));
+    CHECK(connected(find_net(result, "A"), nets[0]));
+    CHECK(connected(find_net(result, "B"), nets[1]));
+}
+
+TEST_CASE("a conflict pair with no other way is reported", "[router]") {
+    progress("conflict pair without another way");
+    const std::vector<NetRequest> nets = parallel_rows();
+    RoutingGrid grid(5, 2);
+    for (int column = 0; column < 5; ++column) {
+        grid.reserve(metal1(column, 0), "A");
+        grid.reserve(metal1(column, 1), "B");
+        grid.block(metal2(column, 0));
+        grid.block(metal2(column, 1));
     }
-    SECTION("a via is kept away from a node of another net") {
-        // B must come down from Metal2 at row 4, beside the Metal1 row that A would take
-        RoutingGrid grid(5, 5);
-        const std::vector<NetRequest> crossing{two_point("A", metal1(0, 3), metal1(4, 3)),
-                                               two_point("B", metal2(2, 0), metal1(2, 4))};
-        reserve_terminals(grid, crossing);
-        grid.add_via_conflict(2, 4, metal1(2, 3));
-        const RouteResult result = route(grid, crossing);
-        REQUIRE(result.complete);
-        CHECK(shared_nets(result.nets, grid).empty());
-        const bool via_there = has_step(find_net(result, "B"), metal1(2, 4), metal2(2, 4));
-        const bool node_there = find_net(result, "A").nodes.count(metal1(2, 3)) == 1;
-        CHECK_FALSE((via_there && node_there));
-        CHECK(connected(find_net(result, "A"), crossing[0]));
-        CHECK(connected(find_net(result, "B"), crossing[1]));
-    }
+    const RouteResult apart = route(grid, nets);
+    CHECK(apart.complete);
+
+    grid.add_conflict(metal1(2, 0), metal1(2, 1));
+    const RouteResult result = route(grid, nets);
+    CHECK_FALSE(result.complete);
+    CHECK(result.failed == std::vector<std::string>{"A", "B"});
+}
+
+TEST_CASE("a via conflict keeps a via away from another net", "[router]") {
+    progress("via conflict");
+    // B has to come down from Metal2 at row 4, beside the Metal1 row that A would take
+    RoutingGrid grid(5, 5);
+    const std::vector<NetRequest> nets{two_point("A", metal1(0, 3), metal1(4, 3)),
+                                       two_point("B", metal2(2, 0), metal1(2, 4))};
+    reserve_terminals(grid, nets);
+    const RouteResult free = route(grid, nets);
+    REQUIRE(free.complete);
+    REQUIRE(has_step(find_net(free, "B"), metal1(2, 4), metal2(2, 4)));
+    REQUIRE(find_net(free, "A").nodes.count(metal1(2, 3)) == 1);
+
+    grid.add_via_conflict(2, 4, metal1(2, 3));
+    const RouteResult result = route(grid, nets);
+    REQUIRE(result.complete);
+    CHECK(shared_nets(result.nets, grid).empty());
+    const bool via_there = has_step(find_net(result, "B"), metal1(2, 4), metal2(2, 4));
+    const bool node_there = find_net(result, "A").nodes.count(metal1(2, 3)) == 1;
+    CHECK_FALSE((via_there && node_there));
+    CHECK(connected(find_net(result, "A"), nets[0]));
+    CHECK(connected(find_net(result, "B"), nets[1]));
 }
 
 TEST_CASE("the iteration limit is a count of passes", "[router]") {
-    progress("iteration limit");
     // A may take either gap; B only has the near one in reach, so they share it on the first pass
     RoutingGrid grid(7, 10);
     build_wall(grid, 3, {2, 9});
@@ -451,8 +511,9 @@ TEST_CASE("the iteration limit is a count of passes", "[router]") {
     reserve_terminals(grid, nets);
 
     const RouteResult settled = route(grid, nets);
-    REQUIRE(settled.complete);
     const int needed = settled.iterations;
+    progress("iteration limit, " + std::to_string(needed) + " passes to settle");
+    REQUIRE(settled.complete);
     CHECK(needed > 1);
 
     RouterOptions options;

@@ -1,0 +1,26 @@
+# A buffer stage with a gate width that is not a number
+[cell]
+name = "ed_ecrl_buf_x1"
+sites = 5
+template = "../../../cells/template.toml"
+phase = "PC"
+
+[nets]
+pins = [
+  { name = "A", direction = "INPUT" },
+  { name = "A_N", direction = "INPUT" },
+  { name = "PC", direction = "INPUT", use = "CLOCK" },
+  { name = "Y", direction = "OUTPUT" },
+  { name = "Y_N", direction = "OUTPUT" },
+  { name = "VDD", direction = "INOUT", use = "POWER" },
+  { name = "VSS", direction = "INOUT", use = "GROUND" },
+]
+internal = []
+
+[lower]
+pmos = "PC |Y_N wide| Y"
+nmos = "VSS |A_N 0.60| Y"
+
+[upper]
+pmos = "PC |Y 0.30| Y_N"
+nmos = "VSS |A 0.60| Y_N"

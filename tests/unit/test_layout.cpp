@@ -1,0 +1,212 @@
+// Symbolic sources, drawing and cell routing
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <cstdlib>
+#include <fstream>
+#include <filesystem>
+#include <iostream>
+#include <map>
+#include <set>
+#include <string>
+
+#include "draw/cell_template.hpp"
+#include "draw/draw.hpp"
+#include "kit/kit.hpp"
+#include "route/router.hpp"
+#include "symbolic/source.hpp"
+
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+const std::string kSource = ED_SOURCE_DIR;
+
+const ed::Kit& kit() {
+    static const ed::Kit loaded = ed::Kit::load(ed::Kit::paths("", "ihp-sg13g2"));
+    return loaded;
+}
+
+std::string source_error(const std::string& path) {
+    try {
+        ed::read_cell_source(path);
+    } catch (const ed::SourceError& e) {
+        return e.what();
+    }
+    return "";
+}
+
+struct Built {
+    ed::DrawnCell cell;
+    ed::RouteResult routes;
+};
+
+Built build(const std::string& path) {
+    const ed::CellSource source = ed::read_cell_source(path);
+    const ed::CellTemplate cell_template = ed::read_template(source.template_path);
+    Built built{ed::draw_cell(source, cell_template, kit()), {}};
+    built.routes = ed::route(built.cell.grid, built.cell.nets);
+    return built;
+}
+
+}  // namespace
+
+TEST_CASE("cell source: the buffer stage reads with its strips and pins", "[symbolic]") {
+    std::cout << "symbolic: reading cells/ed_ecrl_buf_x1.toml\n";
+    const ed::CellSource cell = ed::read_cell_source(kSource + "/cells/ed_ecrl_buf_x1.toml");
+    CHECK(cell.name == "ed_ecrl_buf_x1");
+    CHECK(cell.sites == 5);
+    CHECK(cell.pins.size() == 7);
+    REQUIRE(cell.lower.pmos.elements.size() == 3);
+    CHECK(cell.lower.pmos.elements[1].kind == ed::StripElement::Kind::Gate);
+    CHECK(cell.lower.pmos.elements[1].net == "Y_N");
+    CHECK(cell.lower.pmos.elements[1].width_um == 0.30);
+}
+
+TEST_CASE("cell source: strips parse breaks and refuse bad grammar", "[symbolic]") {
+    std::cout << "symbolic: strip grammar\n";
+    const ed::Strip strip = ed::parse_strip("PC |X 0.3| Y || PC |Z 0.3| W", "here");
+    REQUIRE(strip.elements.size() == 7);
+    CHECK(strip.elements[3].kind == ed::StripElement::Kind::Break);
+    CHECK_THROWS_WITH(ed::parse_strip("|X 0.3| Y", "here:1"), ContainsSubstring("here:1"));
+    CHECK_THROWS_AS(ed::parse_strip("PC Y", "here"), ed::SourceError);
+    CHECK_THROWS_AS(ed::parse_strip("PC |X 0.3|", "here"), ed::SourceError);
+    CHECK_THROWS_AS(ed::parse_strip("PC |X 0| Y", "here"), ed::SourceError);
+    CHECK_THROWS_AS(ed::parse_strip("PC |X 0.3 0.4| Y", "here"), ed::SourceError);
+    CHECK_THROWS_AS(ed::parse_strip("PC || |X 0.3| Y", "here"), ed::SourceError);
+    CHECK_THROWS_AS(ed::parse_strip("", "here"), ed::SourceError);
+}
+
+TEST_CASE("cell source: faults stop the reader with file, line and reason", "[symbolic]") {
+    const std::string cases = kSource + "/tests/cases/symbolic/";
+    const std::map<std::string, std::string> expected{
+        {"garbled.toml", "garbled.toml:4:"},
+        {"unknown_net.toml", "unknown_net.toml:22: unknown net B_N"},
+        {"undriven_pin.toml", "pin Z is not connected to any device"},
+        {"gate_only_output.toml", "output Y_N is driven by no diffusion"},
+        {"bad_width.toml", "bad_width.toml:21: gate Y_N has a bad width 'wide'"},
+        {"unclosed_gate.toml", "unclosed_gate.toml:25: gate opened at column 4 is not closed"},
+        {"missing.toml", "missing.toml:0: no such cell source"},
+    };
+    for (const auto& [file, message] : expected) {
+        std::cout << "symbolic: " << file << " must fail\n";
+        CHECK_THAT(source_error(cases + file), ContainsSubstring(message));
+    }
+}
+
+TEST_CASE("template: a missing key fails naming the file", "[symbolic]") {
+    std::cout << "symbolic: template without a key\n";
+    const std::filesystem::path folder = std::filesystem::temp_directory_path() / "ed-unit-template";
+    std::filesystem::create_directories(folder);
+    const std::string path = (folder / "short.toml").string();
+    std::filesystem::copy_file(kSource + "/cells/template.toml", path, std::filesystem::copy_options::overwrite_existing);
+    CHECK_NOTHROW(ed::read_template(path));
+    {
+        std::string text;
+        std::ifstream in(path);
+        for (std::string line; std::getline(in, line);)
+            if (line.rfind("phase_row", 0) != 0) text += line + "\n";
+        std::ofstream(path) << text;
+    }
+    CHECK_THROWS_WITH(ed::read_template(path), ContainsSubstring("short.toml") && ContainsSubstring("phase_row"));
+}
+
+TEST_CASE("layout: the buffer stage routes with no node shared", "[layout]") {
+    std::cout << "layout: ed_ecrl_buf_x1\n";
+    Built built = build(kSource + "/cells/ed_ecrl_buf_x1.toml");
+    REQUIRE(built.routes.complete);
+    CHECK(ed::shared_nets(built.routes.nets, built.cell.grid).empty());
+
+    // Check each node is used by one net only
+    std::map<ed::GridNode, std::string> owner;
+    for (const ed::RoutedNet& net : built.routes.nets)
+        for (const ed::GridNode& node : net.nodes) {
+            const auto [it, fresh] = owner.emplace(node, net.name);
+            CHECK((fresh || it->second == net.name));
+        }
+}
+
+TEST_CASE("layout: every finished piece of Metal1 and Metal2 meets the least area", "[layout]") {
+    std::cout << "layout: least metal areas of ed_ecrl_buf_x1\n";
+    Built built = build(kSource + "/cells/ed_ecrl_buf_x1.toml");
+    ed::finish_cell(built.cell, built.routes);
+    for (const auto& [layer, least] : {std::pair<std::string, double>{"Metal1", kit().rule("M1_d")},
+                                       std::pair<std::string, double>{"Metal2", kit().rule("Mn_d")}}) {
+        std::map<std::string, std::vector<ed::Rect>> by_net;
+        for (const ed::Shape& s : built.cell.layout.shapes)
+            if (s.layer == layer) by_net[s.net].push_back(s.rect);
+        for (const auto& [net, rects] : by_net) {
+            // Check each connected piece by growing it from its first rectangle
+            std::vector<bool> taken(rects.size(), false);
+            for (std::size_t seed = 0; seed < rects.size(); ++seed) {
+                if (taken[seed]) continue;
+                std::vector<ed::Rect> piece{rects[seed]};
+                taken[seed] = true;
+                for (bool grew = true; grew;) {
+                    grew = false;
+                    for (std::size_t i = 0; i < rects.size(); ++i) {
+                        if (taken[i]) continue;
+                        for (const ed::Rect& p : piece)
+                            if (p.touches(rects[i])) {
+                                piece.push_back(rects[i]);
+                                taken[i] = true;
+                                grew = true;
+                                break;
+                            }
+                    }
+                }
+                INFO(layer << " piece of " << net);
+                CHECK(ed::union_area(piece) >= least * 1e6);
+            }
+        }
+    }
+}
+
+TEST_CASE("layout: union area counts overlaps once", "[layout]") {
+    std::cout << "layout: union area\n";
+    CHECK(ed::union_area({{0, 0, 10, 10}}) == 100.0);
+    CHECK(ed::union_area({{0, 0, 10, 10}, {5, 0, 15, 10}}) == 150.0);
+    CHECK(ed::union_area({{5, 0, 15, 10}, {0, 0, 10, 10}}) == 150.0);
+    CHECK(ed::union_area({{0, 0, 10, 10}, {20, 20, 30, 30}}) == 200.0);
+    CHECK(ed::union_area({}) == 0.0);
+}
+
+TEST_CASE("layout: the eight cross-half nets of a four-stage case route (R1)", "[layout]") {
+    std::cout << "layout: tests/cases/four_stage.toml\n";
+    Built built = build(kSource + "/tests/cases/four_stage.toml");
+    std::set<std::string> routed;
+    for (const ed::RoutedNet& net : built.routes.nets) routed.insert(net.name);
+    for (int bit = 0; bit < 4; ++bit) {
+        CHECK(routed.count("Y" + std::to_string(bit)) == 1);
+        CHECK(routed.count("Y" + std::to_string(bit) + "_N") == 1);
+    }
+    CHECK(built.routes.complete);
+    CHECK(built.routes.failed.empty());
+    CHECK(ed::shared_nets(built.routes.nets, built.cell.grid).empty());
+}
+
+TEST_CASE("layout: a contact with no Metal2 column within reach is rejected (R9)", "[layout]") {
+    std::cout << "layout: tests/cases/symbolic/unreachable.toml must fail\n";
+    CHECK_THROWS_WITH(build(kSource + "/tests/cases/symbolic/unreachable.toml"),
+                      ContainsSubstring("unreachable.toml:22") && ContainsSubstring("diffusion N3") &&
+                          ContainsSubstring("no Metal2 column within reach"));
+}
+
+TEST_CASE("layout: a cell too narrow to route reports its nets", "[layout]") {
+    std::cout << "layout: tests/cases/symbolic/too_narrow.toml must fail\n";
+    const Built built = build(kSource + "/tests/cases/symbolic/too_narrow.toml");
+    CHECK_FALSE(built.routes.complete);
+    CHECK(built.routes.failed == std::vector<std::string>{"Y", "Y_N"});
+}
+
+TEST_CASE("ed-layout: a faulty source stops the program and writes nothing", "[layout]") {
+    const std::filesystem::path out = std::filesystem::temp_directory_path() / "ed-unit-layout-out";
+    for (const char* name : {"unknown_net.toml", "too_narrow.toml"}) {
+        std::cout << "ed-layout: " << name << " must stop\n";
+        std::filesystem::remove_all(out);
+        const std::string command = std::string(ED_LAYOUT_PROGRAM) + " --out " + out.string() + " " + kSource +
+                                    "/tests/cases/symbolic/" + name + " > /dev/null 2>&1";
+        CHECK(std::system(command.c_str()) != 0);
+        CHECK_FALSE(std::filesystem::exists(out / "gds"));
+    }
+}
