@@ -9,7 +9,7 @@ BUILD := build
 TOOLS := $(BUILD)/cmake
 LAYOUT := $(TOOLS)/ed-layout
 
-.PHONY: all packages tools cells views schematics unit signoff test bench clean
+.PHONY: all packages tools cells views schematics unit signoff test bench review clean
 
 all: cells schematics
 
@@ -49,6 +49,11 @@ test: unit signoff
 
 bench: tools
 	tests/bench_layout.sh $(LAYOUT)
+
+# Run the second review's decks on the extracted buffer stage
+review: all
+	signoff extract signoff/ed.toml ed_ecrl_buf_x1
+	tests/review_cases.sh
 
 clean:
 	rm -rf $(BUILD)

@@ -288,7 +288,8 @@ struct GoalReached {
     Vertex vertex;
 };
 
-// Stops the search at the first goal taken from the queue
+// Stops the search at the first goal taken from the queue. astar_search has no goal of its own,
+// so the visitor throws, as the Boost Graph examples do.
 class GoalVisitor : public boost::default_astar_visitor {
 public:
     explicit GoalVisitor(const Search* search) : search_(search) {}
@@ -302,6 +303,7 @@ private:
     const Search* search_;
 };
 
+// Heuristic read from a table filled before each search
 class TableHeuristic : public boost::astar_heuristic<OpenGraph, double> {
 public:
     explicit TableHeuristic(const std::vector<double>* table) : table_(table) {}
@@ -422,6 +424,7 @@ private:
         return count;
     }
 
+    // Price a step as (base + history) times (1 + present factor times crowd)
     double price(std::size_t edge, Vertex to) const {
         const Step step = graph_.step(edge);
         if (step == Step::Source) return 0.0;
@@ -536,7 +539,7 @@ private:
         // Tabulate the Manhattan distance to the nearest goal in the plane of sites
         const std::size_t columns = static_cast<std::size_t>(grid_.columns());
         const std::size_t sites = graph_.sites();
-        const double far = std::numeric_limits<double>::max() / 4;
+        const double far = static_cast<double>(sites);
         std::vector<double> plane(sites, far);
         for (Vertex v = 0; v < 2 * sites; ++v) {
             if (search.goal[v] != 0) plane[graph_.site(v)] = 0.0;
@@ -549,6 +552,7 @@ private:
             if (s % columns != columns - 1) plane[s] = std::min(plane[s], plane[s + 1] + 1.0);
             if (s + columns < sites) plane[s] = std::min(plane[s], plane[s + columns] + 1.0);
         }
+        // Scale by the cheapest step so that the estimate never exceeds the cost still to come
         heuristic_.assign(graph_.vertices(), 0.0);
         for (Vertex v = 0; v < 2 * sites; ++v) heuristic_[v] = cheapest_step_ * plane[graph_.site(v)];
 
@@ -574,6 +578,7 @@ private:
         return graph_.source();
     }
 
+    // Count a net on its nodes and via sites
     void lay(std::size_t index, const RoutedNet& routed) {
         for (const GridNode& n : routed.nodes) users_[graph_.vertex(n)].push_back(index);
         for (const GridEdge& e : routed.edges) {
@@ -581,6 +586,7 @@ private:
         }
     }
 
+    // Take a net off its nodes and via sites
     void lift(std::size_t index, const RoutedNet& routed) {
         const auto drop = [index](std::vector<std::size_t>& list) {
             list.erase(std::remove(list.begin(), list.end(), index), list.end());

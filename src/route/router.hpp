@@ -34,6 +34,7 @@ struct GridEdge {
 };
 
 // The routing grid of one cell: columns times rows on two layers, with blockages, reservations and conflicts.
+// The constructor refuses a grid without columns or rows.
 // The setters throw std::out_of_range for a node off the grid and std::invalid_argument for an edge
 // between nodes that are not neighbours, an empty net name or a node in conflict with itself.
 class RoutingGrid {
@@ -87,7 +88,7 @@ struct RouterOptions {
     double metal2_step = 1.0;     // cost of one Metal2 step
     double via_cost = 2.0;
     double history_increment = 1.0;
-    double present_factor = 2.0;  // growth of the cost of a shared node per pass
+    double present_factor = 2.0;  // growth of the cost of a shared node per pass, times the pass number
 };
 
 struct RoutedNet {
@@ -101,7 +102,7 @@ struct RouteResult {
     bool complete = false;
     int iterations = 0;
     std::vector<RoutedNet> nets;
-    std::vector<std::string> failed;  // nets that could not be routed without sharing or conflict
+    std::vector<std::string> failed;  // sorted, nets that still share, break a conflict or have no path
 };
 
 // Routes every net with A* (Boost Graph astar_search) and negotiated rip-up and reroute.

@@ -1,0 +1,117 @@
+Design review
+=============
+
+This table follows each finding of the review of the eddy-phase plan to its fix and to the test
+or run that covers it. Findings R1 to R9 come from the first review of the architecture. Cases S1
+to S4 come from the second review of the plan, which was done by reading it; the table gives what
+the project's own runs showed for each. A part that is not built yet reads "open, planned with"
+that part, and each open item has a row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The middle line was closed on every layer, so multi-stage cells could not cross it.
+     - blocks release 1
+     - The phase strap is vertical Metal2 on its stage's source column. Each stage owns a drain
+       column and a crossing column that no strap uses, and the router blocks the side columns
+       and the Metal1 rows beside the rails.
+     - The unit test that routes the eight cross-half nets of ``tests/cases/four_stage.toml``.
+       The drc and lvs items of ed_ecrl_reg4 are open, planned with ed_ecrl_reg4.
+   * - R2
+     - A combinational model gives 0 on both rails from the second stage on.
+     - wrong result
+     - The state-holding model of the architecture.
+     - Open, planned with the characterisation of ed_ecrl_buf_x1.
+   * - R3
+     - The kit's 20% and 80% thresholds are never crossed by ECRL outputs or by ed_pcg_n.
+     - blocks releases 1 and 2
+     - Thresholds chosen from measured residuals, stated once in the template.
+     - Open, planned with the characterisation of ed_ecrl_buf_x1.
+   * - R4
+     - The lag of Y behind PC depends on the data history, beyond the skew target and the arcs
+       tolerance.
+     - wrong result
+     - Two skew figures, and a stated start state for every PC arc. ed_ecrl_reg4 repeats one
+       routed stage, as ``tests/cases/four_stage.toml`` already does.
+     - Open, planned with ed_ecrl_reg4 and the characterisation.
+   * - R5
+     - Equation 4 turns negative for ed_pcg_n, whose domain runs at a lower swing.
+     - wrong result
+     - The switch loss is reported beside equation 4.
+     - Open, planned with the study.
+   * - R6
+     - ed_pcg_cap on the gated lines changes nothing when domain B is cut off.
+     - blocks release 2
+     - ed_pcg_cap sits on the ungated lines that feed domain B's switches.
+     - Open, planned with ed_pcg_cap and the osc_shift bench.
+   * - R7
+     - Liberty energy from the supplies says that an ECRL stage costs nothing.
+     - blocks release 1
+     - Liberty follows signoff's definition, and the phase energy is a bench figure of its own.
+     - Open, planned with the ecrl_chain bench.
+   * - R8
+     - The CI budget did not close on two cores.
+     - blocks every landing
+     - Small grids, one deck for several states, and step times printed by ``.ci/run``.
+     - ``.ci/run`` prints its step times. The run limited to two cores is open.
+   * - R9
+     - Contacted gates at 0.51 um drift off the 0.48 um column grid.
+     - costly rework
+     - The column rule of the template, and ``ed-layout`` rejects a contact out of a column's
+       reach.
+     - The unit test on ``tests/cases/symbolic/unreachable.toml``. The drc item of the widest
+       switch slice is open, planned with ed_pcg_tg.
+
+Second review
+-------------
+
+The decks of S1 and S3 are in ``tests/cases/review`` and run on the extracted ed_ecrl_buf_x1 at
+the typical corner with ``make review``. The figures below are from that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - No.
+     - Case
+     - What the run showed
+     - Fix, or where it stands
+   * - S1
+     - ed_cmos2ecrl's inputs come from static logic. If D changes during hold, the inputs go from
+       1 and 0 to 0 and 1, never to 0 and 0, and the stage flips while its model keeps the data.
+     - The case holds for the ECRL stage. With A falling and A_N rising at 6 ns, Y went from
+       1.20 V to 0 V before the end of hold, and Y_N rose to 1.20 V.
+     - Not built yet. ed_cmos2ecrl must require D stable from its setup before PC rises until PC
+       has fallen, in Liberty and in the Verilog timing checks, and its bench must flip D during
+       hold.
+   * - S2
+     - One enable for the four phase switches of a domain cuts off three charged lines whatever
+       its timing, and E_SOH measured on one switch makes T_MPD,0 too short.
+     - Not simulated, since no switch is built.
+     - Not built yet. Each phase of a domain gets its own enable, changed only in that phase's
+       wait interval, with SUB derived from it, and E_SOH is measured over all four phases.
+   * - S3
+     - When PC rises with both inputs low, the stage repeats its old bit, while a model that
+       loads A gives 0.
+     - The case holds. After a cycle that held Y at 1.20 V, Y rested at 0.20 V and Y_N at
+       -0.27 V. In the next cycle, with both inputs low, Y rose to 1.20 V again.
+     - Still open, planned with the model of ed_ecrl_buf_x1: the Verilog state becomes unknown
+       when PC rises with A equal to A_N, 0 and 0 is legal only away from that edge, and the
+       datasheet states that domain B's data is invalid while domain A is gated.
+   * - S4
+     - A bench built from cells leaves out the routed wiring that gating disconnects, so the
+       oscillator shift reads near 0% where the block would shift by several percent.
+     - Not simulated, since ed_pipe16 is not built.
+     - Not built yet. The osc_shift figure is measured on the extracted routed ed_pipe16 at each
+       ungated phase line, the worst phase is reported, and the number of ed_pcg_cap cells per
+       phase is sized from it.

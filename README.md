@@ -1,0 +1,58 @@
+# eddy-phase
+
+eddy-phase is a library of ECRL storage cells and power-clock gating switches for the IHP SG13G2 kit, built on its 1.2 V lv devices. The cells are double-height row cells on a 0.48 um by 7.56 um site. You place them in ordinary sg13g2_stdcell rows with OpenROAD and simulate them in ngspice with the kit's models.
+
+Every cell is written as a symbolic source in `cells/`. The project's own C++ tools draw its devices, route it over Metal1 and Metal2, and write its GDS, LEF and a picture. The schematics in `schematics/` are drawn apart from the layout, and sign-off compares the two.
+
+## The two commands
+
+On a fresh machine, these two commands do all the set-up.
+
+| Command | What it does |
+|---|---|
+| `make` | installs the Debian packages that are missing, builds the tools, draws and routes every cell, and netlists the schematics |
+| `make test` | runs the unit tests, rebuilds every cell, and runs `signoff run signoff/ed.toml` |
+
+The views land in `build/`: `build/gds`, `build/lef` and `build/svg` for each cell, and `build/schematics` for the netlists. The committed LEF files in `lef/` are generated. After a change to a cell or to the template, run `make views` and commit what it copies into `lef/`. Sign-off checks that the committed views equal the ones just built.
+
+## Sign-off
+
+The project needs the machine's `signoff` command, which judges the cells with the kit's own DRC and LVS decks, Magic, netgen, OpenSTA and ngspice. Its last line decides. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items, `signoff/pending`, with its reason. That list holds a row for every part of the plan that is not built or not met yet, and CI prints it.
+
+The specification part of the configuration, `signoff/ed.limits.toml`, is a locked copy. You refresh it with `rsync -rl --exclude pending ../shared/lock/ .` and never edit it by hand. `signoff/ed.toml` includes it and adds the cells, views and planted faults.
+
+## Cells
+
+| Cell | Function | Ports | Size | Status |
+|---|---|---|---|---|
+| ed_ecrl_buf_x1 | one dual-rail ECRL pipeline stage | A, A_N, PC, Y, Y_N, VDD, VSS | 2.40 um by 7.56 um, 5 sites | layout signed off; no Liberty or Verilog yet |
+
+The other cells of the plan are on the list of open items.
+
+## What it needs
+
+The build uses these Debian packages, and `make` installs any that are missing: cmake, g++, make, pkg-config, rsync, bc, patch, libboost-graph-dev, libtomlplusplus-dev, nlohmann-json3-dev and catch2. Every package that the plan names is served by Debian, so none stands in for another.
+
+The machine image provides the kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, Magic, netgen, KLayout, ngspice and `signoff`. The tools read the kit's layer map, DRC rule table and LEF files from there, and no rule value is written into the sources.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| `cells/` | symbolic cell sources and the template, `template.toml` |
+| `schematics/` | xschem schematics and symbols, and `netlist.sh` |
+| `src/` | the C++ library: kit reader, symbolic reader, drawer, router, GDS, LEF and SVG writers |
+| `tools/` | the programs, so far `ed-layout` |
+| `signoff/` | `ed.toml`, the locked `ed.limits.toml` and `pending` |
+| `lef/` | committed LEF views, generated |
+| `doc/` | the template and the design review |
+| `tests/` | unit tests, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted by sign-off |
+
+## Other targets
+
+| Target | What it does |
+|---|---|
+| `make views` | copies the LEF views just built into `lef/` |
+| `make bench` | prints how long `ed-layout` takes for each cell and for the four-stage case |
+| `make unit` | runs the unit tests alone |
+| `make clean` | removes `build/` |
