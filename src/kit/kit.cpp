@@ -1,4 +1,4 @@
-// Process kit reader: KLayout layer properties, the DRC rule table, the technology and cell LEFs
+// Process kit reader
 #include "kit/kit.hpp"
 
 #include <cctype>

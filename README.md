@@ -54,5 +54,6 @@ The machine image provides the kit under `$PDK_ROOT` (default `/opt/pdk`), xsche
 |---|---|
 | `make views` | copies the LEF views just built into `lef/` |
 | `make bench` | prints how long `ed-layout` takes for each cell and for the four-stage case |
+| `make review` | extracts ed_ecrl_buf_x1 with `signoff extract` and runs the decks of the second review's cases on it |
 | `make unit` | runs the unit tests alone |
 | `make clean` | removes `build/` |
