@@ -9,7 +9,8 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export PDK=ihp-sg13g2
 export OMP_NUM_THREADS=1
 
-netlist=build/extracted/ed_ecrl_buf_x1.spice
+netlist=${REVIEW_NETLIST:-build/extracted/ed_ecrl_buf_x1.spice}
+runs=${REVIEW_RUNS:-build/review}
 if [ ! -f "$netlist" ]; then
     echo "review: $netlist is missing; run signoff extract signoff/ed.toml first" >&2
     exit 1
@@ -17,13 +18,13 @@ fi
 
 for deck in tests/cases/review/*.sp; do
     name=$(basename "$deck" .sp)
-    folder=build/review/$name
+    folder=$runs/$name
     rm -rf "$folder"
     mkdir -p "$folder"
 
     # Lay out the run folder
     cp "$deck" "$folder/deck.sp"
-    cp "$netlist" "$folder/"
+    cp "$netlist" "$folder/ed_ecrl_buf_x1.spice"
     cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$folder/"
     ln -s "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib" "$folder/cornerMOSlv.lib"
 

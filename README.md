@@ -19,7 +19,7 @@ The views land in `build/`: `build/gds`, `build/lef` and `build/svg` for each ce
 
 The project needs the machine's `signoff` command, which judges the cells with the kit's own DRC and LVS decks, Magic, netgen, OpenSTA and ngspice. Its last line decides. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items, `signoff/pending`, with its reason. That list holds a row for every part of the plan that is not built or not met yet, and CI prints it.
 
-The specification part of the configuration, `signoff/ed.limits.toml`, is a locked copy. You refresh it with `rsync -rl --exclude pending ../shared/lock/ .` and never edit it by hand. `signoff/ed.toml` includes it and adds the cells, views and planted faults.
+The specification part of the configuration, `signoff/ed.limits.toml`, is a locked copy. You refresh it with `rsync -rl --exclude pending ../shared/lock/ .` and leave it unedited. `signoff/ed.toml` includes it and adds the cells, views and planted faults.
 
 ## Cells
 
