@@ -78,7 +78,9 @@ Pins
 ----
 
 Signal pins are on Metal1 and cover grid nodes: the gate pads for inputs, and the drain strips for
-outputs. The phase pin is the Metal2 strap. VDD and VSS are the rails, labelled on each piece.
+outputs. The router keeps Metal2 free over each input pad, so the block's router can always drop a
+via on it from its own column. The phase pin is the Metal2 strap. VDD and VSS are the rails,
+labelled on each piece.
 
 Numbers
 -------

@@ -455,6 +455,13 @@ void Drawer::build_grid() {
             }
         if (access.empty())
             throw DrawError(source_.path + ": " + t.name + " has no grid node within reach");
+
+        // Keep Metal2 over an input pin free, so that the block's router can drop a via on it
+        const auto declared = std::find_if(source_.pins.begin(), source_.pins.end(),
+                                           [&](const PinDeclaration& p) { return p.name == t.net; });
+        if (declared != source_.pins.end() && declared->direction == "INPUT")
+            for (const GridNode& n : access) grid.reserve({n.column, n.row, kMetal2}, t.net);
+
         NetRequest& request = requests[t.net];
         request.name = t.net;
         request.terminals.push_back(access);
@@ -594,13 +601,33 @@ std::vector<std::vector<Rect>> pieces(const std::vector<Rect>& rects) {
     return out;
 }
 
+// Straight runs of wire steps, each step joined to the next that shares its width and touches it end on
+std::vector<Rect> joined_runs(std::vector<Rect> rects) {
+    for (bool joined = true; joined;) {
+        joined = false;
+        for (std::size_t i = 0; i < rects.size() && !joined; ++i)
+            for (std::size_t j = i + 1; j < rects.size() && !joined; ++j) {
+                Rect& a = rects[i];
+                const Rect& b = rects[j];
+                const bool column = a.x0 == b.x0 && a.x1 == b.x1 && a.y0 <= b.y1 && b.y0 <= a.y1;
+                const bool row = a.y0 == b.y0 && a.y1 == b.y1 && a.x0 <= b.x1 && b.x0 <= a.x1;
+                if (!column && !row) continue;
+                a = {std::min(a.x0, b.x0), std::min(a.y0, b.y0), std::max(a.x1, b.x1), std::max(a.y1, b.y1)};
+                rects.erase(rects.begin() + static_cast<std::ptrdiff_t>(j));
+                joined = true;
+            }
+    }
+    return rects;
+}
+
 }  // namespace
 
 void finish_cell(DrawnCell& cell, const RouteResult& routes) {
     const DrawRules& r = cell.rules;
 
-    // Draw each routed wire and via
+    // Draw each routed wire and via, joining the steps of a straight run into one wire
     for (const RoutedNet& net : routes.nets) {
+        std::map<std::string, std::vector<Rect>> wires;
         for (const GridEdge& e : net.edges) {
             const Point a = cell.node_point(e.from);
             const Point b = cell.node_point(e.to);
@@ -612,10 +639,11 @@ void finish_cell(DrawnCell& cell, const RouteResult& routes) {
             }
             const bool metal1 = e.from.layer == kMetal1;
             const Coord half = (metal1 ? r.metal1_width : r.metal2_width) / 2;
-            const Rect wire{std::min(a.x, b.x) - half, std::min(a.y, b.y) - half, std::max(a.x, b.x) + half,
-                            std::max(a.y, b.y) + half};
-            cell.layout.shapes.push_back({metal1 ? "Metal1" : "Metal2", "drawing", wire, net.name});
+            wires[metal1 ? "Metal1" : "Metal2"].push_back(
+                {std::min(a.x, b.x) - half, std::min(a.y, b.y) - half, std::max(a.x, b.x) + half, std::max(a.y, b.y) + half});
         }
+        for (auto& [layer, rects] : wires)
+            for (const Rect& wire : joined_runs(rects)) cell.layout.shapes.push_back({layer, "drawing", wire, net.name});
     }
 
     // Stretch any piece of metal under the least area along its layer's direction
