@@ -16,6 +16,7 @@
 
 #include "gds/gds.hpp"
 #include "kit/kit.hpp"
+#include "scratch.hpp"
 
 namespace {
 
@@ -24,11 +25,7 @@ using ed::LayerKey;
 using ed::Rect;
 
 // A scratch folder of this process
-std::filesystem::path scratch() {
-    const auto folder = std::filesystem::temp_directory_path() / ("ed-unit-gds-" + std::to_string(::getpid()));
-    std::filesystem::create_directories(folder);
-    return folder;
-}
+std::filesystem::path scratch() { return ed::test::scratch("gds"); }
 
 // Made-up GDS numbers, so that these cases do not lean on the kit reader
 LayerKey test_layer(const std::string& layer, const std::string& purpose) {

@@ -10,16 +10,13 @@
 #include <stdexcept>
 
 #include "svg/svg.hpp"
+#include "scratch.hpp"
 
 namespace {
 
 using ed::CellLayout;
 
-std::filesystem::path scratch() {
-    const auto folder = std::filesystem::temp_directory_path() / ("ed-unit-svg-" + std::to_string(::getpid()));
-    std::filesystem::create_directories(folder);
-    return folder;
-}
+std::filesystem::path scratch() { return ed::test::scratch("svg"); }
 
 // A small cell with a rail below the origin and a label that needs escaping
 CellLayout sample_cell() {
