@@ -104,7 +104,7 @@ private:
     DrawnCell cell_;
     DrawRules r_;
     std::vector<Point> strap_vias_lower_;
-    std::map<Coord, bool> upper_phase_columns_;
+    std::set<Coord> upper_phase_columns_;
 
     Coord width() const { return cell_.width; }
     Coord height() const { return t_.height; }
@@ -167,7 +167,6 @@ LaidStrip Drawer::lay_strip(const Strip& strip, bool upper, bool pmos) {
     LaidStrip laid;
     Coord x = column_x(t_.first_contact_column);
     bool new_run = true;
-    Coord previous_activ_right = 0;
     Coord run_width = 0;
     const std::string place = source_.path + ":" + std::to_string(strip.line);
 
@@ -188,8 +187,7 @@ LaidStrip Drawer::lay_strip(const Strip& strip, bool upper, bool pmos) {
         const StripElement& e = strip.elements[i];
         if (e.kind == StripElement::Kind::Break) {
             // Start the next run a diffusion space away, on a column past the last pad and a crossing column
-            previous_activ_right = laid.runs.back().x1;
-            const Coord least = previous_activ_right + r_.activ_space + r_.activ_over_contact + r_.contact / 2;
+            const Coord least = laid.runs.back().x1 + r_.activ_space + r_.activ_over_contact + r_.contact / 2;
             int column = static_cast<int>((least + r_.column_pitch - 1) / r_.column_pitch);
             if (!laid.gates.empty()) column = std::max(column, nearest_column(laid.gates.back().right_contact) + 3);
             x = column_x(column);
@@ -287,7 +285,7 @@ void Drawer::draw_strip(const LaidStrip& laid, bool upper, bool pmos) {
                 add("Metal1", place(strip, upper), c.net);
                 add("Metal1", place(pad, upper), c.net);
                 if (upper)
-                    upper_phase_columns_[via.x] = true;
+                    upper_phase_columns_.insert(via.x);
                 else
                     strap_vias_lower_.push_back(via);
                 continue;
@@ -577,14 +575,7 @@ double union_area(const std::vector<Rect>& rects) {
     return area;
 }
 
-}  // namespace ed
-
-namespace ed {
-
-namespace {
-
-// Connected pieces of one net's rectangles on one layer
-std::vector<std::vector<Rect>> pieces(const std::vector<Rect>& rects) {
+std::vector<std::vector<Rect>> connected_pieces(const std::vector<Rect>& rects) {
     std::vector<int> parent(rects.size());
     for (std::size_t i = 0; i < rects.size(); ++i) parent[i] = static_cast<int>(i);
     const auto find = [&](int i) {
@@ -600,6 +591,12 @@ std::vector<std::vector<Rect>> pieces(const std::vector<Rect>& rects) {
     for (auto& [root, group] : groups) out.push_back(group);
     return out;
 }
+
+}  // namespace ed
+
+namespace ed {
+
+namespace {
 
 // Straight runs of wire steps, each step joined to the next that shares its width and touches it end on
 std::vector<Rect> joined_runs(std::vector<Rect> rects) {
@@ -653,7 +650,7 @@ void finish_cell(DrawnCell& cell, const RouteResult& routes) {
         for (const Shape& s : cell.layout.shapes)
             if (s.layer == layer) by_net[s.net].push_back(s.rect);
         for (const auto& [net, rects] : by_net) {
-            for (const std::vector<Rect>& piece : pieces(rects)) {
+            for (const std::vector<Rect>& piece : connected_pieces(rects)) {
                 const double least = least_um2 * 1e6;
                 const double area = union_area(piece);
                 if (area >= least) continue;

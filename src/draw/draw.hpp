@@ -85,4 +85,7 @@ void finish_cell(DrawnCell& cell, const RouteResult& routes);
 // Area of the union of rectangles, in nm2
 double union_area(const std::vector<Rect>& rects);
 
+// Groups rectangles into the pieces whose rectangles touch one another
+std::vector<std::vector<Rect>> connected_pieces(const std::vector<Rect>& rects);
+
 }  // namespace ed

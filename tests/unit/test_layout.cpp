@@ -136,30 +136,22 @@ TEST_CASE("layout: every finished piece of Metal1 and Metal2 meets the least are
         for (const ed::Shape& s : built.cell.layout.shapes)
             if (s.layer == layer) by_net[s.net].push_back(s.rect);
         for (const auto& [net, rects] : by_net) {
-            // Check each connected piece by growing it from its first rectangle
-            std::vector<bool> taken(rects.size(), false);
-            for (std::size_t seed = 0; seed < rects.size(); ++seed) {
-                if (taken[seed]) continue;
-                std::vector<ed::Rect> piece{rects[seed]};
-                taken[seed] = true;
-                for (bool grew = true; grew;) {
-                    grew = false;
-                    for (std::size_t i = 0; i < rects.size(); ++i) {
-                        if (taken[i]) continue;
-                        for (const ed::Rect& p : piece)
-                            if (p.touches(rects[i])) {
-                                piece.push_back(rects[i]);
-                                taken[i] = true;
-                                grew = true;
-                                break;
-                            }
-                    }
-                }
+            for (const std::vector<ed::Rect>& piece : ed::connected_pieces(rects)) {
                 INFO(layer << " piece of " << net);
                 CHECK(ed::union_area(piece) >= least * 1e6);
             }
         }
     }
+}
+
+TEST_CASE("layout: touching rectangles form one piece, in either order", "[layout]") {
+    std::cout << "layout: connected pieces\n";
+    const ed::Rect a{0, 0, 10, 10}, b{10, 0, 20, 10}, c{30, 0, 40, 10}, d{15, 5, 35, 8};
+    CHECK(ed::connected_pieces({a, b, c}).size() == 2);
+    CHECK(ed::connected_pieces({c, b, a}).size() == 2);
+    CHECK(ed::connected_pieces({a, c, b, d}).size() == 1);
+    CHECK(ed::connected_pieces({d, b, c, a}).size() == 1);
+    CHECK(ed::connected_pieces({}).empty());
 }
 
 TEST_CASE("layout: union area counts overlaps once", "[layout]") {
