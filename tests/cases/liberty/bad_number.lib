@@ -1,0 +1,17 @@
+library (bad_number) {
+  lu_table_template (t2) {
+    variable_1 : input_net_transition;
+    index_1 ("0.1, 0.2");
+  }
+  cell (c1) {
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        cell_rise (t2) {
+          values ("0.1x, 0.2");
+        }
+      }
+    }
+  }
+}

@@ -1,0 +1,6 @@
+library (no_colon) {
+  delay_model : table_lookup;
+  cell (c1) {
+    area 12;
+  }
+}

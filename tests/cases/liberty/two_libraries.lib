@@ -1,0 +1,7 @@
+library (first) {
+  delay_model : table_lookup;
+}
+
+library (second) {
+  delay_model : table_lookup;
+}
