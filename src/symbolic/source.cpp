@@ -215,10 +215,10 @@ CellSource read_cell_source(const std::string& path) {
             fail(place_of(path, pins), "output " + pin.name + " is driven by no diffusion");
     }
 
-    // Reject unknown top-level tables
+    // Reject unknown top-level tables; ed-char reads [model]
     for (const auto& [key, node] : root) {
         const std::string name(key.str());
-        if (name != "cell" && name != "nets" && name != "lower" && name != "upper")
+        if (name != "cell" && name != "nets" && name != "lower" && name != "upper" && name != "model")
             fail(place_of(path, &node), "unknown table [" + name + "]");
     }
     return cell;

@@ -1,0 +1,735 @@
+// Cell characterisation in ngspice
+#include "char/characterise.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <mutex>
+#include <numeric>
+#include <set>
+#include <sstream>
+#include <tuple>
+
+namespace ed {
+
+namespace {
+
+using liberty::Level;
+
+std::string lower(std::string text) {
+    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+std::string node(const std::string& port) {
+    std::string name = lower(port);
+    for (char& c : name)
+        if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_') c = '_';
+    return name;
+}
+
+std::string number(double value, int digits = 12) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%.*g", digits, value);
+    return text;
+}
+
+std::string vector_text(const Vector& vector) {
+    std::string text;
+    for (const auto& [pin, level] : vector.levels) text += (text.empty() ? "" : " ") + pin + "=" + std::to_string(level);
+    return text;
+}
+
+std::string levels_text(const OutputLevels& levels) {
+    std::string text;
+    for (const auto& [pin, level] : levels)
+        text += (text.empty() ? "" : " ") + pin + "=" + (level < 0 ? std::string("?") : std::to_string(level));
+    return text;
+}
+
+// An input edge of a transient: the pins that move together, when, and how fast (seconds)
+struct Event {
+    std::vector<std::string> pins;
+    double offset = 0;
+    double slew = 0;
+};
+
+// A transient: the vectors replayed one step apart, then the events; every output carries load
+struct Plan {
+    std::vector<Vector> path;
+    std::vector<Event> events;
+    double load = 0;
+};
+
+// What a plan comes to in time
+struct Schedule {
+    std::map<std::string, std::vector<spice::Edge>> edges;
+    std::vector<double> event_times;
+    double watch = 0;
+    double end = 0;
+    double longest = 0;
+};
+
+// The figures of one timing run
+struct Measured {
+    double delay = 0;
+    double slew = 0;
+    double energy = 0;
+    double from = 0;
+    double to = 0;
+};
+
+class Characteriser {
+public:
+    explicit Characteriser(const CharJob& job) : job_(job) {
+        const liberty::Thresholds& t = job.setup.thresholds;
+        rise_ = {t.slew_lower_rise / 100, t.input_rise / 100, t.slew_upper_rise / 100};
+        fall_ = {t.slew_lower_fall / 100, t.input_fall / 100, t.slew_upper_fall / 100};
+        vdd_ = job.corner.vdd;
+        if (job.signoff.step_ns <= 0) throw CharError(job.model.name + ": its [[cell]] in the sign-off configuration has no step_ns");
+        step_ = job.signoff.step_ns * 1e-9;
+        quick_ = std::max(job.setup.walk_slew * 1e-9, step_ / 200);
+
+        // Sort the pins
+        ports_ = subcircuit_ports(job.netlist, job.model.name);
+        for (const auto& [pin, direction] : job.model.pins) {
+            if (direction == "input") inputs_.push_back(pin);
+            else outputs_.push_back(pin);
+        }
+        for (const std::string& pin : inputs_) sources_.push_back(pin);
+        for (const std::string& supply : job.model.supplies) sources_.push_back(supply);
+        for (const std::string& port : ports_)
+            if (std::find(sources_.begin(), sources_.end(), port) == sources_.end() &&
+                std::find(outputs_.begin(), outputs_.end(), port) == outputs_.end())
+                throw CharError(job.netlist + ": the port " + port + " of " + job.model.name + " is no pin of its source");
+
+        vectors_ = parse_vectors(job.signoff.rows, inputs_, "the vectors of " + job.model.name);
+        for (const std::string& pin : outputs_) {
+            const auto stated = job.signoff.levels.find(pin);
+            bounds_[pin] = stated == job.signoff.levels.end()
+                               ? std::make_pair(0.1 * vdd_, 0.9 * vdd_)
+                               : std::make_pair(volts_of(stated->second.first, vdd_), volts_of(stated->second.second, vdd_));
+        }
+    }
+
+    liberty::Cell run(std::vector<std::string>& report);
+
+private:
+    void say(const std::string& text) const {
+        if (job_.progress) job_.progress(job_.model.name + " " + job_.corner.name + ": " + text);
+    }
+
+    double supply_volts(const std::string& name) const {
+        const std::string upper_name = lower(name);
+        return upper_name.rfind("vdd", 0) == 0 || upper_name.rfind("vcc", 0) == 0 ? vdd_ : 0.0;
+    }
+
+    int level_of(const std::string& pin, double volts) const {
+        const auto& [low, high] = bounds_.at(pin);
+        return volts <= low ? 0 : volts >= high ? 1 : -1;
+    }
+
+    Schedule schedule(const Plan& plan) const;
+    std::string deck(const Plan& plan, const Schedule& times, bool fine, int points, const std::string& title) const;
+    spice::Waves simulate(const Plan& plan, bool fine, int points, const std::string& label, Schedule& times) const;
+
+    std::vector<OutputLevels> walk();
+    Measured timing(const ArcSpec& arc, const StartState& state, double slew, double load, const std::string& label) const;
+    double capacitance(const std::string& pin, const StartState& state, const std::string& label) const;
+    double leakage(const std::string& when, const std::string& label) const;
+    double constraint(const ConstraintSpec& spec, std::size_t clock_step, const std::string& output, double data_slew,
+                      double clock_slew, const std::string& label) const;
+
+    const CharJob& job_;
+    spice::EdgeShape rise_, fall_;
+    double vdd_ = 0, step_ = 0, quick_ = 0;
+    std::vector<std::string> ports_, inputs_, outputs_, sources_;
+    std::vector<Vector> vectors_;
+    std::map<std::string, std::pair<double, double>> bounds_;
+};
+
+Schedule Characteriser::schedule(const Plan& plan) const {
+    Schedule times;
+    double ramp = 0;
+    double earliest = 0;
+    for (std::size_t k = 0; k < plan.events.size(); ++k) {
+        ramp = std::max(ramp, spice::ramp_length(plan.events[k].slew, rise_));
+        earliest = k == 0 ? plan.events[k].offset : std::min(earliest, plan.events[k].offset);
+    }
+
+    // Replay the path one step apart
+    double last = 0;
+    for (std::size_t at = 1; at < plan.path.size(); ++at)
+        for (const std::string& pin : inputs_)
+            if (plan.path[at].levels.at(pin) != plan.path[at - 1].levels.at(pin)) {
+                times.edges[pin].push_back({static_cast<double>(at) * step_, quick_});
+                last = std::max(last, static_cast<double>(at) * step_);
+            }
+
+    // Place the events after the path has settled
+    if (plan.events.empty()) {
+        times.watch = 0;
+        times.end = static_cast<double>(plan.path.size()) * step_;
+        return times;
+    }
+    times.watch = (plan.path.size() > 1 ? static_cast<double>(plan.path.size()) : 0.02) * step_;
+    const double start = times.watch + ramp - earliest;
+    for (const Event& event : plan.events) {
+        times.event_times.push_back(start + event.offset);
+        last = std::max(last, start + event.offset);
+        for (const std::string& pin : event.pins) times.edges[pin].push_back({start + event.offset, event.slew});
+    }
+    for (auto& [pin, edges] : times.edges)
+        std::sort(edges.begin(), edges.end(), [](const spice::Edge& a, const spice::Edge& b) { return a.time < b.time; });
+    times.end = last + ramp + step_;
+    return times;
+}
+
+std::string Characteriser::deck(const Plan& plan, const Schedule& times, bool fine, int points, const std::string& title) const {
+    std::ostringstream out;
+    out << "* ed-char " << job_.model.name << " at " << job_.corner.name << ": " << title << "\n";
+    out << spice::model_lines(job_.corner, job_.pdk_root);
+    out << ".option seed=1\n";
+    out << ".include \"" << job_.netlist << "\"\n";
+
+    // Place the cell with its supplies, inputs and loads
+    out << "xdut";
+    for (const std::string& port : ports_) out << " " << node(port);
+    out << " " << job_.model.name << "\n";
+    for (const std::string& supply : job_.model.supplies) out << "v" << node(supply) << " " << node(supply) << " 0 " << number(supply_volts(supply)) << "\n";
+    const double tail = times.end + step_;
+    for (const std::string& pin : inputs_) {
+        const auto found = times.edges.find(pin);
+        const std::vector<spice::Edge> none;
+        const auto points_of = spice::pwl(plan.path.front().levels.at(pin) == 1, found == times.edges.end() ? none : found->second, 0,
+                                          vdd_, rise_, fall_, tail);
+        out << "v" << node(pin) << " " << node(pin) << " 0 pwl(";
+        for (std::size_t k = 0; k < points_of.size(); ++k) out << (k ? "\n+ " : "") << number(points_of[k].first) << " " << number(points_of[k].second, 9);
+        out << ")\n";
+    }
+    for (const std::string& pin : outputs_) out << "cload_" << node(pin) << " " << node(pin) << " 0 " << number(plan.load) << "\n";
+
+    // Run the transient as sign-off runs its own
+    const double amperes = job_.setup.walk_load * 1e-12 * vdd_ / step_;
+    out << ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=" << (fine ? "0.15" : "0.5") << " abstol=" << number(amperes / 1000, 3)
+        << "\n";
+    std::string saved;
+    for (const std::string& pin : inputs_) saved += " v(" + node(pin) + ")";
+    for (const std::string& pin : outputs_) saved += " v(" + node(pin) + ")";
+    for (const std::string& source : sources_) saved += " i(v" + node(source) + ")";
+    const double longest = (times.end - times.watch) / points;
+    out << ".control\nset wr_singlescale\nsave" << saved << "\n";
+    out << "tran " << number(longest / 10, 6) << " " << number(times.end) << " " << number(std::max(0.0, times.watch - longest)) << " "
+        << number(longest, 6) << "\n";
+    out << "wrdata waves.txt" << saved << "\nquit\n.endc\n.end\n";
+    return out.str();
+}
+
+spice::Waves Characteriser::simulate(const Plan& plan, bool fine, int points, const std::string& label, Schedule& times) const {
+    times = schedule(plan);
+    const std::string folder = job_.work + "/" + label;
+    spice::run(folder, deck(plan, times, fine, points, label), job_.pdk_root);
+    std::vector<std::string> names;
+    for (const std::string& pin : inputs_) names.push_back(pin);
+    for (const std::string& pin : outputs_) names.push_back(pin);
+    for (const std::string& source : sources_) names.push_back("i " + source);
+    return spice::Waves::read(folder + "/waves.txt", names, times.end);
+}
+
+std::vector<OutputLevels> Characteriser::walk() {
+    Plan plan{vectors_, {}, job_.setup.walk_load * 1e-12};
+    Schedule times;
+    const spice::Waves waves = simulate(plan, false, 6 * static_cast<int>(vectors_.size()), "walk", times);
+    std::vector<OutputLevels> levels;
+    for (std::size_t at = 0; at < vectors_.size(); ++at) {
+        OutputLevels row;
+        for (const std::string& pin : outputs_) row[pin] = level_of(pin, waves.at(pin, (static_cast<double>(at) + 0.9) * step_));
+        levels.push_back(row);
+    }
+    return levels;
+}
+
+Measured Characteriser::timing(const ArcSpec& arc, const StartState& state, double slew, double load, const std::string& label) const {
+    Plan plan{std::vector<Vector>(vectors_.begin(), vectors_.begin() + static_cast<long>(state.step)), {{state.moved, 0, slew}}, load};
+    Schedule times;
+    const spice::Waves waves = simulate(plan, true, 20, label, times);
+    const double reference = times.event_times.back();
+    const spice::EdgeShape& shape = arc.rising ? rise_ : fall_;
+
+    // Take the first crossing of each threshold
+    Measured found;
+    const auto middle = waves.crossings(arc.pin, shape.middle * vdd_, arc.rising);
+    const auto lower_cross = waves.crossings(arc.pin, shape.lower * vdd_, arc.rising);
+    const auto upper_cross = waves.crossings(arc.pin, shape.upper * vdd_, arc.rising);
+    if (middle.empty() || lower_cross.empty() || upper_cross.empty())
+        throw CharError(job_.work + "/" + label + ": " + arc.pin + " does not cross the thresholds");
+    found.delay = middle.front() - reference;
+    found.slew = std::fabs(upper_cross.front() - lower_cross.front());
+    found.from = waves.column(arc.pin).front();
+    found.to = waves.column(arc.pin).back();
+
+    // Sum what the supplies deliver, less their standing currents
+    for (const std::string& supply : job_.model.supplies) found.energy += supply_volts(supply) * -waves.charge("i " + supply);
+    return found;
+}
+
+double Characteriser::capacitance(const std::string& pin, const StartState& state, const std::string& label) const {
+    Plan plan{std::vector<Vector>(vectors_.begin(), vectors_.begin() + static_cast<long>(state.step)), {{{pin}, 0, quick_}},
+              job_.setup.loads.front() * 1e-12};
+    Schedule times;
+    const spice::Waves waves = simulate(plan, true, 20, label, times);
+    return std::fabs(waves.charge("i " + pin)) / vdd_;
+}
+
+double Characteriser::leakage(const std::string& when, const std::string& label) const {
+    // Read the state as a product of pins
+    std::map<std::string, int> levels;
+    std::string text = when;
+    for (char& c : text)
+        if (c == '&') c = ' ';
+    std::istringstream words(text);
+    for (std::string word; words >> word;) {
+        const bool inverted = word[0] == '!';
+        const std::string pin = inverted ? word.substr(1) : word;
+        if (std::find(inputs_.begin(), inputs_.end(), pin) == inputs_.end() && std::find(outputs_.begin(), outputs_.end(), pin) == outputs_.end())
+            throw CharError(job_.model.source + ": the leakage state '" + when + "' names " + pin + ", which is no pin");
+        levels[pin] = inverted ? 0 : 1;
+    }
+    for (const std::string& pin : inputs_)
+        if (!levels.count(pin)) throw CharError(job_.model.source + ": the leakage state '" + when + "' does not set " + pin);
+
+    // Solve the operating point with the outputs started at their levels
+    std::ostringstream out;
+    out << "* ed-char " << job_.model.name << " at " << job_.corner.name << ": leakage " << when << "\n";
+    out << spice::model_lines(job_.corner, job_.pdk_root) << ".option seed=1\n.include \"" << job_.netlist << "\"\nxdut";
+    for (const std::string& port : ports_) out << " " << node(port);
+    out << " " << job_.model.name << "\n";
+    for (const std::string& supply : job_.model.supplies) out << "v" << node(supply) << " " << node(supply) << " 0 " << number(supply_volts(supply)) << "\n";
+    for (const std::string& pin : inputs_) out << "v" << node(pin) << " " << node(pin) << " 0 " << number(levels[pin] ? vdd_ : 0.0) << "\n";
+    for (const std::string& pin : outputs_)
+        if (levels.count(pin)) out << ".nodeset v(" << node(pin) << ")=" << number(levels[pin] ? vdd_ : 0.0) << "\n";
+    out << ".option klu abstol=1e-9 vntol=1e-5 itl1=1000\n.control\nop\nlet leakage_w = 0";
+    for (const std::string& source : sources_) {
+        const double volts = job_.model.supplies.end() != std::find(job_.model.supplies.begin(), job_.model.supplies.end(), source)
+                                 ? supply_volts(source)
+                                 : (levels[source] ? vdd_ : 0.0);
+        out << " - " << number(volts) << " * i(v" << node(source) << ")";
+    }
+    out << "\nprint leakage_w\n";
+    for (std::size_t k = 0; k < outputs_.size(); ++k) out << "let level_" << k << " = v(" << node(outputs_[k]) << ")\nprint level_" << k << "\n";
+    out << "quit\n.endc\n.end\n";
+    const std::string folder = job_.work + "/" + label;
+    const auto values = spice::printed_values(spice::run(folder, out.str(), job_.pdk_root), folder + "/deck.sp");
+
+    // Check that the state held
+    for (std::size_t k = 0; k < outputs_.size(); ++k) {
+        const auto found = values.find("level_" + std::to_string(k));
+        if (found == values.end()) throw CharError(folder + "/deck.sp: no level of " + outputs_[k] + " was printed");
+        if (levels.count(outputs_[k]) && level_of(outputs_[k], found->second) != levels[outputs_[k]])
+            throw CharError(folder + "/deck.sp: the state '" + when + "' does not hold, " + outputs_[k] + " settles at " + number(found->second, 4) + " V");
+    }
+    const auto watts = values.find("leakage_w");
+    if (watts == values.end()) throw CharError(folder + "/deck.sp: no leakage was printed");
+    return watts->second;
+}
+
+double Characteriser::constraint(const ConstraintSpec& spec, std::size_t clock_step, const std::string& output, double data_slew,
+                                 double clock_slew, const std::string& label) const {
+    const bool setup = spec.type == "setup_rising";
+
+    // Build the run for a gap between the data and clock edges, each at its own middle crossing
+    const auto plan_for = [&](double gap) {
+        Plan plan;
+        plan.load = job_.setup.loads.front() * 1e-12;
+        if (setup) {
+            plan.path.assign(vectors_.begin(), vectors_.begin() + static_cast<long>(clock_step - 1));
+            plan.events = {{{spec.pin}, 0, data_slew}, {{spec.related}, gap, clock_slew}};
+        } else {
+            plan.path.assign(vectors_.begin(), vectors_.begin() + static_cast<long>(clock_step));
+            plan.events = {{{spec.related}, 0, clock_slew}, {{spec.pin}, gap, data_slew}};
+        }
+        return plan;
+    };
+
+    // Judge one run by the stored level and the delay of the output
+    int count = 0;
+    const auto delay_at = [&](double gap) {
+        Schedule times;
+        const spice::Waves waves = simulate(plan_for(gap), true, 20, label + "-" + std::to_string(count++), times);
+        const double clock = times.event_times[setup ? 1 : 0];
+        double delay = -1;
+        for (double time : waves.crossings(output, rise_.middle * vdd_, true))
+            if (time > clock - step_) {
+                delay = time - clock;
+                break;
+            }
+        bool stored = waves.column(output).back() >= bounds_.at(output).second;
+        for (const std::string& pin : outputs_)
+            if (pin != output) stored = stored && waves.column(pin).back() <= bounds_.at(pin).first;
+        return stored ? delay : -1;
+    };
+    const double reference = delay_at(step_);
+    if (reference < 0) throw CharError(job_.work + "/" + label + ": the cell does not store its input even with a whole step of margin");
+    const auto passes = [&](double gap) {
+        const double delay = delay_at(gap);
+        return delay >= 0 && delay <= (1 + job_.setup.push_out) * reference;
+    };
+
+    // Search between a failing and a passing gap
+    double failing = -step_;
+    double passing = step_;
+    if (passes(failing)) throw CharError(job_.work + "/" + label + ": the cell still stores with the data a whole step on the wrong side");
+    for (int round = 0; round < 14; ++round) {
+        const double middle = (failing + passing) / 2;
+        (passes(middle) ? passing : failing) = middle;
+    }
+    return passing;
+}
+
+liberty::Cell Characteriser::run(std::vector<std::string>& report) {
+    const CellModel& model = job_.model;
+    const LibertySetup& setup = job_.setup;
+
+    // Walk the vectors and find the start states
+    say("walking " + std::to_string(vectors_.size()) + " vectors");
+    const std::vector<OutputLevels> circuit = walk();
+    const std::vector<bool> known = model_known(model, vectors_);
+    const std::vector<StartState> states = start_states(vectors_, circuit, known);
+
+    std::vector<std::vector<StartState>> arc_states;
+    for (const ArcSpec& arc : model.arcs) {
+        std::vector<StartState> shown;
+        for (const StartState& state : states)
+            if (shows(state, arc, vectors_)) shown.push_back(state);
+        std::size_t least = shown.empty() ? 0 : shown.front().moved.size();
+        for (const StartState& state : shown) least = std::min(least, state.moved.size());
+        shown.erase(std::remove_if(shown.begin(), shown.end(), [&](const StartState& s) { return s.moved.size() != least; }), shown.end());
+        if (shown.empty())
+            throw CharError(model.name + ": no judged step of its vectors shows " + arc.related + " to " + arc.pin + (arc.rising ? " rise" : " fall"));
+        arc_states.push_back(shown);
+    }
+
+    // Queue the timing runs
+    const std::size_t slews = setup.slews.size(), loads = setup.loads.size();
+    std::vector<std::vector<Measured>> measured(model.arcs.size());
+    spice::Pool pool(job_.workers);
+    std::size_t runs = 0;
+    for (std::size_t a = 0; a < model.arcs.size(); ++a) {
+        measured[a].resize(arc_states[a].size() * slews * loads);
+        for (std::size_t s = 0; s < arc_states[a].size(); ++s)
+            for (std::size_t i = 0; i < slews; ++i)
+                for (std::size_t j = 0; j < loads; ++j) {
+                    const std::string label = "arc" + std::to_string(a) + "-state" + std::to_string(s) + "-slew" + std::to_string(i) + "-load" + std::to_string(j);
+                    Measured& into = measured[a][(s * slews + i) * loads + j];
+                    pool.add([&, a, s, i, j, label] {
+                        into = timing(model.arcs[a], arc_states[a][s], setup.slews[i] * 1e-9, setup.loads[j] * 1e-12, label);
+                    });
+                    ++runs;
+                }
+    }
+
+    // Queue the capacitance of each input on its first judged rise
+    std::map<std::string, double> capacitances;
+    std::mutex guard;
+    for (const std::string& pin : inputs_) {
+        const auto first = std::find_if(states.begin(), states.end(), [&](const StartState& s) {
+            return s.moved == std::vector<std::string>{pin} && vectors_[s.step].levels.at(pin) == 1;
+        });
+        if (first == states.end()) throw CharError(model.name + ": no judged step of its vectors raises " + pin);
+        pool.add([&, pin, first] {
+            const double farads = capacitance(pin, *first, "capacitance-" + pin);
+            const std::lock_guard<std::mutex> lock(guard);
+            capacitances[pin] = farads;
+        });
+        ++runs;
+    }
+
+    // Queue the leakage states
+    std::vector<double> leakages(model.leakage.size());
+    for (std::size_t k = 0; k < model.leakage.size(); ++k) {
+        pool.add([&, k] { leakages[k] = leakage(model.leakage[k], "leakage" + std::to_string(k)); });
+        ++runs;
+    }
+
+    // Queue the constraint searches, each at its first judged clock edge that the data edge leads or follows
+    const std::size_t constraint_slews = setup.constraint_slews.size();
+    std::vector<std::vector<double>> constraints(model.constraints.size(), std::vector<double>(constraint_slews * constraint_slews));
+    std::vector<std::string> constraint_notes(model.constraints.size());
+    for (std::size_t c = 0; c < model.constraints.size(); ++c) {
+        const ConstraintSpec& spec = model.constraints[c];
+        const bool setup_kind = spec.type == "setup_rising";
+        std::size_t clock_step = 0;
+        std::string output;
+        for (const StartState& state : states) {
+            const std::size_t k = state.step;
+            if (state.moved != std::vector<std::string>{spec.related} || vectors_[k].levels.at(spec.related) != 1) continue;
+            const std::size_t data_step = setup_kind ? k - 1 : k + 1;
+            if (data_step < 1 || data_step >= vectors_.size()) continue;
+            const Vector& before = vectors_[data_step - 1];
+            const Vector& after = vectors_[data_step];
+            bool only = after.levels.at(spec.pin) == (spec.rising ? 1 : 0) && before.levels.at(spec.pin) != after.levels.at(spec.pin);
+            for (const std::string& pin : inputs_)
+                if (pin != spec.pin && before.levels.at(pin) != after.levels.at(pin)) only = false;
+            for (const std::string& pin : outputs_)
+                if (output.empty() && only && state.before.at(pin) == 0 && state.after.at(pin) == 1) output = pin;
+            if (!output.empty()) {
+                clock_step = k;
+                break;
+            }
+        }
+        if (output.empty())
+            throw CharError(model.name + ": no judged rise of " + spec.related + " that stores a level of " + spec.pin + " next to its " +
+                            (spec.rising ? "rise" : "fall"));
+        constraint_notes[c] = spec.pin + " " + spec.type + " on " + output + ", about the rise of " + spec.related + " at vector " + std::to_string(clock_step);
+        for (std::size_t i = 0; i < constraint_slews; ++i)
+            for (std::size_t j = 0; j < constraint_slews; ++j) {
+                const std::string label = "constraint" + std::to_string(c) + "-data" + std::to_string(i) + "-clock" + std::to_string(j);
+                pool.add([&, c, i, j, clock_step, output, label] {
+                    constraints[c][i * constraint_slews + j] = constraint(model.constraints[c], clock_step, output,
+                                                                          setup.constraint_slews[i] * 1e-9, setup.constraint_slews[j] * 1e-9, label);
+                });
+                ++runs;
+            }
+    }
+    say(std::to_string(runs) + " runs on " + std::to_string(job_.workers) + " workers");
+    pool.wait();
+
+    // Check every edge against the thresholds
+    std::vector<std::string> misses;
+    double least = 1;
+    for (std::size_t a = 0; a < model.arcs.size(); ++a)
+        for (std::size_t k = 0; k < measured[a].size(); ++k) {
+            const Measured& m = measured[a][k];
+            const std::string miss = margin_miss(m.from, m.to, model.arcs[a].rising, setup.thresholds, setup.margin, vdd_);
+            if (!miss.empty()) misses.push_back(model.arcs[a].related + " to " + model.arcs[a].pin + " run " + std::to_string(k) + ": " + miss);
+            const double lower = setup.thresholds.slew_lower_rise / 100, upper = setup.thresholds.slew_upper_rise / 100;
+            const double low_end = model.arcs[a].rising ? m.from : m.to, high_end = model.arcs[a].rising ? m.to : m.from;
+            least = std::min({least, lower - low_end / vdd_, high_end / vdd_ - upper});
+        }
+    if (!misses.empty()) throw CharError(model.name + " at " + job_.corner.name + ": " + std::to_string(misses.size()) + " runs miss a threshold by less than the margin; first " + misses.front());
+    report.push_back("least clearance of a threshold: " + number(100 * least, 3) + "% of vdd, against a margin of " + number(100 * setup.margin, 3) + "%");
+
+    // Build the cell
+    liberty::Cell cell;
+    cell.name = model.name;
+    cell.area = model.area;
+    cell.statetable = model.statetable;
+    const auto table = [&](const std::string& name, const std::vector<double>& one, const std::vector<double>& two, std::vector<double> values) {
+        return liberty::Table{name, one, two, std::move(values)};
+    };
+    for (const auto& [pin, direction] : model.pins) {
+        liberty::Pin entry;
+        entry.name = pin;
+        entry.direction = direction;
+        if (direction == "input") {
+            entry.clock = std::find(model.clocks.begin(), model.clocks.end(), pin) != model.clocks.end();
+            entry.capacitance = capacitances.at(pin) * 1e12;
+        } else {
+            entry.state_function = model.functions.at(pin);
+            entry.max_capacitance = setup.loads.back();
+        }
+        cell.pins.push_back(entry);
+    }
+    std::istringstream nodes(model.statetable.nodes);
+    for (std::string name; nodes >> name;) {
+        liberty::Pin entry;
+        entry.name = name;
+        entry.direction = "internal";
+        entry.internal_node = name;
+        cell.pins.push_back(entry);
+    }
+    const auto pin_named = [&](const std::string& name) -> liberty::Pin& {
+        for (liberty::Pin& pin : cell.pins)
+            if (pin.name == name) return pin;
+        throw CharError(model.name + ": no pin " + name);
+    };
+
+    // Tabulate each arc from its slowest start state at every point
+    std::map<std::pair<std::string, std::string>, liberty::InternalPower> powers;
+    for (std::size_t a = 0; a < model.arcs.size(); ++a) {
+        const ArcSpec& arc = model.arcs[a];
+        std::vector<double> delays, transitions, energies;
+        std::map<std::size_t, int> slowest_count;
+        for (std::size_t i = 0; i < slews; ++i)
+            for (std::size_t j = 0; j < loads; ++j) {
+                std::vector<double> candidates;
+                for (std::size_t s = 0; s < arc_states[a].size(); ++s) candidates.push_back(measured[a][(s * slews + i) * loads + j].delay);
+                const std::size_t s = greatest(candidates);
+                ++slowest_count[s];
+                const Measured& m = measured[a][(s * slews + i) * loads + j];
+                delays.push_back(m.delay * 1e9);
+                transitions.push_back(m.slew * 1e9);
+                energies.push_back(m.energy * 1e12);
+            }
+        const std::string edge = arc.rising ? "rise" : "fall";
+        liberty::Timing timing;
+        timing.related_pin = arc.related;
+        timing.timing_type = arc.type;
+        timing.timing_sense = arc.sense;
+        timing.tables["cell_" + edge] = table("ed_delay", setup.slews, setup.loads, delays);
+        timing.tables[edge + "_transition"] = table("ed_delay", setup.slews, setup.loads, transitions);
+        pin_named(arc.pin).timing.push_back(timing);
+        liberty::InternalPower& power = powers[{arc.pin, arc.related}];
+        power.related_pin = arc.related;
+        power.tables[edge + "_power"] = table("ed_energy", setup.slews, setup.loads, energies);
+
+        // Note where the arc starts
+        for (std::size_t s = 0; s < arc_states[a].size(); ++s) {
+            const StartState& state = arc_states[a][s];
+            const std::string note = arc.related + " to " + arc.pin + " " + edge + ": from vector " + std::to_string(state.step - 1) + " (" +
+                                     vector_text(vectors_[state.step - 1]) + ", " + levels_text(state.before) + "), slowest at " +
+                                     std::to_string(slowest_count[s]) + " of " + std::to_string(slews * loads) + " points";
+            cell.notes.push_back(note);
+            report.push_back(note);
+        }
+    }
+    for (auto& [key, power] : powers) pin_named(key.first).power.push_back(power);
+
+    // Tabulate the constraints
+    for (std::size_t c = 0; c < model.constraints.size(); ++c) {
+        const ConstraintSpec& spec = model.constraints[c];
+        liberty::Timing timing;
+        timing.related_pin = spec.related;
+        timing.timing_type = spec.type;
+        std::vector<double> values;
+        for (double seconds : constraints[c]) values.push_back(seconds * 1e9);
+        timing.tables[std::string(spec.rising ? "rise" : "fall") + "_constraint"] = table("ed_constraint", setup.constraint_slews, setup.constraint_slews, values);
+        pin_named(spec.pin).timing.push_back(timing);
+        cell.notes.push_back(constraint_notes[c]);
+        report.push_back(constraint_notes[c]);
+    }
+
+    // Add the leakage states and their mean
+    double sum = 0;
+    for (std::size_t k = 0; k < model.leakage.size(); ++k) {
+        cell.leakage_states.push_back({model.leakage[k], leakages[k] * 1e12});
+        sum += leakages[k] * 1e12;
+    }
+    if (!model.leakage.empty()) cell.leakage = sum / static_cast<double>(model.leakage.size());
+
+    // Check that sign-off's step covers the slowest edge at every load
+    double slowest_edge = 0;
+    for (const liberty::Pin& pin : cell.pins)
+        for (const liberty::Timing& timing : pin.timing)
+            for (const std::string edge : {"rise", "fall"}) {
+                const auto delay = timing.tables.find("cell_" + edge);
+                const auto transition = timing.tables.find(edge + "_transition");
+                if (delay == timing.tables.end() || transition == timing.tables.end()) continue;
+                for (std::size_t j = 0; j < loads; ++j)
+                    slowest_edge = std::max(slowest_edge, 4 * delay->second.at(0, j) + 5 * transition->second.at(0, j));
+            }
+    if (slowest_edge > job_.signoff.step_ns)
+        throw CharError(model.name + " at " + job_.corner.name + ": four delays and five slews come to " + number(slowest_edge, 4) +
+                        " ns, beyond the step of " + number(job_.signoff.step_ns, 4) + " ns; raise step_ns");
+    report.push_back("four delays and five slews at the first slew: " + number(slowest_edge, 4) + " ns, within the step of " + number(job_.signoff.step_ns, 4) + " ns");
+    return cell;
+}
+
+}  // namespace
+
+std::vector<std::string> subcircuit_ports(const std::string& netlist, const std::string& cell) {
+    std::ifstream in(netlist);
+    if (!in) throw CharError(netlist + ": cannot open the netlist");
+    std::string joined, line;
+    std::vector<std::string> lines;
+    while (std::getline(in, line)) {
+        if (!line.empty() && line[0] == '+' && !lines.empty()) lines.back() += " " + line.substr(1);
+        else lines.push_back(line);
+    }
+    for (const std::string& text : lines) {
+        std::istringstream words(text);
+        std::string first, name;
+        words >> first >> name;
+        if (lower(first) != ".subckt" || lower(name) != lower(cell)) continue;
+        std::vector<std::string> ports;
+        for (std::string word; words >> word;) {
+            if (word.find('=') != std::string::npos) break;
+            ports.push_back(word);
+        }
+        return ports;
+    }
+    throw CharError(netlist + ": no .subckt " + cell);
+}
+
+std::vector<StartState> start_states(const std::vector<Vector>& vectors, const std::vector<OutputLevels>& circuit,
+                                     const std::vector<bool>& model_known) {
+    if (circuit.size() != vectors.size() || model_known.size() != vectors.size())
+        throw CharError("the circuit's levels, the model and the vectors differ in length");
+    const auto all_known = [](const OutputLevels& levels) {
+        return std::all_of(levels.begin(), levels.end(), [](const auto& entry) { return entry.second >= 0; });
+    };
+    std::set<std::tuple<std::map<std::string, int>, std::map<std::string, int>, OutputLevels, OutputLevels>> seen;
+    std::vector<StartState> found;
+    for (std::size_t at = 1; at < vectors.size(); ++at) {
+        if (!vectors[at - 1].judged || !model_known[at - 1] || !all_known(circuit[at - 1]) || !all_known(circuit[at])) continue;
+        if (!seen.insert({vectors[at - 1].levels, vectors[at].levels, circuit[at - 1], circuit[at]}).second) continue;
+        StartState state;
+        state.step = at;
+        for (const auto& [pin, level] : vectors[at].levels)
+            if (vectors[at - 1].levels.at(pin) != level) state.moved.push_back(pin);
+        state.before = circuit[at - 1];
+        state.after = circuit[at];
+        found.push_back(state);
+    }
+    return found;
+}
+
+bool shows(const StartState& state, const ArcSpec& arc, const std::vector<Vector>& vectors) {
+    if (std::find(state.moved.begin(), state.moved.end(), arc.related) == state.moved.end()) return false;
+    const auto before = state.before.find(arc.pin), after = state.after.find(arc.pin);
+    if (before == state.before.end() || after == state.after.end()) return false;
+    if (before->second != (arc.rising ? 0 : 1) || after->second != (arc.rising ? 1 : 0)) return false;
+    const int related = vectors.at(state.step).levels.at(arc.related);
+    if (arc.type == "rising_edge") return related == 1;
+    if (arc.type == "falling_edge") return related == 0;
+    if (arc.sense == "positive_unate") return related == (arc.rising ? 1 : 0);
+    if (arc.sense == "negative_unate") return related == (arc.rising ? 0 : 1);
+    return true;
+}
+
+std::vector<bool> model_known(const CellModel& model, const std::vector<Vector>& vectors) {
+    liberty::Levels nodes;
+    std::istringstream names(model.statetable.nodes);
+    for (std::string name; names >> name;) nodes[name] = Level::Unknown;
+    const auto levels_of = [](const Vector& vector) {
+        liberty::Levels levels;
+        for (const auto& [pin, level] : vector.levels) levels[pin] = level ? Level::High : Level::Low;
+        return levels;
+    };
+    std::vector<bool> known;
+    for (std::size_t at = 0; at < vectors.size(); ++at) {
+        const liberty::Levels after = levels_of(vectors[at]);
+        nodes = liberty::next_state(model.statetable, at ? levels_of(vectors[at - 1]) : after, after, nodes);
+        liberty::Levels all = after;
+        all.insert(nodes.begin(), nodes.end());
+        bool every = true;
+        for (const auto& [pin, function] : model.functions)
+            if (liberty::evaluate(function, all) == Level::Unknown) every = false;
+        known.push_back(every);
+    }
+    return known;
+}
+
+std::string margin_miss(double from, double to, bool rising, const liberty::Thresholds& thresholds, double margin, double vdd) {
+    const double lower = (rising ? thresholds.slew_lower_rise : thresholds.slew_lower_fall) / 100;
+    const double upper = (rising ? thresholds.slew_upper_rise : thresholds.slew_upper_fall) / 100;
+    const double low_end = rising ? from : to;
+    const double high_end = rising ? to : from;
+    std::ostringstream why;
+    if (low_end > (lower - margin) * vdd)
+        why << (rising ? "starts" : "ends") << " at " << number(low_end, 4) << " V, above " << number((lower - margin) * vdd, 4) << " V";
+    else if (high_end < (upper + margin) * vdd)
+        why << (rising ? "ends" : "starts") << " at " << number(high_end, 4) << " V, below " << number((upper + margin) * vdd, 4) << " V";
+    return why.str();
+}
+
+std::size_t greatest(const std::vector<double>& values) {
+    if (values.empty()) throw CharError("no value to take the greatest of");
+    return static_cast<std::size_t>(std::max_element(values.begin(), values.end()) - values.begin());
+}
+
+liberty::Cell characterise(const CharJob& job, std::vector<std::string>& report) { return Characteriser(job).run(report); }
+
+}  // namespace ed

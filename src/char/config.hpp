@@ -1,0 +1,97 @@
+// Characterisation settings
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "liberty/liberty.hpp"
+#include "spice/spice.hpp"
+
+namespace ed {
+
+// Raised for a missing, garbled or inconsistent setting; what() names the file and line
+class CharError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// The library's thresholds and grids, from the [liberty] table of cells/template.toml
+struct LibertySetup {
+    liberty::Thresholds thresholds;     // percent of the swing
+    double margin = 0;                  // share of vdd that every crossing clears
+    std::vector<double> slews;          // ns, index of the delay and power tables
+    std::vector<double> loads;          // pF, index of the delay and power tables
+    std::vector<double> constraint_slews;  // ns, both axes of the constraint tables
+    double walk_load = 0;               // pF on each output while the vectors run
+    double walk_slew = 0;               // ns, the least slew of the edges that lead up to a measurement
+    double push_out = 0;                // share by which a late input may slow an output at its setup or hold
+    double nominal_slew = 0;            // ns, the point that datasheets and Verilog delays quote
+    double nominal_load = 0;            // pF
+};
+
+// One input vector of a cell, and whether its outputs are judged
+struct Vector {
+    std::map<std::string, int> levels;  // every input, 0 or 1
+    bool judged = true;
+};
+
+// A cell's settings in the sign-off configuration ([[cell]] of signoff/ed.toml)
+struct SignoffCell {
+    std::string name;
+    std::vector<std::string> rows;  // the vectors as written, parsed once the inputs are known
+    double step_ns = 0;
+    std::map<std::string, std::pair<std::string, std::string>> levels;  // output: highest 0, least 1, as arithmetic on vdd
+};
+
+// The corners and cells of the sign-off configuration and the file that it includes
+struct SignoffSetup {
+    std::vector<spice::Corner> corners;
+    std::map<std::string, SignoffCell> cells;
+};
+
+struct ArcSpec {
+    std::string pin;
+    std::string related;
+    std::string type;   // rising_edge, falling_edge, combinational
+    std::string sense;  // positive_unate, negative_unate, non_unate
+    bool rising = true; // the output edge
+};
+
+struct ConstraintSpec {
+    std::string pin;
+    std::string related;
+    std::string type;    // setup_rising, hold_rising
+    bool rising = true;  // the edge of the constrained pin
+};
+
+// A cell's model, from the [model] table of its source, with its pins and area
+struct CellModel {
+    std::string name;
+    std::string source;
+    double area = 0;  // um2
+    std::vector<std::pair<std::string, std::string>> pins;  // name and direction (input, output, inout)
+    std::vector<std::string> clocks;
+    std::vector<std::string> supplies;
+    liberty::Statetable statetable;
+    std::map<std::string, std::string> functions;  // output: state_function
+    std::vector<ArcSpec> arcs;
+    std::vector<ConstraintSpec> constraints;
+    std::vector<std::string> leakage;  // when, as a product of every input and output
+    std::string verilog;               // behaviour, in the module body
+};
+
+LibertySetup read_liberty_setup(const std::string& template_path);
+SignoffSetup read_signoff_setup(const std::string& config_path);
+CellModel read_cell_model(const std::string& source_path);
+
+// Parses "? A=1 PC=0" rows in turn from all inputs at 0, as the sign-off vectors are written
+std::vector<Vector> parse_vectors(const std::vector<std::string>& rows, const std::vector<std::string>& inputs,
+                                  const std::string& place);
+
+// Arithmetic on numbers and vdd (+ - * / and parentheses); throws CharError for anything else
+double volts_of(const std::string& expression, double vdd);
+
+}  // namespace ed

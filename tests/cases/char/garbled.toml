@@ -1,0 +1,3 @@
+# A file that is not TOML
+[liberty
+delay_threshold_pct = 70

@@ -1,0 +1,3 @@
+# A template with no [liberty] table
+[template]
+height = 7.56
