@@ -69,7 +69,7 @@ private:
 
 }  // namespace
 
-void write_svg(const std::string& path, const CellLayout& cell) {
+void write_svg(const std::string& path, const CellLayout& cell, const std::string& note) {
     static_assert(kNanometresPerPixel == 10, "pixels() prints one decimal");
     if (cell.outline.empty()) throw std::runtime_error(path + ": cell " + cell.name + " has an empty outline");
 
@@ -97,6 +97,7 @@ void write_svg(const std::string& path, const CellLayout& cell) {
 
     std::ostringstream out;
     out << "<?xml version=\"1.0\" encoding=\"UTF-8\"?>\n";
+    if (!note.empty()) out << "<!-- " << escape(note) << " -->\n";
     out << "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"" << canvas.width() << "\" height=\""
         << canvas.height() << "\" viewBox=\"0 0 " << canvas.width() << " " << canvas.height()
         << "\" style=\"background:#ffffff\">\n";

@@ -1,0 +1,73 @@
+// Datasheet writer
+#pragma once
+
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "char/config.hpp"
+#include "liberty/liberty.hpp"
+#include "views/verilog.hpp"
+
+namespace ed::views {
+
+// The figure of the phase energy that a datasheet quotes for each corner
+inline const std::string kPhaseEnergyFigure = "ecrl_chain.energy_fj";
+
+// Figures of other runs, read from lines "CORNER NAME VALUE"
+struct Figures {
+    std::string path;
+    std::map<std::string, std::map<std::string, double>> values;  // corner, then name
+
+    // The figure; throws ViewError naming the file when it is missing
+    double at(const std::string& corner, const std::string& name) const;
+};
+
+// Reads a figures file, skipping blank lines and lines that start with #. Throws ViewError naming
+// the file and line for a line that is not three words ending in a number, for a corner not in
+// `corners`, and for a figure given twice; and naming the file when it cannot be read.
+Figures read_figures(const std::string& path, const std::vector<std::string>& corners);
+
+// One corner's library as read
+struct CornerLibrary {
+    std::string name;  // typ_1p20V_25C
+    std::string path;  // build/lib/ed_typ_1p20V_25C.lib
+    liberty::Group library;
+};
+
+// The datasheet's own words, from [model] of the cell source
+struct CellWords {
+    std::string summary;
+    std::map<std::string, std::string> pins;  // signal pin, what it does
+    std::string unknown;                      // where the model is unknown and the circuit is not, if anywhere
+};
+
+// Reads [model] summary, pins and the optional unknown. Throws ViewError naming the file and line when either is missing
+// or not text, when a signal pin has no description, and when a description names no signal pin.
+CellWords read_cell_words(const CellModel& model);
+
+// The SIZE of a LEF macro, width and height in um; throws ViewError naming the file
+std::pair<double, double> lef_size(const std::string& path, const std::string& macro);
+
+// The lines of the comments written directly inside a cell group, where ed-char puts its notes.
+// Reads the group's file again, since the Liberty reader drops comments.
+std::vector<std::string> cell_notes(const liberty::Group& cell);
+
+// Three significant digits without an exponent: "72.9", "1230", "0.0252"
+std::string three_digits(double value);
+
+struct DatasheetInput {
+    CellModel model;
+    std::vector<CornerLibrary> corners;  // the typical corner first
+    Nominal nominal;
+    std::string template_path;           // where the nominal point is written
+    std::string lef_path;
+    const Figures* figures = nullptr;    // none is an error
+};
+
+// The reStructuredText datasheet of a cell. Throws ViewError, or the Liberty reader's error, for a
+// missing source key, pin, table or figure, and for a nominal point outside a table.
+std::string cell_datasheet(const DatasheetInput& input);
+
+}  // namespace ed::views

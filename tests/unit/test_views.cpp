@@ -1,0 +1,355 @@
+// Unit tests of the Verilog and datasheet writers
+#include "views/datasheet.hpp"
+#include "views/verilog.hpp"
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "char/config.hpp"
+#include "liberty/liberty.hpp"
+#include "scratch.hpp"
+
+#ifndef ED_SOURCE_DIR
+#define ED_SOURCE_DIR "."
+#endif
+
+using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::WithinAbs;
+namespace lib = ed::liberty;
+namespace views = ed::views;
+
+namespace {
+
+std::string views_case(const std::string& name) { return std::string(ED_SOURCE_DIR) + "/tests/cases/views/" + name; }
+
+// The nominal point of tests/cases/views/template.toml
+const views::Nominal kNominal{0.3, 0.002};
+
+const std::vector<std::string> kCorners{"typ_1p20V_25C", "slow_1p08V_125C"};
+
+// The message of the error that f throws; fails the test when f throws nothing
+std::string error_of(const std::function<void()>& f) {
+    try {
+        f();
+    } catch (const std::exception& e) {
+        return e.what();
+    }
+    FAIL("nothing thrown");
+    return {};
+}
+
+// Text with each run of blanks made one blank
+std::string squeezed(const std::string& text) {
+    std::string out;
+    for (char c : text)
+        if (c != ' ' || out.empty() || out.back() != ' ') out += c;
+    return out;
+}
+
+const lib::Group& stage_cell(const lib::Group& library) { return views::find_cell(library, "vw_stage"); }
+
+// The small case with the typical corner read from rise_first.lib and the slow one from fall_first.lib
+views::DatasheetInput small_datasheet(const std::string& source, const views::Figures* figures) {
+    views::DatasheetInput input;
+    input.model = ed::read_cell_model(views_case(source));
+    input.corners = {{"typ_1p20V_25C", views_case("rise_first.lib"), lib::read_file(views_case("rise_first.lib"))},
+                     {"slow_1p08V_125C", views_case("fall_first.lib"), lib::read_file(views_case("fall_first.lib"))}};
+    input.nominal = kNominal;
+    input.template_path = views_case("template.toml");
+    input.lef_path = views_case("vw_stage.lef");
+    input.figures = figures;
+    return input;
+}
+
+}  // namespace
+
+TEST_CASE("interpolation at a grid point, between points, and just past the last index", "[views]") {
+    std::cout << "views: interpolation\n";
+    lib::Table table;
+    table.template_name = "t2x3";
+    table.index_1 = {0.1, 0.5};
+    table.index_2 = {0.001, 0.002, 0.004};
+    table.values = {1, 2, 4, 3, 5, 9};
+
+    // On grid points the value is the entry itself
+    CHECK(views::interpolate(table, 0.1, 0.001, "t") == 1);
+    CHECK(views::interpolate(table, 0.5, 0.002, "t") == 5);
+    CHECK(views::interpolate(table, 0.5, 0.004, "t") == 9);
+
+    // Between points it is bilinear
+    CHECK_THAT(views::interpolate(table, 0.3, 0.001, "t"), WithinAbs(2, 1e-12));
+    CHECK_THAT(views::interpolate(table, 0.1, 0.003, "t"), WithinAbs(3, 1e-12));
+    CHECK_THAT(views::interpolate(table, 0.2, 0.003, "t"), WithinAbs(0.75 * 3 + 0.25 * 7, 1e-12));
+
+    // Just past either end of either index it fails, naming the place
+    CHECK_THAT(error_of([&] { views::interpolate(table, 0.5 + 1e-6, 0.002, "here"); }),
+               ContainsSubstring("here: 0.500001 lies outside index_1"));
+    CHECK_THAT(error_of([&] { views::interpolate(table, 0.3, 0.004001, "here"); }), ContainsSubstring("outside index_2"));
+    CHECK_THAT(error_of([&] { views::interpolate(table, 0.1 - 1e-6, 0.002, "here"); }), ContainsSubstring("outside index_1"));
+
+    // A table of one axis reads index_1 alone
+    lib::Table line;
+    line.template_name = "t2";
+    line.index_1 = {0.1, 0.5};
+    line.values = {2, 4};
+    CHECK_THAT(views::interpolate(line, 0.2, 99, "t"), WithinAbs(2.5, 1e-12));
+
+    // An index that does not rise fails
+    table.index_1 = {0.5, 0.1};
+    CHECK_THAT(error_of([&] { views::interpolate(table, 0.3, 0.002, "t"); }), ContainsSubstring("index_1 does not rise"));
+}
+
+TEST_CASE("a path delay takes rise from cell_rise and fall from cell_fall in either order of the timing groups", "[views]") {
+    std::cout << "views: path delays from two timing groups\n";
+    for (const char* file : {"rise_first.lib", "fall_first.lib"}) {
+        INFO(file);
+        const lib::Group library = lib::read_file(views_case(file));
+        const std::vector<views::PathDelay> delays = views::path_delays(library, stage_cell(library), kNominal);
+        REQUIRE(delays.size() == 2);
+        CHECK(delays[0].from == "PC");
+        CHECK(delays[0].to == "Y");
+        CHECK_THAT(delays[0].rise, WithinAbs(0.4, 1e-12));
+        CHECK_THAT(delays[0].fall, WithinAbs(0.08, 1e-12));
+        CHECK(views::path_line(delays[0]) == "(PC => Y) = (0.400, 0.080);");
+
+        // Y_N has no cell_fall, so its fall takes the rise
+        CHECK(views::path_line(delays[1]) == "(PC => Y_N) = (0.450, 0.450);");
+    }
+}
+
+TEST_CASE("a pair with two cell_rise tables fails naming the second", "[views]") {
+    std::cout << "views: two cell_rise tables of one pair\n";
+    const std::string text = R"(library (two) {
+  cell (c1) {
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        cell_rise (scalar) { values ("0.1"); }
+      }
+      timing () {
+        related_pin : "A";
+        cell_rise (scalar) { values ("0.2"); }
+      }
+    }
+  }
+}
+)";
+    const lib::Group library = lib::read_text(text, "two.lib");
+    const std::string message = error_of([&] { views::path_delays(library, views::find_cell(library, "c1"), kNominal); });
+    CHECK_THAT(message, ContainsSubstring("two.lib:11: a second cell_rise from A to Y"));
+}
+
+TEST_CASE("the $setuphold line of each timing type and edge", "[views]") {
+    std::cout << "views: setuphold lines\n";
+    const lib::Group library = lib::read_file(views_case("rise_first.lib"));
+    const std::vector<views::TimingCheck> checks = views::timing_checks(library, stage_cell(library), kNominal);
+    std::vector<std::string> lines;
+    for (const views::TimingCheck& check : checks) lines.push_back(views::setuphold_line(check));
+    const std::vector<std::string> expected{
+        "$setuphold(posedge PC, posedge A, 0.250, 0);",    // setup_rising, rise_constraint
+        "$setuphold(posedge PC, negedge A, 0.200, 0);",    // setup_rising, fall_constraint
+        "$setuphold(posedge PC, posedge A, 0, -0.250);",   // hold_rising, rise_constraint
+        "$setuphold(posedge PC, negedge A, 0, 0.050);",    // hold_rising, fall_constraint
+        "$setuphold(negedge PC, posedge A_N, 0.300, 0);",  // setup_falling, rise_constraint
+        "$setuphold(negedge PC, negedge A_N, 0, 0.020);",  // hold_falling, fall_constraint
+    };
+    CHECK(lines == expected);
+}
+
+TEST_CASE("a nominal point outside a table fails naming the file and line", "[views]") {
+    std::cout << "views: nominal point outside a table\n";
+    const lib::Group library = lib::read_file(views_case("rise_first.lib"));
+    const lib::Group& cell = stage_cell(library);
+    std::string message = error_of([&] { views::path_delays(library, cell, {0.6, 0.002}); });
+    CHECK_THAT(message, ContainsSubstring("rise_first.lib:99: cell_rise (vw_delay): 0.6 lies outside index_1"));
+    message = error_of([&] { views::path_delays(library, cell, {0.3, 0.0005}); });
+    CHECK_THAT(message, ContainsSubstring("rise_first.lib:99: cell_rise (vw_delay): 0.0005 lies outside index_2"));
+    message = error_of([&] { views::timing_checks(library, cell, {0.05, 0.002}); });
+    CHECK_THAT(message, ContainsSubstring("rise_first.lib:"));
+    CHECK_THAT(message, ContainsSubstring("rise_constraint (vw_constraint): 0.05 lies outside index_1"));
+}
+
+TEST_CASE("a library in other units fails", "[views]") {
+    std::cout << "views: library units\n";
+    const std::string text = R"(library (other) {
+  time_unit : "1ps";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1,pf);
+}
+)";
+    CHECK_THAT(error_of([&] { views::check_units(lib::read_text(text, "other.lib")); }),
+               ContainsSubstring("other.lib:1: time_unit is 1ps"));
+    std::string ff = text;
+    ff.replace(ff.find("1ps"), 3, "1ns");
+    ff.replace(ff.find("(1,pf)"), 6, "(1,ff)");
+    CHECK_THAT(error_of([&] { views::check_units(lib::read_text(ff, "other.lib")); }),
+               ContainsSubstring("capacitive_load_unit is not (1,pf)"));
+}
+
+TEST_CASE("the Verilog of the small case compiles with iverilog", "[views]") {
+    std::cout << "views: Verilog of vw_stage\n";
+    const ed::CellModel model = ed::read_cell_model(views_case("vw_stage.toml"));
+    const lib::Group library = lib::read_file(views_case("rise_first.lib"));
+    const std::string verilog = views::cell_verilog(model, library, "rise_first.lib", kNominal);
+
+    // Header, ports and the body as written
+    CHECK(verilog.rfind("// vw_stage\n// Generated by ed-views from " + views_case("vw_stage.toml") +
+                            " and rise_first.lib; do not edit.\n`timescale 1ns/1ps\n",
+                        0) == 0);
+    CHECK_THAT(verilog, ContainsSubstring("module vw_stage (A, A_N, PC, Y, Y_N);\n  input A, A_N, PC;\n  output Y, Y_N;\n"));
+    CHECK_THAT(verilog, ContainsSubstring(model.verilog));
+    CHECK_THAT(verilog, ContainsSubstring("  specify\n    (PC => Y) = (0.400, 0.080);\n"));
+    CHECK_THAT(verilog, ContainsSubstring("endspecify\nendmodule\n"));
+    CHECK_THAT(verilog, !ContainsSubstring("VDD"));
+
+    // Compile it with the specify block and without
+    const auto path = ed::test::scratch("views") / "vw_stage.v";
+    std::ofstream(path) << verilog;
+    for (const char* flags : {"-g2012", "-g2012 -gspecify"}) {
+        const std::string command = std::string("iverilog ") + flags + " -o /dev/null " + path.string();
+        std::cout << "views: running " << command << "\n";
+        CHECK(std::system(command.c_str()) == 0);
+    }
+}
+
+TEST_CASE("a source without a verilog body or a library without the cell fails", "[views]") {
+    std::cout << "views: missing verilog body, cell or pin\n";
+    const lib::Group library = lib::read_file(views_case("rise_first.lib"));
+    const ed::CellModel bare = ed::read_cell_model(views_case("no_verilog.toml"));
+    CHECK_THAT(error_of([&] { views::cell_verilog(bare, library, "rise_first.lib", kNominal); }),
+               ContainsSubstring("no_verilog.toml: [model] has no verilog"));
+
+    ed::CellModel other = ed::read_cell_model(views_case("vw_stage.toml"));
+    other.name = "vw_missing";
+    CHECK_THAT(error_of([&] { views::cell_verilog(other, library, "rise_first.lib", kNominal); }),
+               ContainsSubstring("rise_first.lib:6: library (vw_typ) has no cell vw_missing"));
+
+    ed::CellModel extra = ed::read_cell_model(views_case("vw_stage.toml"));
+    extra.pins.emplace_back("B", "input");
+    CHECK_THAT(error_of([&] { views::cell_verilog(extra, library, "rise_first.lib", kNominal); }),
+               ContainsSubstring("rise_first.lib:34: cell (vw_stage) has no pin B"));
+}
+
+TEST_CASE("the figures reader on a good file", "[views]") {
+    std::cout << "views: figures file\n";
+    const views::Figures figures = views::read_figures(views_case("figures.txt"), kCorners);
+    CHECK(figures.at("typ_1p20V_25C", "ecrl_chain.energy_fj") == 2.93);
+    CHECK(figures.at("slow_1p08V_125C", "ecrl_chain.energy_fj") == 3.41);
+    CHECK(figures.at("slow_1p08V_125C", "ecrl_chain.residual_v") == 0.388);
+    CHECK_THAT(error_of([&] { figures.at("typ_1p20V_25C", "ecrl_chain.residual_v"); }),
+               ContainsSubstring("figures.txt: no ecrl_chain.residual_v for corner typ_1p20V_25C"));
+}
+
+TEST_CASE("a garbled, misplaced or missing figure fails naming the file and line", "[views]") {
+    std::cout << "views: bad figures files\n";
+    CHECK_THAT(error_of([] { views::read_figures(views_case("garbled_figure.txt"), kCorners); }),
+               ContainsSubstring("garbled_figure.txt:3: 'slow_1p08V_125C ecrl_chain.energy_fj 3.4l' is not CORNER NAME VALUE"));
+    CHECK_THAT(error_of([] { views::read_figures(views_case("two_words.txt"), kCorners); }),
+               ContainsSubstring("two_words.txt:2: "));
+    const std::string unknown = error_of([] { views::read_figures(views_case("unknown_corner.txt"), kCorners); });
+    CHECK_THAT(unknown, ContainsSubstring("unknown_corner.txt:3: corner nocorner has no library"));
+    CHECK_THAT(error_of([] { views::read_figures(views_case("given_twice.txt"), kCorners); }),
+               ContainsSubstring("given_twice.txt:3: ecrl_chain.energy_fj of typ_1p20V_25C is given again after line 1"));
+    const std::string missing = views_case("no_such_figures.txt");
+    CHECK_THAT(error_of([&] { views::read_figures(missing, kCorners); }), ContainsSubstring(missing + ": cannot open"));
+}
+
+TEST_CASE("numbers with three significant digits", "[views]") {
+    std::cout << "views: number formats\n";
+    CHECK(views::three_digits(72.9245) == "72.9");
+    CHECK(views::three_digits(1234) == "1230");
+    CHECK(views::three_digits(-1583.25) == "-1580");
+    CHECK(views::three_digits(0.0251748) == "0.0252");
+    CHECK(views::three_digits(9.996) == "10.0");
+    CHECK(views::three_digits(0) == "0");
+    CHECK(views::nanoseconds(0.0729245) == "0.073");
+    CHECK(views::nanoseconds(-1.58325) == "-1.583");
+    CHECK(views::nanoseconds(-0.0004) == "0.000");
+}
+
+TEST_CASE("the LEF size and the notes of a cell", "[views]") {
+    std::cout << "views: LEF size and Liberty notes\n";
+    const auto [width, height] = views::lef_size(views_case("vw_stage.lef"), "vw_stage");
+    CHECK(width == 1.92);
+    CHECK(height == 7.56);
+    CHECK_THAT(error_of([] { views::lef_size(views_case("no_size.lef"), "vw_stage"); }),
+               ContainsSubstring("no_size.lef:5: MACRO vw_stage has no SIZE"));
+    CHECK_THAT(error_of([] { views::lef_size(views_case("vw_stage.lef"), "vw_missing"); }),
+               ContainsSubstring("vw_stage.lef: no MACRO vw_missing"));
+    CHECK_THAT(error_of([] { views::lef_size(views_case("no_such.lef"), "vw_stage"); }), ContainsSubstring("no_such.lef: cannot open"));
+
+    const lib::Group library = lib::read_file(views_case("rise_first.lib"));
+    const std::vector<std::string> notes = views::cell_notes(stage_cell(library));
+    const std::vector<std::string> expected{
+        "PC to Y rise: from vector 4 (A=1 A_N=0 PC=0, Y=0 Y_N=0), slowest at 4 of 4 points",
+        "PC to Y fall: from vector 6 (A=0 A_N=0 PC=1, Y=1 Y_N=0), slowest at 4 of 4 points",
+    };
+    CHECK(notes == expected);
+}
+
+TEST_CASE("the datasheet of the small case", "[views]") {
+    std::cout << "views: datasheet of vw_stage\n";
+    const views::Figures figures = views::read_figures(views_case("figures.txt"), kCorners);
+    const std::string sheet = views::cell_datasheet(small_datasheet("vw_stage.toml", &figures));
+
+    // Title, note and summary come first, then the sections in order
+    CHECK(sheet.rfind("vw_stage\n========\n\n.. Generated by ed-views from ", 0) == 0);
+    CHECK_THAT(sheet, ContainsSubstring("; do not edit.\n\nvw_stage is a small dual-rail stage for the tests."));
+    std::size_t at = 0;
+    for (const char* part : {".. image:: vw_stage.svg", "\nPins\n", "\nFunction\n", "\nArea\n", "\nDelays\n",
+                             "\nSetup and hold\n", "\nLeakage\n", "\nEnergy\n", "\nStart states\n"}) {
+        INFO(part);
+        const std::size_t found = sheet.find(part, at);
+        REQUIRE(found != std::string::npos);
+        at = found;
+    }
+
+    // Numbers at the nominal point, ps, fF, pW and fJ, in rows read with single blanks
+    const std::string rows = squeezed(sheet);
+    CHECK_THAT(rows, ContainsSubstring("\nA_N input 1.20 1.20 complement rail of the input\n"));
+    CHECK_THAT(rows, ContainsSubstring("\nY output true rail of the output\n"));
+    CHECK_THAT(rows, ContainsSubstring("\nPC to Y rise 400 70.0 400 70.0\n"));
+    CHECK_THAT(rows, ContainsSubstring("\nPC to Y fall 80.0 50.0 80.0 50.0\n"));
+    CHECK_THAT(rows, ContainsSubstring("\nA hold after PC rises rise -250 -250\n"));
+    CHECK_THAT(rows, ContainsSubstring("\nA_N setup before PC falls rise 300 300\n"));
+    CHECK_THAT(rows, ContainsSubstring("\ntyp_1p20V_25C 12.5\n"));
+    CHECK_THAT(rows, ContainsSubstring("\ntyp_1p20V_25C Liberty, from VDD and VSS 1.10\n"));
+    CHECK_THAT(rows, ContainsSubstring("\nslow_1p08V_125C phase, through PC per cycle 3.41\n"));
+    CHECK_THAT(sheet, ContainsSubstring("The cell is 1.92 um by 7.56 um"));
+    CHECK_THAT(sheet, ContainsSubstring("   statetable (\"PC A A_N\", \"IQ\")\n     R H L : - : H\n"));
+    CHECK_THAT(sheet, ContainsSubstring("- PC to Y fall: from vector 6 (A=0 A_N=0 PC=1, Y=1 Y_N=0), slowest at 4 of 4 points\n"));
+}
+
+TEST_CASE("a datasheet without a summary, a pin description or a phase energy fails", "[views]") {
+    std::cout << "views: datasheet inputs that are missing\n";
+    const views::Figures figures = views::read_figures(views_case("figures.txt"), kCorners);
+    CHECK_THAT(error_of([&] { views::cell_datasheet(small_datasheet("no_summary.toml", &figures)); }),
+               ContainsSubstring("no_summary.toml:21: [model] has no summary"));
+    CHECK_THAT(error_of([&] { views::cell_datasheet(small_datasheet("no_description.toml", &figures)); }),
+               ContainsSubstring("no_description.toml:41: pins has no description of Y_N"));
+    CHECK_THAT(error_of([&] { views::cell_datasheet(small_datasheet("stray_description.toml", &figures)); }),
+               ContainsSubstring("stray_description.toml:46: pins describes VDD, which is no signal pin"));
+    CHECK_THAT(error_of([&] { views::cell_datasheet(small_datasheet("unknown_not_text.toml", &figures)); }),
+               ContainsSubstring("unknown is not text"));
+
+    // A corner without its phase energy, and no figures at all
+    const views::Figures typical_only = views::read_figures(views_case("typical_only.txt"), kCorners);
+    CHECK_THAT(error_of([&] { views::cell_datasheet(small_datasheet("vw_stage.toml", &typical_only)); }),
+               ContainsSubstring("typical_only.txt: no ecrl_chain.energy_fj for corner slow_1p08V_125C"));
+    CHECK_THAT(error_of([&] { views::cell_datasheet(small_datasheet("vw_stage.toml", nullptr)); }),
+               ContainsSubstring("needs a figures file"));
+
+    // A LEF without the size
+    views::DatasheetInput no_size = small_datasheet("vw_stage.toml", &figures);
+    no_size.lef_path = views_case("no_size.lef");
+    CHECK_THAT(error_of([&] { views::cell_datasheet(no_size); }), ContainsSubstring("no_size.lef:5: MACRO vw_stage has no SIZE"));
+}
