@@ -1,17 +1,21 @@
 # eddy-phase build
 CELLS := ed_ecrl_buf_x1
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+TYPICAL := typ_1p20V_25C
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 JOBS ?= $(shell nproc)
-PACKAGES := cmake g++ make pkg-config rsync libboost-graph-dev libtomlplusplus-dev nlohmann-json3-dev catch2
+PACKAGES := cmake g++ make pkg-config rsync bc patch libboost-graph-dev libtomlplusplus-dev nlohmann-json3-dev catch2
 
 BUILD := build
 TOOLS := $(BUILD)/cmake
 LAYOUT := $(TOOLS)/ed-layout
+CHAR := $(TOOLS)/ed-char
+VIEWS := $(TOOLS)/ed-views
 
-.PHONY: all packages tools cells views schematics unit signoff test bench review clean
+.PHONY: all packages tools layout-tool cells schematics extract lib figures views-built views unit checks signoff test bench residuals review clean
 
-all: cells schematics
+all: cells schematics lib views-built
 
 # Install the Debian packages that are missing
 packages:
@@ -27,32 +31,81 @@ tools: packages
 	cmake -S . -B $(TOOLS) -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build $(TOOLS) -j $(JOBS)
 
-# Draw, route and write every cell
-cells: tools
-	$(LAYOUT) --out $(BUILD) --site-lef $(BUILD)/lef/ed_site.lef $(CELLS:%=cells/%.toml)
+# Build ed-layout alone, which is all that a planted fault's copy needs to rebuild its cells
+layout-tool: packages
+	@if [ -f $(TOOLS)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(TOOLS)/CMakeCache.txt; then \
+	  echo "tools: the tree has moved, configuring afresh"; rm -rf $(TOOLS); fi
+	cmake -S . -B $(TOOLS) -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(TOOLS) -j $(JOBS) --target ed-layout
 
-# Refresh the committed views from the build; signoff's rebuilt check compares the two
-views: cells
-	cp $(BUILD)/lef/ed_site.lef $(CELLS:%=$(BUILD)/lef/%.lef) lef/
+# Draw, route and write every cell
+cells: layout-tool
+	$(LAYOUT) --out $(BUILD) --site-lef $(BUILD)/lef/ed_site.lef $(CELLS:%=cells/%.toml)
 
 schematics:
 	schematics/netlist.sh $(BUILD)/schematics
 
+# Extract the netlists that sign-off simulates
+extract: cells schematics
+	signoff extract signoff/ed.toml $(CELLS)
+
+# Run a step again only when its inputs have changed since its last run; the step's last line
+# records the new checksum
+CHAR_INPUTS := $(CHAR) cells/template.toml signoff/ed.toml signoff/ed.limits.toml $(CELLS:%=cells/%.toml) \
+  $(CELLS:%=$(BUILD)/extracted/%.spice)
+FIGURE_INPUTS := benches/ecrl_chain.sp benches/figures.sh signoff/ed.toml signoff/ed.limits.toml \
+  $(CELLS:%=$(BUILD)/extracted/%.spice)
+unchanged = [ -f $(1) ] && [ "$$(cat $(2) | sha256sum)" = "$$(cat $(1))" ]
+record = cat $(2) | sha256sum > $(1)
+
+# Characterise every cell at every corner
+lib: tools extract
+	@if $(call unchanged,$(BUILD)/lib/inputs.sha256,$(CHAR_INPUTS)); then echo "lib: inputs unchanged since the last run"; \
+	else rm -f $(BUILD)/lib/inputs.sha256 && $(CHAR) --jobs $(JOBS) --out $(BUILD)/lib $(CELLS:%=cells/%.toml) && \
+	  $(call record,$(BUILD)/lib/inputs.sha256,$(CHAR_INPUTS)); fi
+
+# Take the chain bench's figures for the datasheets
+figures: extract
+	@if $(call unchanged,$(BUILD)/figures.sha256,$(FIGURE_INPUTS)); then echo "figures: inputs unchanged since the last run"; \
+	else rm -f $(BUILD)/figures.sha256 && benches/figures.sh $(BUILD)/figures.txt $(CORNERS) && \
+	  $(call record,$(BUILD)/figures.sha256,$(FIGURE_INPUTS)); fi
+
+# Write the Verilog models and datasheets from the libraries just built
+views-built: lib figures
+	$(VIEWS) --typical $(TYPICAL) --lib-dir $(BUILD)/lib --template cells/template.toml --verilog-out $(BUILD)/verilog \
+	  --datasheet-out $(BUILD)/datasheets --figures $(BUILD)/figures.txt $(CELLS:%=cells/%.toml)
+	cp $(CELLS:%=$(BUILD)/svg/%.svg) $(BUILD)/datasheets/
+
+# Refresh the committed views from the build; signoff's rebuilt check compares the two
+views: all
+	cp $(BUILD)/lef/ed_site.lef $(CELLS:%=$(BUILD)/lef/%.lef) lef/
+	cp $(CORNERS:%=$(BUILD)/lib/ed_%.lib) lib/
+	cp $(CELLS:%=$(BUILD)/verilog/%.v) verilog/
+	cp $(CELLS:%=$(BUILD)/datasheets/%.rst) $(CELLS:%=$(BUILD)/datasheets/%.svg) doc/cells/
+
 unit: tools
-	cd $(TOOLS) && ctest --output-on-failure -j $(JOBS)
+	cd $(TOOLS) && ctest --output-on-failure -j $(JOBS) -L unit
+
+# Run the project's own checks on the built cells and views
+checks: all
+	cd $(TOOLS) && ctest --output-on-failure -j $(JOBS) -L built
 
 # The signoff run's last line decides: only SIGNOFF PASS is signed off
 signoff: all
 	signoff run signoff/ed.toml
 
-test: unit signoff
+test: unit checks signoff
 
-bench: tools
+bench: tools extract
 	tests/bench_layout.sh $(LAYOUT)
+	tests/bench_char.sh $(CHAR)
+
+# Print the residual study behind the library's thresholds
+residuals: extract
+	benches/residuals/run.sh
 
 # Run the second review's decks on the extracted buffer stage
-review: all
-	signoff extract signoff/ed.toml ed_ecrl_buf_x1
+review: extract
 	tests/review_cases.sh
 
 clean:

@@ -30,20 +30,30 @@ First review
    * - R2
      - A combinational model gives 0 on both rails from the second stage on.
      - wrong result
-     - The state-holding model of the architecture.
-     - Open, planned with the characterisation of ed_ecrl_buf_x1.
+     - The state-holding model: a statetable that takes the dual rail as PC rises, with
+       Y = IQ & PC and Y_N = !IQ & PC, and four-phase vectors for the logic check.
+     - signoff's logic check with the vectors of ``signoff/ed.toml`` at both corners, and the ctest
+       ``chain: Verilog and ngspice agree``, which runs three stages on three phases in Icarus
+       Verilog and in ngspice on the extracted netlist and compares the bits.
    * - R3
      - The kit's 20% and 80% thresholds are never crossed by ECRL outputs or by ed_pcg_n.
      - blocks releases 1 and 2
-     - Thresholds chosen from measured residuals, stated once in the template.
-     - Open, planned with the characterisation of ed_ecrl_buf_x1.
+     - Delays at 70% and slews between 55% and 85% of vdd, chosen from the residual study of
+       ``make residuals`` with a margin of 10% of vdd, and stated in ``doc/template.rst``.
+     - ``ed-char`` checks every run of its tables against the margin and stops at a miss, with the
+       unit test ``an edge must clear each threshold by the margin`` holding cases just past it at
+       each end. signoff's arcs check passes on ed_ecrl_buf_x1 at both corners. ed_pcg_n is open,
+       planned with that cell.
    * - R4
      - The lag of Y behind PC depends on the data history, beyond the skew target and the arcs
        tolerance.
      - wrong result
      - Two skew figures, and a stated start state for every PC arc. ed_ecrl_reg4 repeats one
        routed stage, as ``tests/cases/four_stage.toml`` already does.
-     - Open, planned with ed_ecrl_reg4 and the characterisation.
+     - ``ed-char`` takes each arc from every start state that the sign-off vectors show, the first
+       judged step of each, tabulates the slower history, and writes the states beside the tables
+       in the Liberty files and the datasheet. signoff's arcs check compares the same states. The
+       reg4 skew figures are open, planned with ed_ecrl_reg4.
    * - R5
      - Equation 4 turns negative for ed_pcg_n, whose domain runs at a lower swing.
      - wrong result
@@ -58,7 +68,10 @@ First review
      - Liberty energy from the supplies says that an ECRL stage costs nothing.
      - blocks release 1
      - Liberty follows signoff's definition, and the phase energy is a bench figure of its own.
-     - Open, planned with the ecrl_chain bench.
+     - The energy items of signoff's arcs check, the spec row ``ecrl_phase_energy`` from the
+       ``ecrl_chain`` bench, and the ctest ``energy measure: agrees with the closed form``, which
+       runs the bench's measure on a resistor and capacitor and compares it with the closed form,
+       with copies off by just past the tolerance and by a factor of 2 that must fail.
    * - R8
      - The CI budget did not close on two cores.
      - blocks every landing
@@ -105,9 +118,9 @@ the typical corner with ``make review``. The figures below are from that run.
        loads A gives 0.
      - The case holds. After a cycle that held Y at 1.20 V, Y rested at 0.20 V and Y_N at
        -0.27 V. In the next cycle, with both inputs low, Y rose to 1.20 V again.
-     - Still open, planned with the model of ed_ecrl_buf_x1: the Verilog state becomes unknown
-       when PC rises with A equal to A_N, 0 and 0 is legal only away from that edge, and the
-       datasheet states that domain B's data is invalid while domain A is gated.
+     - Fixed in ed_ecrl_buf_x1. Its statetable and its Verilog model store x when PC rises with A
+       equal to A_N, the last of its sign-off vectors shows that edge, and its datasheet says that
+       the data behind a gated domain is invalid until the domain has evaluated again.
    * - S4
      - A bench built from cells leaves out the routed wiring that gating disconnects, so the
        oscillator shift reads near 0% where the block would shift by several percent.

@@ -82,36 +82,73 @@ outputs. The router keeps Metal2 free over each input pad, so the block's router
 via on it from its own column. The phase pin is the Metal2 strap. VDD and VSS are the rails,
 labelled on each piece.
 
-Numbers
--------
-
-=============================  ========  ==========================================================
-Key                            Value     Meaning
-=============================  ========  ==========================================================
-template.site                  ed_site   the site name in the LEF
-template.height                7.56      cell height, two kit rows
-template.site_width            0.48      site width, equal to the Metal2 pitch
-template.rail_width            0.44      width of each Metal1 rail
-taps.activ_half_height         0.15      half height of each tap strip of Activ
-taps.psd_half_height           0.18      half height of pSD over each substrate tie
-wells.nwell_lower_edge         1.75      lower NWell edge, mirrored for the upper edge
-wells.nwell_side_overhang      0.24      NWell past each cell side
-wells.psd_lower_edge           1.76      lower edge of the PMOS pSD in the lower half
-wells.psd_upper_edge           3.60      upper edge of the PMOS pSD in the lower half
-wells.psd_side_overhang        0.07      pSD past each cell side
-devices.nmos_activ_bottom      0.48      lower edge of the NMOS diffusion in the lower half
-devices.pmos_activ_bottom      2.74      lower edge of the PMOS diffusion in the lower half
-devices.nmos_gate_row          4         Metal1 row of the NMOS gate pads
-devices.pmos_gate_row          6         Metal1 row of the PMOS gate pads
-devices.phase_row              7         Metal1 row where the phase reaches its strap
-devices.first_contact_column   1         column of the first diffusion contact
-grid.blocked_rows              [1, 8]    Metal1 rows beside the rails, mirrored in the upper half
-=============================  ========  ==========================================================
-
-Lengths are in microns and measured in the lower half. Rows and columns count grid pitches.
-
 Delay and slew thresholds
 -------------------------
 
-The library's thresholds and the range of its input-ramp index are chosen from the measured
-residuals when the cells are characterised, and they will be stated here once.
+An ECRL output never falls to 0 V with its phase. The output that was high follows PC down until
+its PMOS turns off and then floats at a residual, while the floating low output undershoots below
+0 V, and the next rise starts from one of the two. With the kit's 20% and 80% slew points a falling
+output would never reach the lower point. The library therefore measures every slew between 55%
+and 85% of vdd and every delay at 70%, on inputs and outputs alike, and states these points in the
+header of its Liberty files.
+
+The points come from a study of the residual on the extracted ed_ecrl_buf_x1. ``make residuals``
+simulates one stage at both corners with full phase ramps of 0.05 ns to 5 ns, 0.5 fF to 8 fF on
+each output, and a repeated and a toggled bit. Its run on this netlist found the worst residual
+at 0.367 V (30.6% of vdd) at the typical corner and 0.368 V (34.1%) at the slow corner, both with
+8 fF, and the deepest undershoot at -0.441 V. The residual grows with the load, so the last load
+of the tables bounds it. In the four-phase chain of the ``ecrl_chain`` bench, where each stage
+drives a real neighbour, ``signoff sim`` printed a residual of 0.418 V at the typical corner.
+
+Every characterised edge must clear both slew points by a margin of 10% of vdd. A rising output
+starts at 45% of vdd or lower and ends at 95% or higher, and a falling output does the reverse.
+``ed-char`` checks each run of its tables and stops at the first edge that misses; ``make lib``
+printed a least clearance of 15% of vdd at both corners. The same 45% and 95% are the levels that
+signoff's logic check reads as 0 and 1, set as ``levels`` in ``signoff/ed.toml``, and a unit test
+holds that file to this one.
+
+The tables index the phase's slew from 0.03 ns to 1.5 ns, which is a whole ramp of 0.1 ns to 5 ns,
+and the load from 0.5 fF to 8 fF, five points each. The setup and hold tables take the first and
+last slew of both pins. Datasheets and Verilog delays quote the nominal point, a 1.5 ns slew (the
+5 ns ramp of the 20 ns period) with 2 fF on the output.
+
+Numbers
+-------
+
+===============================  ======================================  ==============================================================
+Key                              Value                                   Meaning
+===============================  ======================================  ==============================================================
+template.site                    ed_site                                 the site name in the LEF
+template.height                  7.56                                    cell height, two kit rows
+template.site_width              0.48                                    site width, equal to the Metal2 pitch
+template.rail_width              0.44                                    width of each Metal1 rail
+taps.activ_half_height           0.15                                    half height of each tap strip of Activ
+taps.psd_half_height             0.18                                    half height of pSD over each substrate tie
+wells.nwell_lower_edge           1.75                                    lower NWell edge, mirrored for the upper edge
+wells.nwell_side_overhang        0.24                                    NWell past each cell side
+wells.psd_lower_edge             1.76                                    lower edge of the PMOS pSD in the lower half
+wells.psd_upper_edge             3.60                                    upper edge of the PMOS pSD in the lower half
+wells.psd_side_overhang          0.07                                    pSD past each cell side
+devices.nmos_activ_bottom        0.48                                    lower edge of the NMOS diffusion in the lower half
+devices.pmos_activ_bottom        2.74                                    lower edge of the PMOS diffusion in the lower half
+devices.nmos_gate_row            4                                       Metal1 row of the NMOS gate pads
+devices.pmos_gate_row            6                                       Metal1 row of the PMOS gate pads
+devices.phase_row                7                                       Metal1 row where the phase reaches its strap
+devices.first_contact_column     1                                       column of the first diffusion contact
+grid.blocked_rows                [1, 8]                                  Metal1 rows beside the rails, mirrored in the upper half
+liberty.delay_threshold_pct      70                                      delay point of every edge, in percent of vdd
+liberty.slew_lower_pct           55                                      lower slew point, in percent of vdd
+liberty.slew_upper_pct           85                                      upper slew point, in percent of vdd
+liberty.margin_pct               10                                      least clearance of each slew point by every characterised edge
+liberty.slews_ns                 [0.03, 0.15, 0.45, 0.9, 1.5]            slew index of the delay and energy tables
+liberty.loads_pf                 [0.0005, 0.001, 0.002, 0.004, 0.008]    load index of the delay and energy tables
+liberty.constraint_slews_ns      [0.03, 1.5]                             both indices of the setup and hold tables
+liberty.walk_load_pf             0.002                                   load on each output while the sign-off vectors run
+liberty.walk_slew_ns             0.05                                    least slew of the edges that lead up to a measurement
+liberty.push_out_pct             10                                      growth of the delay that sets a setup or hold
+liberty.nominal_slew_ns          1.5                                     slew that datasheets and Verilog delays quote
+liberty.nominal_load_pf          0.002                                   load that datasheets and Verilog delays quote
+===============================  ======================================  ==============================================================
+
+Lengths are in microns and measured in the lower half. Rows and columns count grid pitches. Times are
+in ns and loads in pF.

@@ -1,0 +1,94 @@
+* ECRL four-phase chain
+* Five ed_ecrl_buf_x1 stages on phases 1, 2, 3, 0 and 1 at T = 20 ns, each interval 5 ns long.
+* An ideal dual-rail source on phase 0 feeds stage 1, and stage 5 loads stage 4 as a neighbour
+* would. Every stage has its own phase source, so that the energy of stage 2 is measured alone.
+* Bits 0 and 1 fill the chain, and bits 2 to 9 are judged at stages 1 to 4.
+.param vdd=1.2
+.csparam vdd={vdd}
+
+vsupply vdd 0 {vdd}
+
+* Phase k starts its evaluate ramp at k times 5 ns
+vpc1 pc1 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0) td=5n r=0
+vpc2 pc2 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0) td=10n r=0
+vpc3 pc3 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0) td=15n r=0
+vpc4 pc4 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0) td=0 r=0
+vpc5 pc5 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0) td=5n r=0
+
+* Bits 1 1 0 0 1 0 1 1 0 0 in four-phase form on phase 0, one a cycle
+va y0 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0 25n {vdd} 30n {vdd} 35n 0
++ 80n 0 85n {vdd} 90n {vdd} 95n 0 120n 0 125n {vdd} 130n {vdd} 135n 0
++ 140n 0 145n {vdd} 150n {vdd} 155n 0)
+van y0_n 0 pwl(0 0 40n 0 45n {vdd} 50n {vdd} 55n 0 60n 0 65n {vdd} 70n {vdd} 75n 0
++ 100n 0 105n {vdd} 110n {vdd} 115n 0 160n 0 165n {vdd} 170n {vdd} 175n 0
++ 180n 0 185n {vdd} 190n {vdd} 195n 0)
+
+x1 y0 y0_n pc1 y1 y1_n vdd 0 ed_ecrl_buf_x1
+x2 y1 y1_n pc2 y2 y2_n vdd 0 ed_ecrl_buf_x1
+x3 y2 y2_n pc3 y3 y3_n vdd 0 ed_ecrl_buf_x1
+x4 y3 y3_n pc4 y4 y4_n vdd 0 ed_ecrl_buf_x1
+x5 y4 y4_n pc5 y5 y5_n vdd 0 ed_ecrl_buf_x1
+
+.tran 10p 220n
+
+* Net energy from the phase of stage 2 over bits 2 to 9, per cycle. A source that delivers
+* power carries a negative current in ngspice, hence the sign.
+.meas tran phase_energy integ par('-v(pc2)*i(vpc2)') from=50n to=210n
+.meas tran energy_fj param='phase_energy/8*1e15'
+
+.control
+run
+
+* Resample the data nodes on the transient step, so that a time maps to an index
+linearize y0 y1 y1_n y2 y2_n y3 y3_n y4 y4_n
+let step = time[1] - time[0]
+if time[length(time) - 1] lt 210n
+  echo "error: the transient stopped before 210 ns"
+  quit 1
+end
+
+let high = 1e3
+let residual = -1e3
+let bit = 2
+while bit lt 10
+
+  * Read the bit from the source in its hold. Comparisons are written gt and lt, since a
+  * bare > or < redirects a control line.
+  let one = v(y0)[floor((bit*20n + 7.5n)/step + 0.5)] gt vdd/2
+
+  foreach stage 1 2 3 4
+    * Find the start of evaluate and the end of hold of this stage
+    let evaluate = floor((bit*20n + $stage*5n)/step + 0.5)
+    let hold_end = evaluate + floor(10n/step + 0.5)
+
+    * Take the rail that carries the 1 at the end of hold
+    if one
+      let level = v(y$stage)[hold_end]
+    else
+      let level = v(y{$stage}_n)[hold_end]
+    end
+    if level lt high
+      let high = level
+    end
+
+    * Take both rails as evaluate starts, while PC is low and both should be low. A rail that
+    * repeats its bit starts from the residual that its last recover left.
+    let rest = v(y$stage)[evaluate]
+    let other = v(y{$stage}_n)[evaluate]
+    if other gt rest
+      let rest = other
+    end
+    if rest gt residual
+      let residual = rest
+    end
+  end
+
+  let bit = bit + 1
+end
+
+let high_pct = 100*high/vdd
+let residual_v = residual
+print high_pct residual_v
+quit
+.endc
+.end

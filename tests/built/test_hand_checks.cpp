@@ -1,0 +1,159 @@
+// Hand-written simulations against the committed typical Liberty
+#include <catch2/catch_test_macros.hpp>
+
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <algorithm>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+
+#include "liberty/liberty.hpp"
+#include "spice/spice.hpp"
+
+namespace {
+
+const std::string kSource = ED_SOURCE_DIR;
+const std::string kCell = "ed_ecrl_buf_x1";
+
+std::string pdk_root() {
+    const char* root = std::getenv("PDK_ROOT");
+    return root && *root ? root : "/opt/pdk";
+}
+
+std::string read_text(const std::string& path) {
+    std::ifstream in(path);
+    REQUIRE(in.good());
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+// Runs a deck of tests/cases/hand at the typical corner on the extracted cell, with each
+// placeholder word replaced, and returns what it printed
+std::map<std::string, double> run_hand(const std::string& name, const std::string& placeholder = "", const std::string& value = "") {
+    std::string body = read_text(kSource + "/tests/cases/hand/" + name + ".sp");
+    if (!placeholder.empty()) body.replace(body.find(placeholder), placeholder.size(), value);
+    const std::string netlist = kSource + "/build/extracted/" + kCell + ".spice";
+    REQUIRE(std::ifstream(netlist).good());
+    const ed::spice::Corner typical{"typ_1p20V_25C", "tt", 1.2, 25};
+    const std::string deck = "* hand check " + name + "\n" + ed::spice::model_lines(typical, pdk_root()) + ".include \"" + netlist + "\"\n" + body;
+    const std::string folder = kSource + "/build/hand/" + name + (value.empty() ? "" : "-" + value.substr(value.find('=') + 1));
+    return ed::spice::printed_values(ed::spice::run(folder, deck, pdk_root()), folder + "/deck.sp");
+}
+
+// The library of the typical corner as committed
+const ed::liberty::Group& typical_library() {
+    static const ed::liberty::Group library = ed::liberty::read_file(kSource + "/lib/ed_typ_1p20V_25C.lib");
+    return library;
+}
+
+// A table of the cell's pin, from the timing group of the related pin and type, at grid point (i, j)
+double table_entry(const std::string& pin, const std::string& type, const std::string& table, std::size_t i, std::size_t j,
+                   double slew_ns, double load_pf) {
+    const ed::liberty::Group* cell = typical_library().find("cell", kCell);
+    REQUIRE(cell);
+    const ed::liberty::Group* owner = cell->find("pin", pin);
+    REQUIRE(owner);
+    for (const ed::liberty::Group* timing : owner->all("timing")) {
+        if (timing->attribute("related_pin") != "PC" || timing->attribute("timing_type") != type) continue;
+        const ed::liberty::Group* group = timing->find(table);
+        REQUIRE(group);
+        const ed::liberty::Table found = ed::liberty::table_of(typical_library(), *group);
+        REQUIRE(std::fabs(found.index_1.at(i) - slew_ns) < 1e-9);
+        REQUIRE(std::fabs(found.index_2.at(j) - load_pf) < 1e-12);
+        return found.at(i, j);
+    }
+    FAIL("no " + type + " timing from PC on " + pin);
+    return 0;
+}
+
+bool within(double measured, double stated, double share) { return std::fabs(measured - stated) <= share * std::fabs(measured); }
+
+}  // namespace
+
+TEST_CASE("hand check: PC to Y rise and fall agree with the typical Liberty", "[hand]") {
+    std::cout << "hand: PC to Y at 0.45 ns and 2 fF, typical corner" << std::endl;
+    const double rise_table = table_entry("Y", "rising_edge", "cell_rise", 2, 2, 0.45, 0.002);
+    const double fall_table = table_entry("Y", "combinational", "cell_fall", 2, 2, 0.45, 0.002);
+    const double rise_slew_table = table_entry("Y", "rising_edge", "rise_transition", 2, 2, 0.45, 0.002);
+
+    // Simulate both edges by hand
+    const auto rise = run_hand("pc_to_y_rise");
+    const auto fall = run_hand("pc_to_y_fall");
+    const double rise_ns = rise.at("delay") * 1e9, fall_ns = fall.at("delay") * 1e9, slew_ns = rise.at("slew") * 1e9;
+    std::cout << "hand: rise " << rise_ns << " ns against " << rise_table << ", fall " << fall_ns << " ns against " << fall_table
+              << ", rise slew " << slew_ns << " ns against " << rise_slew_table << std::endl;
+
+    // Compare within 3%, and make sure that swapped edges would not pass
+    CHECK(within(rise_ns, rise_table, 0.03));
+    CHECK(within(fall_ns, fall_table, 0.03));
+    CHECK(within(slew_ns, rise_slew_table, 0.03));
+    CHECK_FALSE(within(rise_ns, fall_table, 0.5));
+    CHECK_FALSE(within(fall_ns, rise_table, 0.5));
+}
+
+namespace {
+
+// Checks one constraint table of A at 1.5 ns slews by hand: the cell stores with a step of margin
+// and at the table's value, and fails when the data edge comes 30% or 0.1 ns short of it. The
+// delay grows slowly near the limit and steeply past it.
+void check_constraint(const std::string& type, const std::string& table, const std::string& deck) {
+    const ed::liberty::Group* cell = typical_library().find("cell", kCell);
+    REQUIRE(cell);
+    double limit_ns = NAN;
+    for (const ed::liberty::Group* timing : cell->find("pin", "A")->all("timing"))
+        if (timing->attribute("timing_type") == type) {
+            const ed::liberty::Table found = ed::liberty::table_of(typical_library(), *timing->find(table));
+            REQUIRE(std::fabs(found.index_1.back() - 1.5) < 1e-9);
+            REQUIRE(std::fabs(found.index_2.back() - 1.5) < 1e-9);
+            limit_ns = found.at(found.index_1.size() - 1, found.index_2.size() - 1);
+        }
+    REQUIRE(std::isfinite(limit_ns));
+
+    // Run with a step of margin, at the limit, and short of it
+    const auto gap = [](double ns) {
+        std::ostringstream text;
+        text << "gap=" << ns << "n";
+        return text.str();
+    };
+    const double short_ns = limit_ns - std::max(0.3 * std::fabs(limit_ns), 0.1);
+    const auto reference = run_hand(deck, "gap=GAP", gap(5));
+    const auto at_limit = run_hand(deck, "gap=GAP", gap(limit_ns));
+    const double most = 1.1 * reference.at("delay") + 2e-12;
+    std::cout << "hand: " << type << " " << limit_ns << " ns; delay " << reference.at("delay") * 1e9 << " ns with a step of margin, "
+              << at_limit.at("delay") * 1e9 << " ns at the limit" << std::endl;
+
+    // Check the stored level and the push-out of each
+    const auto stores = [&](const std::map<std::string, double>& run) {
+        return run.at("y_end") >= 0.95 * 1.2 && run.at("y_n_end") <= 0.45 * 1.2 && run.at("delay") <= most;
+    };
+    CHECK(stores(reference));
+    CHECK(stores(at_limit));
+
+    // Take a delay measure that finds no rise of Y as a value lost, and any other fault as a failure
+    try {
+        const auto short_of = run_hand(deck, "gap=GAP", gap(short_ns));
+        std::cout << "hand: delay " << short_of.at("delay") * 1e9 << " ns at " << short_ns << " ns" << std::endl;
+        CHECK_FALSE(stores(short_of));
+    } catch (const ed::spice::SpiceError& error) {
+        const std::string text = error.what();
+        std::cout << "hand: Y does not rise at " << short_ns << " ns" << std::endl;
+        CHECK(text.find("measure  delay") != std::string::npos);
+        CHECK(text.find("out of interval") != std::string::npos);
+    }
+}
+
+}  // namespace
+
+TEST_CASE("hand check: A stores at its Liberty setup and not well short of it", "[hand]") {
+    std::cout << "hand: setup of A at 1.5 ns slews, typical corner" << std::endl;
+    check_constraint("setup_rising", "rise_constraint", "setup_a");
+}
+
+TEST_CASE("hand check: A stores at its Liberty hold and not well short of it", "[hand]") {
+    std::cout << "hand: hold of A at 1.5 ns slews, typical corner" << std::endl;
+    check_constraint("hold_rising", "fall_constraint", "hold_a");
+}

@@ -2,7 +2,7 @@
 
 eddy-phase is a library of ECRL storage cells and power-clock gating switches for the IHP SG13G2 kit, built on its 1.2 V lv devices. The cells are double-height row cells on a 0.48 um by 7.56 um site. You place them in ordinary sg13g2_stdcell rows with OpenROAD and simulate them in ngspice with the kit's models.
 
-Every cell is written as a symbolic source in `cells/`. The project's own C++ tools draw its devices, route it over Metal1 and Metal2, and write its GDS, LEF and a picture. The schematics in `schematics/` are drawn apart from the layout, and sign-off compares the two.
+Every cell is written as a symbolic source in `cells/`. The project's own C++ tools draw its devices, route it over Metal1 and Metal2, and write its GDS, LEF and a picture. The schematics in `schematics/` are drawn apart from the layout, and sign-off compares the two. `ed-char` then characterises the netlist that `signoff extract` takes from the layout, at the typical and the slow corner, and `ed-views` writes the Verilog model and the datasheet from the Liberty files.
 
 ## The two commands
 
@@ -10,10 +10,12 @@ On a fresh machine, these two commands do all the set-up.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Debian packages that are missing, builds the tools, draws and routes every cell, and netlists the schematics |
-| `make test` | runs the unit tests, rebuilds every cell, and runs `signoff run signoff/ed.toml` |
+| `make` | installs the Debian packages that are missing, builds the tools, draws and routes every cell, netlists the schematics, extracts and characterises the cells, and writes their Verilog models and datasheets |
+| `make test` | runs the unit tests, rebuilds every cell and view, runs the project's checks of the views, and runs `signoff run signoff/ed.toml` |
 
-The views land in `build/`: `build/gds`, `build/lef` and `build/svg` for each cell, and `build/schematics` for the netlists. The committed LEF files in `lef/` are generated. After a change to a cell or to the template, run `make views` and commit what it copies into `lef/`. Sign-off checks that the committed views equal the ones just built.
+The views land in `build/`: `build/gds`, `build/lef` and `build/svg` for each cell, `build/schematics` for the netlists, `build/extracted` for the netlists that sign-off simulates, `build/lib` for one Liberty file a corner, and `build/verilog` and `build/datasheets`. The committed LEF, Liberty, Verilog and datasheet files in `lef/`, `lib/`, `verilog/` and `doc/cells/` are generated. After a change to a cell, to the template or to the characterisation, run `make views` and commit what it copies. Sign-off checks that the committed views equal the ones just built.
+
+Characterisation skips its work when its inputs are unchanged since the last run, and so does the chain bench that gives the datasheets their phase energy. `make lib` prints the time of each corner.
 
 ## Sign-off
 
@@ -23,9 +25,11 @@ The specification part of the configuration, `signoff/ed.limits.toml`, is a lock
 
 ## Cells
 
-| Cell | Function | Ports | Size | Status |
+| Cell | Function | Ports | Size | Views |
 |---|---|---|---|---|
-| ed_ecrl_buf_x1 | one dual-rail ECRL pipeline stage | A, A_N, PC, Y, Y_N, VDD, VSS | 2.40 um by 7.56 um, 5 sites | layout signed off; no Liberty or Verilog yet |
+| ed_ecrl_buf_x1 | one dual-rail ECRL pipeline stage | A, A_N, PC, Y, Y_N, VDD, VSS | 2.40 um by 7.56 um, 5 sites | GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_ecrl_buf_x1.rst) |
+
+The Liberty files use their own delay and slew thresholds, 70% for delays and 55% to 85% for slews, because an ECRL output never falls below its residual. `doc/template.rst` states them with the study behind them.
 
 The other cells of the plan are on the list of open items.
 
@@ -33,7 +37,7 @@ The other cells of the plan are on the list of open items.
 
 The build uses these Debian packages, and `make` installs any that are missing: cmake, g++, make, pkg-config, rsync, bc, patch, libboost-graph-dev, libtomlplusplus-dev, nlohmann-json3-dev and catch2. Every package that the plan names is served by Debian, so none stands in for another.
 
-The machine image provides the kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, Magic, netgen, KLayout, ngspice and `signoff`. The tools read the kit's layer map, DRC rule table and LEF files from there, and no rule value is written into the sources.
+The machine image provides the kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, Magic, netgen, KLayout, ngspice, Icarus Verilog and `signoff`. The tools read the kit's layer map, DRC rule table and LEF files from there, and no rule value is written into the sources.
 
 ## Folders
 
@@ -41,19 +45,23 @@ The machine image provides the kit under `$PDK_ROOT` (default `/opt/pdk`), xsche
 |---|---|
 | `cells/` | symbolic cell sources and the template, `template.toml` |
 | `schematics/` | xschem schematics and symbols, and `netlist.sh` |
-| `src/` | the C++ library: kit reader, symbolic reader, drawer, router, GDS, LEF and SVG writers |
-| `tools/` | the programs, so far `ed-layout` |
+| `src/` | the C++ library: kit reader, symbolic reader, drawer, router, GDS, LEF and SVG writers, ngspice runner, characteriser, Liberty reader and writer, Verilog and datasheet writers |
+| `tools/` | the programs `ed-layout`, `ed-char` and `ed-views` |
+| `benches/` | ngspice benches: the `ecrl_chain` bench of the specification, the residual study, and the script that takes the chain's figures |
 | `signoff/` | `ed.toml`, the locked `ed.limits.toml` and `pending` |
-| `lef/` | committed LEF views, generated |
-| `doc/` | the template and the design review |
-| `tests/` | unit tests, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted by sign-off |
+| `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, generated |
+| `doc/` | the template, the design review, and the cell datasheets in `doc/cells/`, generated |
+| `tests/` | unit tests, checks of the built views in `built/`, the three-stage chain in `chain/`, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted by sign-off |
 
 ## Other targets
 
 | Target | What it does |
 |---|---|
-| `make views` | copies the LEF views just built into `lef/` |
-| `make bench` | prints how long `ed-layout` takes for each cell and for the four-stage case |
+| `make views` | copies the views just built into `lef/`, `lib/`, `verilog/` and `doc/cells/` |
+| `make lib` | extracts the cells and characterises them at every corner |
+| `make checks` | runs the project's checks of the built views: hand-written simulations of one delay and one setup against the typical Liberty, and the three-stage chain in Verilog and ngspice |
+| `make residuals` | prints the residual study behind the library's thresholds |
+| `make bench` | prints how long `ed-layout` takes for each cell and for the four-stage case, and how long `ed-char` takes for each cell at both corners |
 | `make review` | extracts ed_ecrl_buf_x1 with `signoff extract` and runs the decks of the second review's cases on it |
 | `make unit` | runs the unit tests alone |
 | `make clean` | removes `build/` |
