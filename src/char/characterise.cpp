@@ -122,8 +122,8 @@ private:
     }
 
     double supply_volts(const std::string& name) const {
-        const std::string upper_name = lower(name);
-        return upper_name.rfind("vdd", 0) == 0 || upper_name.rfind("vcc", 0) == 0 ? vdd_ : 0.0;
+        const std::string lowered = lower(name);
+        return lowered.rfind("vdd", 0) == 0 || lowered.rfind("vcc", 0) == 0 ? vdd_ : 0.0;
     }
 
     int level_of(const std::string& pin, double volts) const {

@@ -1,4 +1,4 @@
-// Hand-written simulations against the committed typical Liberty
+// Second simulations against the committed typical Liberty
 #include <catch2/catch_test_macros.hpp>
 
 #include <cmath>
@@ -31,16 +31,16 @@ std::string read_text(const std::string& path) {
     return text.str();
 }
 
-// Runs a deck of tests/cases/hand at the typical corner on the extracted cell, with each
+// Runs a deck of tests/cases/second at the typical corner on the extracted cell, with each
 // placeholder word replaced, and returns what it printed
 std::map<std::string, double> run_hand(const std::string& name, const std::string& placeholder = "", const std::string& value = "") {
-    std::string body = read_text(kSource + "/tests/cases/hand/" + name + ".sp");
+    std::string body = read_text(kSource + "/tests/cases/second/" + name + ".sp");
     if (!placeholder.empty()) body.replace(body.find(placeholder), placeholder.size(), value);
     const std::string netlist = kSource + "/build/extracted/" + kCell + ".spice";
     REQUIRE(std::ifstream(netlist).good());
     const ed::spice::Corner typical{"typ_1p20V_25C", "tt", 1.2, 25};
-    const std::string deck = "* hand check " + name + "\n" + ed::spice::model_lines(typical, pdk_root()) + ".include \"" + netlist + "\"\n" + body;
-    const std::string folder = kSource + "/build/hand/" + name + (value.empty() ? "" : "-" + value.substr(value.find('=') + 1));
+    const std::string deck = "* second simulation " + name + "\n" + ed::spice::model_lines(typical, pdk_root()) + ".include \"" + netlist + "\"\n" + body;
+    const std::string folder = kSource + "/build/second/" + name + (value.empty() ? "" : "-" + value.substr(value.find('=') + 1));
     return ed::spice::printed_values(ed::spice::run(folder, deck, pdk_root()), folder + "/deck.sp");
 }
 
@@ -74,17 +74,17 @@ bool within(double measured, double stated, double share) { return std::fabs(mea
 
 }  // namespace
 
-TEST_CASE("hand check: PC to Y rise and fall agree with the typical Liberty", "[hand]") {
-    std::cout << "hand: PC to Y at 0.45 ns and 2 fF, typical corner" << std::endl;
+TEST_CASE("second simulation: PC to Y rise and fall agree with the typical Liberty", "[hand]") {
+    std::cout << "second: PC to Y at 0.45 ns and 2 fF, typical corner" << std::endl;
     const double rise_table = table_entry("Y", "rising_edge", "cell_rise", 2, 2, 0.45, 0.002);
     const double fall_table = table_entry("Y", "combinational", "cell_fall", 2, 2, 0.45, 0.002);
     const double rise_slew_table = table_entry("Y", "rising_edge", "rise_transition", 2, 2, 0.45, 0.002);
 
-    // Simulate both edges by hand
+    // Simulate both edges from the decks
     const auto rise = run_hand("pc_to_y_rise");
     const auto fall = run_hand("pc_to_y_fall");
     const double rise_ns = rise.at("delay") * 1e9, fall_ns = fall.at("delay") * 1e9, slew_ns = rise.at("slew") * 1e9;
-    std::cout << "hand: rise " << rise_ns << " ns against " << rise_table << ", fall " << fall_ns << " ns against " << fall_table
+    std::cout << "second: rise " << rise_ns << " ns against " << rise_table << ", fall " << fall_ns << " ns against " << fall_table
               << ", rise slew " << slew_ns << " ns against " << rise_slew_table << std::endl;
 
     // Compare within 3%, and make sure that swapped edges would not pass
@@ -97,7 +97,7 @@ TEST_CASE("hand check: PC to Y rise and fall agree with the typical Liberty", "[
 
 namespace {
 
-// Checks one constraint table of A at 1.5 ns slews by hand: the cell stores with a step of margin
+// Checks one constraint table of A at 1.5 ns slews with a deck: the cell stores with a step of margin
 // and at the table's value, and fails when the data edge comes 30% or 0.1 ns short of it. The
 // delay grows slowly near the limit and steeply past it.
 void check_constraint(const std::string& type, const std::string& table, const std::string& deck) {
@@ -123,7 +123,7 @@ void check_constraint(const std::string& type, const std::string& table, const s
     const auto reference = run_hand(deck, "gap=GAP", gap(5));
     const auto at_limit = run_hand(deck, "gap=GAP", gap(limit_ns));
     const double most = 1.1 * reference.at("delay") + 2e-12;
-    std::cout << "hand: " << type << " " << limit_ns << " ns; delay " << reference.at("delay") * 1e9 << " ns with a step of margin, "
+    std::cout << "second: " << type << " " << limit_ns << " ns; delay " << reference.at("delay") * 1e9 << " ns with a step of margin, "
               << at_limit.at("delay") * 1e9 << " ns at the limit" << std::endl;
 
     // Check the stored level and the push-out of each
@@ -136,11 +136,11 @@ void check_constraint(const std::string& type, const std::string& table, const s
     // Take a delay measure that finds no rise of Y as a value lost, and any other fault as a failure
     try {
         const auto short_of = run_hand(deck, "gap=GAP", gap(short_ns));
-        std::cout << "hand: delay " << short_of.at("delay") * 1e9 << " ns at " << short_ns << " ns" << std::endl;
+        std::cout << "second: delay " << short_of.at("delay") * 1e9 << " ns at " << short_ns << " ns" << std::endl;
         CHECK_FALSE(stores(short_of));
     } catch (const ed::spice::SpiceError& error) {
         const std::string text = error.what();
-        std::cout << "hand: Y does not rise at " << short_ns << " ns" << std::endl;
+        std::cout << "second: Y does not rise at " << short_ns << " ns" << std::endl;
         CHECK(text.find("measure  delay") != std::string::npos);
         CHECK(text.find("out of interval") != std::string::npos);
     }
@@ -148,12 +148,12 @@ void check_constraint(const std::string& type, const std::string& table, const s
 
 }  // namespace
 
-TEST_CASE("hand check: A stores at its Liberty setup and not well short of it", "[hand]") {
-    std::cout << "hand: setup of A at 1.5 ns slews, typical corner" << std::endl;
+TEST_CASE("second simulation: A stores at its Liberty setup and not well short of it", "[hand]") {
+    std::cout << "second: setup of A at 1.5 ns slews, typical corner" << std::endl;
     check_constraint("setup_rising", "rise_constraint", "setup_a");
 }
 
-TEST_CASE("hand check: A stores at its Liberty hold and not well short of it", "[hand]") {
-    std::cout << "hand: hold of A at 1.5 ns slews, typical corner" << std::endl;
+TEST_CASE("second simulation: A stores at its Liberty hold and not well short of it", "[hand]") {
+    std::cout << "second: hold of A at 1.5 ns slews, typical corner" << std::endl;
     check_constraint("hold_rising", "fall_constraint", "hold_a");
 }

@@ -1,4 +1,4 @@
-* Setup of A before PC rises, ed_ecrl_buf_x1, written by hand
+* Setup of A before PC rises, ed_ecrl_buf_x1, written apart from ed-char
 * The vectors of signoff/ed.toml up to vector 3 run one 5 ns step apart with 50 ps edges, as in
 * the delay decks. Then A and PC rise, each with a slew of 1.5 ns (a 5 ns ramp), and PC crosses
 * 70% a gap after A does. The check writes the gap into the first .param line and adds the

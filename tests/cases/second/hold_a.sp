@@ -1,4 +1,4 @@
-* Hold of A after PC rises, ed_ecrl_buf_x1, written by hand
+* Hold of A after PC rises, ed_ecrl_buf_x1, written apart from ed-char
 * The vectors of signoff/ed.toml up to vector 4 run one 5 ns step apart with 50 ps edges, as in
 * the delay decks, and leave A high. Then PC rises and A falls, each with a slew of 1.5 ns (a 5 ns
 * ramp), and A crosses 70% a gap after PC does. The check writes the gap into the first .param

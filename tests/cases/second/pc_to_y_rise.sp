@@ -1,4 +1,4 @@
-* PC to Y rise of ed_ecrl_buf_x1, written by hand
+* PC to Y rise of ed_ecrl_buf_x1, written apart from ed-char
 * The vectors of signoff/ed.toml up to vector 4 run one 5 ns step apart with 50 ps edges. Edges
 * are straight ramps that take 50 ps from 55% to 85%, so 166.7 ps in all, and cross 70% on the
 * step. Then PC rises with a slew of 0.45 ns (a 1.5 ns ramp) that crosses 70% at 26.5 ns. Both

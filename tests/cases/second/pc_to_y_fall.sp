@@ -1,4 +1,4 @@
-* PC to Y fall of ed_ecrl_buf_x1, written by hand
+* PC to Y fall of ed_ecrl_buf_x1, written apart from ed-char
 * The vectors of signoff/ed.toml up to vector 6 run one 5 ns step apart with 50 ps edges, as in
 * the rise deck, and leave Y high with both inputs low. Then PC falls with a slew of 0.45 ns (a
 * 1.5 ns ramp) that crosses 70% at 36.5 ns. Both outputs carry 2 fF.

@@ -59,7 +59,7 @@ The machine image provides the kit under `$PDK_ROOT` (default `/opt/pdk`), xsche
 |---|---|
 | `make views` | copies the views just built into `lef/`, `lib/`, `verilog/` and `doc/cells/` |
 | `make lib` | extracts the cells and characterises them at every corner |
-| `make checks` | runs the project's checks of the built views: hand-written simulations of one delay and one setup against the typical Liberty, and the three-stage chain in Verilog and ngspice |
+| `make checks` | runs the project's checks of the built views: simulations written apart from ed-char of one delay, one setup and one hold against the typical Liberty, and the three-stage chain in Verilog and ngspice |
 | `make residuals` | prints the residual study behind the library's thresholds |
 | `make bench` | prints how long `ed-layout` takes for each cell and for the four-stage case, and how long `ed-char` takes for each cell at both corners |
 | `make review` | extracts ed_ecrl_buf_x1 with `signoff extract` and runs the decks of the second review's cases on it |
