@@ -7,6 +7,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+source benches/kit.sh
 
 netlist=${RESIDUAL_NETLIST:-build/extracted/ed_ecrl_buf_x1.spice}
 runs=${RESIDUAL_RUNS:-build/residuals}
@@ -28,14 +29,7 @@ fail() {
 
 [ -f "$netlist" ] || fail "$netlist is missing; run signoff extract signoff/ed.toml ed_ecrl_buf_x1 first"
 
-# Read a corner's process, vdd or temp from the locked limits
-corner_value() {
-    awk -v corner="$1" -v key="$2" '
-        /^\[/ { inside = 0 }
-        $1 == "name" && $3 == "\"" corner "\"" { inside = 1 }
-        inside && $1 == key { gsub(/"/, "", $3); print $3; exit }
-    ' signoff/ed.limits.toml
-}
+# Read each corner's process, vdd and temp from the locked limits
 declare -A process vdd temp
 for corner in "${corners[@]}"; do
     process[$corner]=$(corner_value "$corner" process)
@@ -76,13 +70,7 @@ for point in "${points[@]}"; do
     mkdir -p "$folder"
     cp benches/residuals/stage.sp "$folder/deck.sp"
     cp "$netlist" "$folder/ed_ecrl_buf_x1.spice"
-    ln -s "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib" "$folder/cornerMOSlv.lib"
-    {
-        echo "set num_threads=1"
-        for file in "$PDK_ROOT"/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do
-            echo "osdi '$file'"
-        done
-    } > "$folder/.spiceinit"
+    kit_folder "$folder"
     previous=$([ "$history" = repeated ] && echo 1 || echo 0)
     printf '* %s\n.lib cornerMOSlv.lib mos_%s\n.temp %s\n.param vdd=%s ramp=%sn load=%sf previous=%s\n' \
         "$point" "${process[$corner]}" "${temp[$corner]}" "${vdd[$corner]}" "$ramp" "$load" "$previous" > "$folder/point.spice"

@@ -131,6 +131,7 @@ private:
         return volts <= low ? 0 : volts >= high ? 1 : -1;
     }
 
+    std::string header(const std::string& title) const;
     Schedule schedule(const Plan& plan) const;
     std::string deck(const Plan& plan, const Schedule& times, bool fine, int points, const std::string& title) const;
     spice::Waves simulate(const Plan& plan, bool fine, int points, const std::string& label, Schedule& times) const;
@@ -187,18 +188,24 @@ Schedule Characteriser::schedule(const Plan& plan) const {
     return times;
 }
 
-std::string Characteriser::deck(const Plan& plan, const Schedule& times, bool fine, int points, const std::string& title) const {
+std::string Characteriser::header(const std::string& title) const {
     std::ostringstream out;
     out << "* ed-char " << job_.model.name << " at " << job_.corner.name << ": " << title << "\n";
-    out << spice::model_lines(job_.corner, job_.pdk_root);
-    out << ".option seed=1\n";
-    out << ".include \"" << job_.netlist << "\"\n";
+    out << spice::model_lines(job_.corner, job_.pdk_root) << ".option seed=1\n.include \"" << job_.netlist << "\"\n";
 
-    // Place the cell with its supplies, inputs and loads
+    // Place the cell on its supplies
     out << "xdut";
     for (const std::string& port : ports_) out << " " << node(port);
     out << " " << job_.model.name << "\n";
     for (const std::string& supply : job_.model.supplies) out << "v" << node(supply) << " " << node(supply) << " 0 " << number(supply_volts(supply)) << "\n";
+    return out.str();
+}
+
+std::string Characteriser::deck(const Plan& plan, const Schedule& times, bool fine, int points, const std::string& title) const {
+    std::ostringstream out;
+    out << header(title);
+
+    // Drive the inputs and load the outputs
     const double tail = times.end + step_;
     for (const std::string& pin : inputs_) {
         const auto found = times.edges.find(pin);
@@ -302,21 +309,12 @@ double Characteriser::leakage(const std::string& when, const std::string& label)
 
     // Solve the operating point with the outputs started at their levels
     std::ostringstream out;
-    out << "* ed-char " << job_.model.name << " at " << job_.corner.name << ": leakage " << when << "\n";
-    out << spice::model_lines(job_.corner, job_.pdk_root) << ".option seed=1\n.include \"" << job_.netlist << "\"\nxdut";
-    for (const std::string& port : ports_) out << " " << node(port);
-    out << " " << job_.model.name << "\n";
-    for (const std::string& supply : job_.model.supplies) out << "v" << node(supply) << " " << node(supply) << " 0 " << number(supply_volts(supply)) << "\n";
+    out << header("leakage " + when);
     for (const std::string& pin : inputs_) out << "v" << node(pin) << " " << node(pin) << " 0 " << number(levels[pin] ? vdd_ : 0.0) << "\n";
     for (const std::string& pin : outputs_)
         if (levels.count(pin)) out << ".nodeset v(" << node(pin) << ")=" << number(levels[pin] ? vdd_ : 0.0) << "\n";
     out << ".option klu abstol=1e-9 vntol=1e-5 itl1=1000\n.control\nop\nlet leakage_w = 0";
-    for (const std::string& source : sources_) {
-        const double volts = job_.model.supplies.end() != std::find(job_.model.supplies.begin(), job_.model.supplies.end(), source)
-                                 ? supply_volts(source)
-                                 : (levels[source] ? vdd_ : 0.0);
-        out << " - " << number(volts) << " * i(v" << node(source) << ")";
-    }
+    for (const std::string& source : sources_) out << " - v(" << node(source) << ") * i(v" << node(source) << ")";
     out << "\nprint leakage_w\n";
     for (std::size_t k = 0; k < outputs_.size(); ++k) out << "let level_" << k << " = v(" << node(outputs_[k]) << ")\nprint level_" << k << "\n";
     out << "quit\n.endc\n.end\n";

@@ -10,6 +10,7 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 model=$(realpath -m "${1:-$root/verilog/ed_ecrl_buf_x1.v}")
 cd "$root"
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+source benches/kit.sh
 
 netlist=${CHAIN_NETLIST:-build/extracted/ed_ecrl_buf_x1.spice}
 runs=${CHAIN_RUNS:-build/chain}
@@ -26,16 +27,9 @@ fail() {
 [ -f "$model" ] || fail "$model is missing"
 
 # Read the typical corner from the locked limits
-corner_value() {
-    awk -v corner="$corner" -v key="$1" '
-        /^\[/ { inside = 0 }
-        $1 == "name" && $3 == "\"" corner "\"" { inside = 1 }
-        inside && $1 == key { gsub(/"/, "", $3); print $3; exit }
-    ' signoff/ed.limits.toml
-}
-process=$(corner_value process)
-vdd=$(corner_value vdd)
-temp=$(corner_value temp)
+process=$(corner_value "$corner" process)
+vdd=$(corner_value "$corner" vdd)
+temp=$(corner_value "$corner" temp)
 [[ $process =~ ^[a-z]+$ && $vdd =~ ^[0-9.]+$ && $temp =~ ^-?[0-9.]+$ ]] ||
     fail "signoff/ed.limits.toml gives no process, vdd and temp for $corner"
 
@@ -63,13 +57,7 @@ rm -rf "$spice"
 mkdir -p "$spice"
 cp tests/chain/chain.sp "$spice/deck.sp"
 cp "$netlist" "$spice/ed_ecrl_buf_x1.spice"
-ln -s "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib" "$spice/cornerMOSlv.lib"
-{
-    echo "set num_threads=1"
-    for file in "$PDK_ROOT"/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do
-        echo "osdi '$file'"
-    done
-} > "$spice/.spiceinit"
+kit_folder "$spice"
 printf '* Typical corner\n.lib cornerMOSlv.lib mos_%s\n.temp %s\n.param vdd=%s\n' "$process" "$temp" "$vdd" > "$spice/corner.spice"
 
 # Write the source in four-phase form, each bit on its rail during phase 0's evaluate and hold

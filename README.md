@@ -47,7 +47,7 @@ The machine image provides the kit under `$PDK_ROOT` (default `/opt/pdk`), xsche
 | `schematics/` | xschem schematics and symbols, and `netlist.sh` |
 | `src/` | the C++ library: kit reader, symbolic reader, drawer, router, GDS, LEF and SVG writers, ngspice runner, characteriser, Liberty reader and writer, Verilog and datasheet writers |
 | `tools/` | the programs `ed-layout`, `ed-char` and `ed-views` |
-| `benches/` | ngspice benches: the `ecrl_chain` bench of the specification, the residual study, and the script that takes the chain's figures |
+| `benches/` | ngspice benches: the `ecrl_chain` bench of the specification, the residual study, the script that takes the chain's figures, and `kit.sh`, which the ngspice scripts share |
 | `signoff/` | `ed.toml`, the locked `ed.limits.toml` and `pending` |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, generated |
 | `doc/` | the template, the design review, and the cell datasheets in `doc/cells/`, generated |
