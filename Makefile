@@ -1,5 +1,5 @@
 # eddy-phase build
-CELLS := ed_ecrl_buf_x1
+CELLS := ed_ecrl_buf_x1 ed_ecrl_reg4
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C
 PDK_ROOT ?= /opt/pdk
@@ -13,7 +13,7 @@ LAYOUT := $(TOOLS)/ed-layout
 CHAR := $(TOOLS)/ed-char
 VIEWS := $(TOOLS)/ed-views
 
-.PHONY: all packages tools layout-tool cells schematics extract lib figures views-built views unit checks signoff test bench residuals review clean
+.PHONY: all packages tools layout-tool router-tests cells schematics extract lib figures views-built views unit checks signoff test bench bench-layout residuals review clean
 
 all: cells schematics lib views-built
 
@@ -25,18 +25,25 @@ packages:
 	else echo "packages: all present"; fi
 
 # Configure afresh where the tree was copied, since CMake's cache holds the old path
+configure = if [ -f $(TOOLS)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(TOOLS)/CMakeCache.txt; then \
+  echo "tools: the tree has moved, configuring afresh"; rm -rf $(TOOLS); fi; \
+  cmake -S . -B $(TOOLS) -DCMAKE_BUILD_TYPE=Release >/dev/null
+
+# Build every tool and test program
 tools: packages
-	@if [ -f $(TOOLS)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(TOOLS)/CMakeCache.txt; then \
-	  echo "tools: the tree has moved, configuring afresh"; rm -rf $(TOOLS); fi
-	cmake -S . -B $(TOOLS) -DCMAKE_BUILD_TYPE=Release >/dev/null
+	@$(configure)
 	cmake --build $(TOOLS) -j $(JOBS)
 
 # Build ed-layout alone, which is all that a planted fault's copy needs to rebuild its cells
 layout-tool: packages
-	@if [ -f $(TOOLS)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(TOOLS)/CMakeCache.txt; then \
-	  echo "tools: the tree has moved, configuring afresh"; rm -rf $(TOOLS); fi
-	cmake -S . -B $(TOOLS) -DCMAKE_BUILD_TYPE=Release >/dev/null
+	@$(configure)
 	cmake --build $(TOOLS) -j $(JOBS) --target ed-layout
+
+# Build and run the router's unit tests alone, which a planted router fault must fail
+router-tests: packages
+	@$(configure)
+	cmake --build $(TOOLS) -j $(JOBS) --target router-tests
+	$(TOOLS)/router-tests
 
 # Draw, route and write every cell
 cells: layout-tool
@@ -53,7 +60,7 @@ extract: cells schematics
 # records the new checksum
 CHAR_INPUTS := $(CHAR) cells/template.toml signoff/ed.toml signoff/ed.limits.toml $(CELLS:%=cells/%.toml) \
   $(CELLS:%=$(BUILD)/extracted/%.spice)
-FIGURE_INPUTS := benches/ecrl_chain.sp benches/figures.sh signoff/ed.toml signoff/ed.limits.toml \
+FIGURE_INPUTS := benches/ecrl_chain.sp benches/reg4_skew.sp benches/reg4_skew_spread.inc benches/figures.sh signoff/ed.toml signoff/ed.limits.toml \
   $(CELLS:%=$(BUILD)/extracted/%.spice)
 unchanged = [ -f $(1) ] && [ "$$(cat $(2) | sha256sum)" = "$$(cat $(1))" ]
 record = cat $(2) | sha256sum > $(1)
@@ -96,9 +103,12 @@ signoff: all
 
 test: unit checks signoff
 
-bench: tools extract
-	tests/bench_layout.sh $(LAYOUT)
+bench: bench-layout
 	tests/bench_char.sh $(CHAR)
+
+# Time ed-layout alone; make lib already prints how long characterisation takes
+bench-layout: tools extract
+	tests/bench_layout.sh $(LAYOUT)
 
 # Print the residual study behind the library's thresholds
 residuals: extract

@@ -22,11 +22,14 @@ First review
    * - R1
      - The middle line was closed on every layer, so multi-stage cells could not cross it.
      - blocks release 1
-     - The phase strap is vertical Metal2 on its stage's source column. Each stage owns a drain
-       column and a crossing column that no strap uses, and the router blocks the side columns
-       and the Metal1 rows beside the rails.
-     - The unit test that routes the eight cross-half nets of ``tests/cases/four_stage.toml``.
-       The drc and lvs items of ed_ecrl_reg4 are open, planned with ed_ecrl_reg4.
+     - The phase runs on a Metal1 track in each half, joined by vertical Metal2 straps on the
+       source columns. Each stage keeps two columns for its crossings, and the router blocks the
+       side columns and the Metal1 rows beside the rails. Multi-bit cells are copies of one routed
+       stage (T1 below).
+     - The unit test that builds ed_ecrl_reg4 from four copies and finds each of its eight rails
+       on both sides of the middle rail, and signoff's drc and lvs items of ed_ecrl_reg4, which
+       pass with its one PC pin. A strap-per-stage strip of four stages in one cell,
+       ``tests/cases/four_stage.toml``, no longer routes and stays in as a listed miss.
    * - R2
      - A combinational model gives 0 on both rails from the second stage on.
      - wrong result
@@ -49,11 +52,12 @@ First review
        tolerance.
      - wrong result
      - Two skew figures, and a stated start state for every PC arc. ed_ecrl_reg4 repeats one
-       routed stage, as ``tests/cases/four_stage.toml`` already does.
+       routed stage.
      - ``ed-char`` takes each arc from every start state that the sign-off vectors show, the first
        judged step of each, tabulates the slower history, and writes the states beside the tables
        in the Liberty files and the datasheet. signoff's arcs check compares the same states. The
-       reg4 skew figures are open, planned with ed_ecrl_reg4.
+       ``reg4_skew`` bench gives both figures at both corners. The layout skew meets its row and
+       the history spread misses its stretch row (``signoff/pending``).
    * - R5
      - Equation 4 turns negative for ed_pcg_n, whose domain runs at a lower swing.
      - wrong result
@@ -84,6 +88,31 @@ First review
        reach.
      - The unit test on ``tests/cases/symbolic/unreachable.toml``. The drc item of the widest
        switch slice is open, planned with ed_pcg_tg.
+
+Template changes
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - No.
+     - Change
+     - Why
+     - Covered by
+   * - T1
+     - The phase of a cell is one net inside it. Each half carries a Metal1 phase track on row 5
+       of its half, across every PMOS source, and a Metal2 strap on each source column joins the
+       two tracks. A multi-bit cell is copies of one routed stage, whose tracks run on as one
+       track in each half. The upper half is the lower half turned about the cell's centre, and
+       each rail of a pair is routed as the turned image of its partner.
+     - OpenROAD takes the ports of one LEF pin as joined and routes to only one of them, so the
+       straps of separate stages could not be one pin. The half turn gives the two rails of a pair
+       the same wiring, where the former mirror about the middle rail routed them on different
+       columns, with 0.36 fF from Y to VDD against 0.26 fF from Y_N.
+     - signoff's drc, lvs and lef items of ed_ecrl_buf_x1 and ed_ecrl_reg4, the unit tests that
+       turn the buffer stage onto itself and build ed_ecrl_reg4 with one PC pin, and the ctest
+       ``extracted: each output pair matches within the template's limit``.
 
 Second review
 -------------

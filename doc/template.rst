@@ -8,8 +8,9 @@ Cell template
 
 Every eddy-phase cell is a double-height row cell. It lines up with a pair of sg13g2_stdcell rows,
 the lower one in R0 and the upper one flipped MX, so you can place it beside the kit's cells. The
-lower half holds the Y side of each stage and the upper half the Y_N side, mirrored about the
-middle rail, so the two rails of a dual-rail pair see the same devices and the same wiring.
+lower half holds the Y side of each stage and the upper half the Y_N side. The upper half is the
+lower half turned half a turn about the centre of the stage, so the two rails of a dual-rail pair
+see the same devices and the same wiring, each on its own columns.
 
 ``cells/template.toml`` holds the numbers below, and ``ed-layout`` reads them from there. A unit
 test compares this table with that file, so the two cannot drift apart. Rule values are not
@@ -41,8 +42,11 @@ Each gate jogs sideways on poly to a contact pad on the gate row of its strip, o
 right of its drain. The pads of the NMOS gates sit above the NMOS diffusion and those of the PMOS
 gates below the PMOS diffusion, so that no pad lies between a diffusion and its rail.
 
+A cell source writes the strips of the upper half in the same order as those of the lower half, and
+the drawer turns them, so an upper strip reads from the right side of the cell to the left.
+
 A diffusion net of VSS in an NMOS strip is tied straight down to its rail. The phase net feeds PMOS
-sources only. Its Metal1 runs up to the phase row, where a via lands on the phase strap.
+sources only. Its Metal1 runs from the source to the phase track of its half.
 
 Routing grid
 ------------
@@ -51,14 +55,22 @@ The router works on Metal1 rows at the technology LEF's Metal1 pitch, 0.42 um, a
 columns at its Metal2 pitch, 0.48 um. Row 0 is the lower edge and column 0 the left side. The grid
 blocks, on both layers, the two columns on the cell sides, and on Metal1 the rows next to each rail.
 
-The phase strap of a stage is vertical Metal2 on the column of its PMOS source. It runs from the
-phase row of the lower half to the mirrored row of the upper half, and it stays clear of the top
-and bottom edges, so two abutted cells on different phases never touch. Each strap is a piece of
-the phase pin. A cell with several stages has several pieces, which the block's router joins.
+The phase is one net inside the cell. A Metal1 phase track runs on the phase track row of each
+half, from the first PMOS source column to the last, and every PMOS source of the phase reaches
+it. On each source column a vertical Metal2 strap joins the two tracks, with a via at each end.
+The tracks and straps stay clear of the cell's sides and edges, so two abutted cells on different
+phases never touch, and together they form the phase pin. OpenROAD takes the ports of one pin as
+joined inside the cell, which they are.
 
 The middle line is closed to Metal1 by the VDD rail and to poly by the NWell tie, so every net that
 crosses between the halves crosses on Metal2. Each stage keeps two Metal2 columns free of any strap
-for its two crossings, Y up to the gate of P2 and Y_N down to the gate of P1.
+for its two crossings, Y up to the gate of P2 and Y_N down to the gate of P1. In ed_ecrl_buf_x1 Y
+crosses on its drain column and Y_N on the turned drain column, each straight up or down to the
+gate pad in the other half.
+
+``ed-layout`` routes the two rails of a pair as images of each other under the half turn. It
+routes the cell as usual, turns one rail's route onto its partner, and keeps the turned route
+when it fits beside the others. When neither rail's route fits turned, it stops with both names.
 
 Column rule
 -----------
@@ -71,16 +83,35 @@ diffusion break instead.
 
 Every run starts on a column. After a break the next run starts at the first column that keeps the
 kit's diffusion spacing and lies three columns past the previous drain. A stage of one gate pair
-therefore owns four columns: its source and strap, its drain, its gate pads, and a free crossing
-column.
+therefore owns four columns. In the lower half they hold its source and strap, its drain, its gate
+pads, and the strap of the upper source. The upper half holds the same, turned.
+
+Multi-bit cells
+---------------
+
+A cell with several bits on one phase is made of copies of one routed stage, placed side by side
+with bit 0 on the left. Its source names the stage and the number of copies under ``[copies]``,
+and maps each stage net to a cell net with ``{bit}`` for the copy's index. ``ed-layout`` draws
+and routes the stage once, copies its devices and wiring, draws the rows across the whole cell,
+and runs each phase track on through all the copies. Every bit therefore has the same wiring, and
+the cell has one phase pin. ed_ecrl_reg4 is four copies of ed_ecrl_buf_x1.
+
+Matched outputs
+---------------
+
+The extracted capacitance of each output rail to any other net must match that of its partner
+rail to the image of that net, within the limit that ``matching.output_capacitance_ff`` states.
+The image of a net swaps the true and complement rails of a pair, such as A and A_N, and keeps
+every other net. A ctest reads the netlists of ``signoff extract`` for every cell and fails on a
+pair past the limit.
 
 Pins
 ----
 
 Signal pins are on Metal1 and cover grid nodes: the gate pads for inputs, and the drain strips for
 outputs. The router keeps Metal2 free over each input pad, so the block's router can always drop a
-via on it from its own column. The phase pin is the Metal2 strap. VDD and VSS are the rails,
-labelled on each piece.
+via on it from its own column. The phase pin is the two tracks on Metal1 and the straps on Metal2.
+VDD and VSS are the rails, labelled on each piece.
 
 Delay and slew thresholds
 -------------------------
@@ -133,9 +164,10 @@ devices.nmos_activ_bottom        0.48                                    lower e
 devices.pmos_activ_bottom        2.74                                    lower edge of the PMOS diffusion in the lower half
 devices.nmos_gate_row            4                                       Metal1 row of the NMOS gate pads
 devices.pmos_gate_row            6                                       Metal1 row of the PMOS gate pads
-devices.phase_row                7                                       Metal1 row where the phase reaches its strap
+devices.phase_track_row          5                                       Metal1 row of the phase track, mirrored in the upper half
 devices.first_contact_column     1                                       column of the first diffusion contact
 grid.blocked_rows                [1, 8]                                  Metal1 rows beside the rails, mirrored in the upper half
+matching.output_capacitance_ff   0.01                                    most that a rail may differ from its partner to any net, in fF
 liberty.delay_threshold_pct      70                                      delay point of every edge, in percent of vdd
 liberty.slew_lower_pct           55                                      lower slew point, in percent of vdd
 liberty.slew_upper_pct           85                                      upper slew point, in percent of vdd

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ed-layout timing
-# Prints how long ed-layout takes for each cell and for the four-stage case. It is a
+# Prints how long ed-layout takes for each cell. It is a
 # benchmark, not a test: nothing here passes or fails on time.
 set -euo pipefail
 
@@ -9,7 +9,7 @@ runs=${RUNS:-20}
 out=$(mktemp -d)
 trap 'rm -rf "$out"' EXIT
 
-for source in cells/ed_ecrl_buf_x1.toml tests/cases/four_stage.toml; do
+for source in cells/ed_ecrl_buf_x1.toml cells/ed_ecrl_reg4.toml; do
     # Warm the kit files into the page cache
     "$layout" --out "$out" "$source" > /dev/null
 

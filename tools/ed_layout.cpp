@@ -62,18 +62,21 @@ int main(int argc, char** argv) {
         for (const std::string& path : sources) {
             const auto start = std::chrono::steady_clock::now();
 
-            // Draw, route and finish the cell
+            // Draw, route and finish the cell, or its stage for a cell of copies
             const ed::CellSource source = ed::read_cell_source(path);
             const ed::CellTemplate cell_template = ed::read_template(source.template_path);
-            ed::DrawnCell cell = ed::draw_cell(source, cell_template, kit);
-            const ed::RouteResult routes = ed::route(cell.grid, cell.nets);
+            const ed::CellSource& drawn = source.copies ? *source.copies->stage : source;
+            ed::DrawnCell cell = ed::draw_cell(drawn, cell_template, kit);
+            ed::RouteResult routes = ed::route(cell.grid, cell.nets);
             if (!routes.complete) {
                 std::cerr << path << ": cannot route";
                 for (const std::string& net : routes.failed) std::cerr << ' ' << net;
                 std::cerr << " after " << routes.iterations << " passes\n";
                 return 1;
             }
+            ed::route_as_images(cell, routes);
             ed::finish_cell(cell, routes);
+            if (source.copies) cell = ed::repeat_stage(source, cell, cell_template);
 
             // Write the views
             for (const char* folder : {"gds", "lef", "svg"}) std::filesystem::create_directories(out + "/" + folder);

@@ -15,11 +15,11 @@ module ed_ecrl_buf_x1 (A, A_N, PC, Y, Y_N);
   assign Y_N = ~stored & PC;
 
   specify
-    (PC => Y) = (0.073, 0.035);
-    (PC => Y_N) = (0.071, 0.037);
-    $setuphold(posedge PC, posedge A, 0.081, 0);
-    $setuphold(posedge PC, negedge A, 0, -1.583);
-    $setuphold(posedge PC, posedge A_N, -0.110, 0);
-    $setuphold(posedge PC, negedge A_N, 0, -1.617);
+    (PC => Y) = (0.079, 0.031);
+    (PC => Y_N) = (0.079, 0.031);
+    $setuphold(posedge PC, posedge A, -0.020, 0);
+    $setuphold(posedge PC, negedge A, 0, -1.541);
+    $setuphold(posedge PC, posedge A_N, -0.020, 0);
+    $setuphold(posedge PC, negedge A_N, 0, -1.543);
   endspecify
 endmodule

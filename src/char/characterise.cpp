@@ -81,6 +81,15 @@ struct Measured {
     double to = 0;
 };
 
+// One constraint in a search: the output that stores its pin, and every output whose level the pin sets
+struct ConstraintRun {
+    std::size_t index = 0;  // in the model's constraints
+    const ConstraintSpec* spec = nullptr;
+    std::size_t clock_step = 0;
+    std::string output;
+    std::vector<std::string> owned;
+};
+
 class Characteriser {
 public:
     explicit Characteriser(const CharJob& job) : job_(job) {
@@ -137,11 +146,15 @@ private:
     spice::Waves simulate(const Plan& plan, bool fine, int points, const std::string& label, Schedule& times) const;
 
     std::vector<OutputLevels> walk();
-    Measured timing(const ArcSpec& arc, const StartState& state, double slew, double load, const std::string& label) const;
+    // One run from a start state, measured for every arc that it shows
+    std::vector<Measured> timing(const std::vector<const ArcSpec*>& arcs, const StartState& state, double slew, double load,
+                                 const std::string& label) const;
+    Measured measure(const ArcSpec& arc, const spice::Waves& waves, const Schedule& times, const std::string& label) const;
     double capacitance(const std::string& pin, const StartState& state, const std::string& label) const;
     double leakage(const std::string& when, const std::string& label) const;
-    double constraint(const ConstraintSpec& spec, std::size_t clock_step, const std::string& output, double data_slew,
-                      double clock_slew, const std::string& label) const;
+    // Searches the constraints of one group together, each pin with its own gap; gives each one's limit
+    std::vector<double> constraints(const std::vector<ConstraintRun>& group, const OutputLevels& stored, double data_slew,
+                                    double clock_slew, const std::string& label) const;
 
     const CharJob& job_;
     spice::EdgeShape rise_, fall_;
@@ -258,10 +271,17 @@ std::vector<OutputLevels> Characteriser::walk() {
     return levels;
 }
 
-Measured Characteriser::timing(const ArcSpec& arc, const StartState& state, double slew, double load, const std::string& label) const {
+std::vector<Measured> Characteriser::timing(const std::vector<const ArcSpec*>& arcs, const StartState& state, double slew,
+                                            double load, const std::string& label) const {
     Plan plan{std::vector<Vector>(vectors_.begin(), vectors_.begin() + static_cast<long>(state.step)), {{state.moved, 0, slew}}, load};
     Schedule times;
     const spice::Waves waves = simulate(plan, true, 20, label, times);
+    std::vector<Measured> found;
+    for (const ArcSpec* arc : arcs) found.push_back(measure(*arc, waves, times, label));
+    return found;
+}
+
+Measured Characteriser::measure(const ArcSpec& arc, const spice::Waves& waves, const Schedule& times, const std::string& label) const {
     const double reference = times.event_times.back();
     const spice::EdgeShape& shape = arc.rising ? rise_ : fall_;
 
@@ -333,55 +353,92 @@ double Characteriser::leakage(const std::string& when, const std::string& label)
     return watts->second;
 }
 
-double Characteriser::constraint(const ConstraintSpec& spec, std::size_t clock_step, const std::string& output, double data_slew,
-                                 double clock_slew, const std::string& label) const {
-    const bool setup = spec.type == "setup_rising";
+std::vector<double> Characteriser::constraints(const std::vector<ConstraintRun>& group, const OutputLevels& stored,
+                                               double data_slew, double clock_slew, const std::string& label) const {
+    const ConstraintSpec& first = *group.front().spec;
+    const std::size_t clock_step = group.front().clock_step;
+    const bool setup = first.type == "setup_rising";
 
-    // Build the run for a gap between the data and clock edges, each at its own middle crossing
-    const auto plan_for = [&](double gap) {
+    // Build the run for one gap a pin between its data edge and the clock edge, each at its own middle crossing
+    const auto plan_for = [&](const std::vector<double>& gaps) {
         Plan plan;
         plan.load = job_.setup.loads.front() * 1e-12;
+        plan.events = {{{first.related}, 0, clock_slew}};
         if (setup) {
             plan.path.assign(vectors_.begin(), vectors_.begin() + static_cast<long>(clock_step - 1));
-            plan.events = {{{spec.pin}, 0, data_slew}, {{spec.related}, gap, clock_slew}};
+            if (plan.path.empty()) throw CharError(job_.model.name + ": the data step of " + first.pin + " has no vector before it");
+
+            // Move the data step's other pins a step ahead of the data edges
+            Vector others = vectors_[clock_step - 1];
+            for (const ConstraintRun& run : group) others.levels[run.spec->pin] = plan.path.back().levels.at(run.spec->pin);
+            if (others.levels != plan.path.back().levels) plan.path.push_back(others);
         } else {
             plan.path.assign(vectors_.begin(), vectors_.begin() + static_cast<long>(clock_step));
-            plan.events = {{{spec.related}, 0, clock_slew}, {{spec.pin}, gap, data_slew}};
         }
+        for (std::size_t k = 0; k < group.size(); ++k)
+            plan.events.push_back({{group[k].spec->pin}, setup ? -gaps[k] : gaps[k], data_slew});
         return plan;
     };
 
-    // Judge one run by the stored level and the delay of the output
-    int count = 0;
-    const auto delay_at = [&](double gap) {
-        Schedule times;
-        const spice::Waves waves = simulate(plan_for(gap), true, 20, label + "-" + std::to_string(count++), times);
-        const double clock = times.event_times[setup ? 1 : 0];
-        double delay = -1;
-        for (double time : waves.crossings(output, rise_.middle * vdd_, true))
-            if (time > clock - step_) {
-                delay = time - clock;
-                break;
-            }
-        bool stored = waves.column(output).back() >= bounds_.at(output).second;
-        for (const std::string& pin : outputs_)
-            if (pin != output) stored = stored && waves.column(pin).back() <= bounds_.at(pin).first;
-        return stored ? delay : -1;
+    // Judge each pin by its stored level and the delay of its output; -1 where it did not store
+    const auto owner = [&](const std::string& output) {
+        for (std::size_t k = 0; k < group.size(); ++k)
+            if (std::find(group[k].owned.begin(), group[k].owned.end(), output) != group[k].owned.end()) return static_cast<int>(k);
+        return -1;
     };
-    const double reference = delay_at(step_);
-    if (reference < 0) throw CharError(job_.work + "/" + label + ": the cell does not store its input even with a whole step of margin");
-    const auto passes = [&](double gap) {
-        const double delay = delay_at(gap);
-        return delay >= 0 && delay <= (1 + job_.setup.push_out) * reference;
+    int count = 0;
+    const auto delays_at = [&](const std::vector<double>& gaps) {
+        Schedule times;
+        const spice::Waves waves = simulate(plan_for(gaps), true, 20, label + "-" + std::to_string(count++), times);
+        const double clock = times.event_times.front();
+
+        // Require the outputs to settle where the vectors left them, each pin answering for its own
+        std::vector<double> delays(group.size(), -1);
+        bool shared_kept = true;
+        std::vector<bool> kept(group.size(), true);
+        for (const std::string& pin : outputs_) {
+            const double end = waves.column(pin).back();
+            const bool where = stored.at(pin) == 1 ? end >= bounds_.at(pin).second : end <= bounds_.at(pin).first;
+            const int k = owner(pin);
+            if (k < 0) shared_kept = shared_kept && where;
+            else kept[static_cast<std::size_t>(k)] = kept[static_cast<std::size_t>(k)] && where;
+        }
+        for (std::size_t k = 0; k < group.size(); ++k) {
+            if (!shared_kept || !kept[k]) continue;
+            for (double time : waves.crossings(group[k].output, rise_.middle * vdd_, true))
+                if (time > clock - step_) {
+                    delays[k] = time - clock;
+                    break;
+                }
+        }
+        return delays;
     };
 
-    // Search between a failing and a passing gap
-    double failing = -step_;
-    double passing = step_;
-    if (passes(failing)) throw CharError(job_.work + "/" + label + ": the cell still stores with the data a whole step on the wrong side");
+    // Take each pin's delay with a whole step of margin
+    const std::size_t size = group.size();
+    const std::vector<double> reference = delays_at(std::vector<double>(size, step_));
+    for (std::size_t k = 0; k < size; ++k)
+        if (reference[k] < 0)
+            throw CharError(job_.work + "/" + label + ": " + group[k].spec->pin + " is not stored even with a whole step of margin");
+    const auto passes = [&](const std::vector<double>& gaps) {
+        const std::vector<double> delays = delays_at(gaps);
+        std::vector<bool> passed(size);
+        for (std::size_t k = 0; k < size; ++k) passed[k] = delays[k] >= 0 && delays[k] <= (1 + job_.setup.push_out) * reference[k];
+        return passed;
+    };
+
+    // Search each pin between a failing and a passing gap, all in the same runs
+    std::vector<double> failing(size, -step_);
+    std::vector<double> passing(size, step_);
+    const std::vector<bool> wrong_side = passes(failing);
+    for (std::size_t k = 0; k < size; ++k)
+        if (wrong_side[k])
+            throw CharError(job_.work + "/" + label + ": " + group[k].spec->pin + " is still stored with its data a whole step on the wrong side");
     for (int round = 0; round < 14; ++round) {
-        const double middle = (failing + passing) / 2;
-        (passes(middle) ? passing : failing) = middle;
+        std::vector<double> middle(size);
+        for (std::size_t k = 0; k < size; ++k) middle[k] = (failing[k] + passing[k]) / 2;
+        const std::vector<bool> passed = passes(middle);
+        for (std::size_t k = 0; k < size; ++k) (passed[k] ? passing[k] : failing[k]) = middle[k];
     }
     return passing;
 }
@@ -409,32 +466,46 @@ liberty::Cell Characteriser::run(std::vector<std::string>& report) {
         arc_states.push_back(shown);
     }
 
-    // Queue the timing runs
+    // Gather the arcs that each start state shows, since one run serves all of them
     const std::size_t slews = setup.slews.size(), loads = setup.loads.size();
     std::vector<std::vector<Measured>> measured(model.arcs.size());
-    spice::Pool pool(job_.workers);
-    std::size_t runs = 0;
+    std::map<std::size_t, std::vector<std::pair<std::size_t, std::size_t>>> shown_by;  // step: arc and its state index
+    std::map<std::size_t, const StartState*> state_at;
     for (std::size_t a = 0; a < model.arcs.size(); ++a) {
         measured[a].resize(arc_states[a].size() * slews * loads);
-        for (std::size_t s = 0; s < arc_states[a].size(); ++s)
-            for (std::size_t i = 0; i < slews; ++i)
-                for (std::size_t j = 0; j < loads; ++j) {
-                    const std::string label = "arc" + std::to_string(a) + "-state" + std::to_string(s) + "-slew" + std::to_string(i) + "-load" + std::to_string(j);
-                    Measured& into = measured[a][(s * slews + i) * loads + j];
-                    pool.add([&, a, s, i, j, label] {
-                        into = timing(model.arcs[a], arc_states[a][s], setup.slews[i] * 1e-9, setup.loads[j] * 1e-12, label);
-                    });
-                    ++runs;
-                }
+        for (std::size_t s = 0; s < arc_states[a].size(); ++s) {
+            shown_by[arc_states[a][s].step].push_back({a, s});
+            state_at[arc_states[a][s].step] = &arc_states[a][s];
+        }
     }
 
-    // Queue the capacitance of each input on its first judged rise
+    // Queue one timing run for each start state and point
+    spice::Pool pool(job_.workers);
+    std::size_t runs = 0;
+    for (const auto& [step, shown] : shown_by)
+        for (std::size_t i = 0; i < slews; ++i)
+            for (std::size_t j = 0; j < loads; ++j) {
+                const std::string label = "step" + std::to_string(step) + "-slew" + std::to_string(i) + "-load" + std::to_string(j);
+                const StartState* state = state_at[step];
+                pool.add([&, shown, state, i, j, label] {
+                    std::vector<const ArcSpec*> arcs;
+                    for (const auto& [a, s] : shown) arcs.push_back(&model.arcs[a]);
+                    const std::vector<Measured> found = timing(arcs, *state, setup.slews[i] * 1e-9, setup.loads[j] * 1e-12, label);
+                    for (std::size_t k = 0; k < shown.size(); ++k)
+                        measured[shown[k].first][(shown[k].second * slews + i) * loads + j] = found[k];
+                });
+                ++runs;
+            }
+
+    // Queue the capacitance of each input on its first judged rise, alone where the vectors allow
     std::map<std::string, double> capacitances;
     std::mutex guard;
     for (const std::string& pin : inputs_) {
-        const auto first = std::find_if(states.begin(), states.end(), [&](const StartState& s) {
-            return s.moved == std::vector<std::string>{pin} && vectors_[s.step].levels.at(pin) == 1;
-        });
+        auto first = states.end();
+        for (auto s = states.begin(); s != states.end(); ++s) {
+            const bool rises = std::find(s->moved.begin(), s->moved.end(), pin) != s->moved.end() && vectors_[s->step].levels.at(pin) == 1;
+            if (rises && (first == states.end() || s->moved.size() < first->moved.size())) first = s;
+        }
         if (first == states.end()) throw CharError(model.name + ": no judged step of its vectors raises " + pin);
         pool.add([&, pin, first] {
             const double farads = capacitance(pin, *first, "capacitance-" + pin);
@@ -451,15 +522,17 @@ liberty::Cell Characteriser::run(std::vector<std::string>& report) {
         ++runs;
     }
 
-    // Queue the constraint searches, each at its first judged clock edge that the data edge leads or follows
+    // Find each constraint's first judged clock edge that its data edge leads or follows
     const std::size_t constraint_slews = setup.constraint_slews.size();
     std::vector<std::vector<double>> constraints(model.constraints.size(), std::vector<double>(constraint_slews * constraint_slews));
     std::vector<std::string> constraint_notes(model.constraints.size());
+    std::vector<std::vector<ConstraintRun>> groups;
+    std::vector<OutputLevels> group_levels;
     for (std::size_t c = 0; c < model.constraints.size(); ++c) {
         const ConstraintSpec& spec = model.constraints[c];
         const bool setup_kind = spec.type == "setup_rising";
-        std::size_t clock_step = 0;
-        std::string output;
+        ConstraintRun found{c, &spec, 0, "", {}};
+        OutputLevels stored;
         for (const StartState& state : states) {
             const std::size_t k = state.step;
             if (state.moved != std::vector<std::string>{spec.related} || vectors_[k].levels.at(spec.related) != 1) continue;
@@ -467,30 +540,54 @@ liberty::Cell Characteriser::run(std::vector<std::string>& report) {
             if (data_step < 1 || data_step >= vectors_.size()) continue;
             const Vector& before = vectors_[data_step - 1];
             const Vector& after = vectors_[data_step];
-            bool only = after.levels.at(spec.pin) == (spec.rising ? 1 : 0) && before.levels.at(spec.pin) != after.levels.at(spec.pin);
-            for (const std::string& pin : inputs_)
-                if (pin != spec.pin && before.levels.at(pin) != after.levels.at(pin)) only = false;
-            for (const std::string& pin : outputs_)
-                if (output.empty() && only && state.before.at(pin) == 0 && state.after.at(pin) == 1) output = pin;
-            if (!output.empty()) {
-                clock_step = k;
+            if (after.levels.at(spec.pin) != (spec.rising ? 1 : 0) || before.levels.at(spec.pin) == after.levels.at(spec.pin)) continue;
+            for (const std::string& pin : stored_by(model, vectors_, k, spec.pin))
+                if (found.output.empty() && state.before.at(pin) == 0 && state.after.at(pin) == 1) found.output = pin;
+            if (!found.output.empty()) {
+                found.clock_step = k;
+                found.owned = set_by(model, vectors_, k, spec.pin);
+                stored = state.after;
                 break;
             }
         }
-        if (output.empty())
+        if (found.output.empty())
             throw CharError(model.name + ": no judged rise of " + spec.related + " that stores a level of " + spec.pin + " next to its " +
                             (spec.rising ? "rise" : "fall"));
-        constraint_notes[c] = spec.pin + " " + spec.type + " on " + output + ", about the rise of " + spec.related + " at vector " + std::to_string(clock_step);
+        constraint_notes[c] = spec.pin + " " + spec.type + " on " + found.output + ", about the rise of " + spec.related + " at vector " +
+                              std::to_string(found.clock_step);
+
+        // Join a group of the same kind at the same clock edge whose pins set other outputs
+        bool joined = false;
+        for (std::vector<ConstraintRun>& group : groups) {
+            const ConstraintRun& head = group.front();
+            bool apart = head.clock_step == found.clock_step && head.spec->type == spec.type && head.spec->related == spec.related;
+            for (const ConstraintRun& member : group)
+                for (const std::string& output : member.owned)
+                    apart = apart && std::find(found.owned.begin(), found.owned.end(), output) == found.owned.end();
+            if (apart) {
+                group.push_back(found);
+                joined = true;
+                break;
+            }
+        }
+        if (!joined) {
+            groups.push_back({found});
+            group_levels.push_back(stored);
+        }
+    }
+
+    // Queue one search for each group at each pair of slews
+    for (std::size_t g = 0; g < groups.size(); ++g)
         for (std::size_t i = 0; i < constraint_slews; ++i)
             for (std::size_t j = 0; j < constraint_slews; ++j) {
-                const std::string label = "constraint" + std::to_string(c) + "-data" + std::to_string(i) + "-clock" + std::to_string(j);
-                pool.add([&, c, i, j, clock_step, output, label] {
-                    constraints[c][i * constraint_slews + j] = constraint(model.constraints[c], clock_step, output,
-                                                                          setup.constraint_slews[i] * 1e-9, setup.constraint_slews[j] * 1e-9, label);
+                const std::string label = "constraints" + std::to_string(g) + "-data" + std::to_string(i) + "-clock" + std::to_string(j);
+                pool.add([&, g, i, j, label] {
+                    const std::vector<double> limits = this->constraints(groups[g], group_levels[g], setup.constraint_slews[i] * 1e-9,
+                                                                         setup.constraint_slews[j] * 1e-9, label);
+                    for (std::size_t k = 0; k < groups[g].size(); ++k) constraints[groups[g][k].index][i * constraint_slews + j] = limits[k];
                 });
                 ++runs;
             }
-    }
     say(std::to_string(runs) + " runs on " + std::to_string(job_.workers) + " workers");
     pool.wait();
 
@@ -513,7 +610,7 @@ liberty::Cell Characteriser::run(std::vector<std::string>& report) {
     liberty::Cell cell;
     cell.name = model.name;
     cell.area = model.area;
-    cell.statetable = model.statetable;
+    cell.statetables = model.statetables;
     const auto table = [&](const std::string& name, const std::vector<double>& one, const std::vector<double>& two, std::vector<double> values) {
         return liberty::Table{name, one, two, std::move(values)};
     };
@@ -530,13 +627,15 @@ liberty::Cell Characteriser::run(std::vector<std::string>& report) {
         }
         cell.pins.push_back(entry);
     }
-    std::istringstream nodes(model.statetable.nodes);
-    for (std::string name; nodes >> name;) {
-        liberty::Pin entry;
-        entry.name = name;
-        entry.direction = "internal";
-        entry.internal_node = name;
-        cell.pins.push_back(entry);
+    for (const liberty::Statetable& statetable : model.statetables) {
+        std::istringstream nodes(statetable.nodes);
+        for (std::string name; nodes >> name;) {
+            liberty::Pin entry;
+            entry.name = name;
+            entry.direction = "internal";
+            entry.internal_node = name;
+            cell.pins.push_back(entry);
+        }
     }
     const auto pin_named = [&](const std::string& name) -> liberty::Pin& {
         for (liberty::Pin& pin : cell.pins)
@@ -687,27 +786,101 @@ bool shows(const StartState& state, const ArcSpec& arc, const std::vector<Vector
     return true;
 }
 
-std::vector<bool> model_known(const CellModel& model, const std::vector<Vector>& vectors) {
+namespace {
+
+liberty::Levels levels_of(const Vector& vector) {
+    liberty::Levels levels;
+    for (const auto& [pin, level] : vector.levels) levels[pin] = level ? Level::High : Level::Low;
+    return levels;
+}
+
+// The inputs after a step, with the nodes that every statetable stores from the nodes before it
+liberty::Levels model_step(const CellModel& model, const liberty::Levels& before, const liberty::Levels& after,
+                           const liberty::Levels& nodes) {
+    liberty::Levels all = after;
+    for (const liberty::Statetable& statetable : model.statetables) {
+        const liberty::Levels stored = liberty::next_state(statetable, before, after, nodes);
+        all.insert(stored.begin(), stored.end());
+    }
+    return all;
+}
+
+// The inputs and nodes of the model after each vector, from unknown nodes
+std::vector<liberty::Levels> model_walk(const CellModel& model, const std::vector<Vector>& vectors) {
     liberty::Levels nodes;
-    std::istringstream names(model.statetable.nodes);
-    for (std::string name; names >> name;) nodes[name] = Level::Unknown;
-    const auto levels_of = [](const Vector& vector) {
-        liberty::Levels levels;
-        for (const auto& [pin, level] : vector.levels) levels[pin] = level ? Level::High : Level::Low;
-        return levels;
-    };
-    std::vector<bool> known;
+    for (const liberty::Statetable& statetable : model.statetables) {
+        std::istringstream names(statetable.nodes);
+        for (std::string name; names >> name;) nodes[name] = Level::Unknown;
+    }
+    std::vector<liberty::Levels> walked;
     for (std::size_t at = 0; at < vectors.size(); ++at) {
         const liberty::Levels after = levels_of(vectors[at]);
-        nodes = liberty::next_state(model.statetable, at ? levels_of(vectors[at - 1]) : after, after, nodes);
-        liberty::Levels all = after;
-        all.insert(nodes.begin(), nodes.end());
+        walked.push_back(model_step(model, at ? levels_of(vectors[at - 1]) : after, after, nodes));
+        nodes = walked.back();
+    }
+    return walked;
+}
+
+}  // namespace
+
+std::vector<bool> model_known(const CellModel& model, const std::vector<Vector>& vectors) {
+    std::vector<bool> known;
+    for (const liberty::Levels& all : model_walk(model, vectors)) {
         bool every = true;
         for (const auto& [pin, function] : model.functions)
             if (liberty::evaluate(function, all) == Level::Unknown) every = false;
         known.push_back(every);
     }
     return known;
+}
+
+namespace {
+
+// The model's inputs and nodes after a clock step as the vectors run, with the pin held at its
+// other level through that step, and with the nodes kept from before the step
+struct Outcomes {
+    liberty::Levels normal;
+    liberty::Levels held;
+    liberty::Levels kept;
+};
+
+Outcomes with_and_without(const CellModel& model, const std::vector<Vector>& vectors, std::size_t clock_step,
+                          const std::string& pin) {
+    if (clock_step < 1 || clock_step >= vectors.size()) throw CharError(model.name + ": no clock step " + std::to_string(clock_step));
+    const std::vector<liberty::Levels> walked = model_walk(model, vectors);
+    liberty::Levels before = levels_of(vectors[clock_step - 1]);
+    liberty::Levels after = levels_of(vectors[clock_step]);
+    Outcomes outcomes;
+    outcomes.normal = model_step(model, before, after, walked[clock_step - 1]);
+    outcomes.kept = walked[clock_step - 1];
+    for (const auto& [name, level] : after) outcomes.kept[name] = level;
+    const Level other = after.at(pin) == Level::High ? Level::Low : Level::High;
+    before[pin] = other;
+    after[pin] = other;
+    outcomes.held = model_step(model, before, after, walked[clock_step - 1]);
+    return outcomes;
+}
+
+}  // namespace
+
+std::vector<std::string> stored_by(const CellModel& model, const std::vector<Vector>& vectors, std::size_t clock_step,
+                                   const std::string& pin) {
+    const Outcomes outcomes = with_and_without(model, vectors, clock_step, pin);
+    std::vector<std::string> outputs;
+    for (const auto& [output, function] : model.functions)
+        if (liberty::evaluate(function, outcomes.normal) == Level::High && liberty::evaluate(function, outcomes.held) != Level::High &&
+            liberty::evaluate(function, outcomes.kept) != Level::High)
+            outputs.push_back(output);
+    return outputs;
+}
+
+std::vector<std::string> set_by(const CellModel& model, const std::vector<Vector>& vectors, std::size_t clock_step,
+                                const std::string& pin) {
+    const Outcomes outcomes = with_and_without(model, vectors, clock_step, pin);
+    std::vector<std::string> outputs;
+    for (const auto& [output, function] : model.functions)
+        if (liberty::evaluate(function, outcomes.normal) != liberty::evaluate(function, outcomes.held)) outputs.push_back(output);
+    return outputs;
 }
 
 std::string margin_miss(double from, double to, bool rising, const liberty::Thresholds& thresholds, double margin, double vdd) {

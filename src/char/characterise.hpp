@@ -48,8 +48,18 @@ std::vector<StartState> start_states(const std::vector<Vector>& vectors, const s
 // and its output makes the arc's edge
 bool shows(const StartState& state, const ArcSpec& arc, const std::vector<Vector>& vectors);
 
-// The model's outputs known at each step, following the statetable from an unknown state
+// The model's outputs known at each step, following the statetables from an unknown state
 std::vector<bool> model_known(const CellModel& model, const std::vector<Vector>& vectors);
+
+// The outputs that the model raises at a clock step, and would raise neither with the pin held at
+// its other level through that step nor with the nodes kept from before it: the outputs that store
+// the pin, where a late pin shows
+std::vector<std::string> stored_by(const CellModel& model, const std::vector<Vector>& vectors, std::size_t clock_step,
+                                   const std::string& pin);
+
+// The outputs whose level after a clock step moves when the pin is held at its other level
+std::vector<std::string> set_by(const CellModel& model, const std::vector<Vector>& vectors, std::size_t clock_step,
+                                const std::string& pin);
 
 // Where an output's swing misses the thresholds by less than the margin: empty when it clears
 // them. from and to are the output's volts before and after the edge.

@@ -319,12 +319,22 @@ CellModel read_cell_model(const std::string& source_path) {
 
     // Read the model
     const toml::table& table = table_at(root, "model", source_path);
+    // Read one statetable, or an array of them for a multi-bit cell
     const toml::node* state = table.get("statetable");
-    if (!state || !state->is_table()) fail(place_of(source_path, &table), "[model] has no statetable");
-    model.statetable.inputs = string_at(*state->as_table(), "inputs", source_path, state);
-    model.statetable.nodes = string_at(*state->as_table(), "nodes", source_path, state);
-    model.statetable.rows = strings_at(*state->as_table(), "rows", source_path);
-    if (model.statetable.rows.empty()) fail(place_of(source_path, state), "the statetable has no rows");
+    std::vector<const toml::node*> states;
+    if (state && state->is_table()) states.push_back(state);
+    if (state && state->is_array())
+        for (const toml::node& each : *state->as_array()) states.push_back(&each);
+    if (states.empty()) fail(place_of(source_path, &table), "[model] has no statetable");
+    for (const toml::node* each : states) {
+        if (!each->is_table()) fail(place_of(source_path, each), "each statetable is a table { inputs, nodes, rows }");
+        liberty::Statetable statetable;
+        statetable.inputs = string_at(*each->as_table(), "inputs", source_path, each);
+        statetable.nodes = string_at(*each->as_table(), "nodes", source_path, each);
+        statetable.rows = strings_at(*each->as_table(), "rows", source_path);
+        if (statetable.rows.empty()) fail(place_of(source_path, each), "the statetable has no rows");
+        model.statetables.push_back(statetable);
+    }
     const toml::table* functions = table.get("functions") ? table.get("functions")->as_table() : nullptr;
     if (!functions) fail(place_of(source_path, &table), "[model] has no functions");
     for (const auto& [pin, text] : *functions) {

@@ -75,7 +75,7 @@ struct CellModel {
     std::vector<std::pair<std::string, std::string>> pins;  // name and direction (input, output, inout)
     std::vector<std::string> clocks;
     std::vector<std::string> supplies;
-    liberty::Statetable statetable;
+    std::vector<liberty::Statetable> statetables;
     std::map<std::string, std::string> functions;  // output: state_function
     std::vector<ArcSpec> arcs;
     std::vector<ConstraintSpec> constraints;

@@ -35,6 +35,13 @@ struct Reader {
         return to_nm(*value);
     }
 
+    double number(const std::string& section, const std::string& key) const {
+        const toml::node& n = node(section, key);
+        const auto value = n.value<double>();
+        if (!value) throw SourceError(path + ":" + std::to_string(n.source().begin.line) + ": " + key + " is not a number");
+        return *value;
+    }
+
     int count(const std::string& section, const std::string& key) const {
         const toml::node& n = node(section, key);
         if (!n.is_integer()) throw SourceError(path + ":" + std::to_string(n.source().begin.line) + ": " + key + " is not an integer");
@@ -72,8 +79,10 @@ CellTemplate read_template(const std::string& path) {
     t.pmos_activ_bottom = in.length("devices", "pmos_activ_bottom");
     t.nmos_gate_row = in.count("devices", "nmos_gate_row");
     t.pmos_gate_row = in.count("devices", "pmos_gate_row");
-    t.phase_row = in.count("devices", "phase_row");
+    t.phase_track_row = in.count("devices", "phase_track_row");
     t.first_contact_column = in.count("devices", "first_contact_column");
+    t.output_match = in.number("matching", "output_capacitance_ff") * 1e-15;
+    if (!(t.output_match > 0)) throw SourceError(path + ": [matching] output_capacitance_ff must be positive");
 
     const toml::node& blocked = in.node("grid", "blocked_rows");
     const toml::array* rows = blocked.as_array();

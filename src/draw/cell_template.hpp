@@ -25,9 +25,10 @@ struct CellTemplate {
     Coord pmos_activ_bottom = 0;
     int nmos_gate_row = 0;
     int pmos_gate_row = 0;
-    int phase_row = 0;
+    int phase_track_row = 0;
     int first_contact_column = 0;
     std::vector<int> blocked_rows;
+    double output_match = 0;  // farads, the most that a rail's capacitance to a net may differ from its partner's
 };
 
 // Reads the template; throws SourceError naming the file and line

@@ -87,6 +87,39 @@ struct LaidStrip {
     std::vector<Gate> gates;
 };
 
+// Draws the rails, tap strips, wells and implants of a cell of the given width
+void draw_rows(CellLayout& layout, const CellTemplate& t, const DrawRules& rules, Coord width, int sites) {
+    const auto add = [&](const std::string& layer, const Rect& rect, const std::string& net = "") {
+        layout.shapes.push_back({layer, "drawing", rect, net});
+    };
+    const Coord h = t.height;
+    const Coord rail = t.rail_width / 2;
+
+    // Draw the rails
+    add("Metal1", {0, -rail, width, rail}, "VSS");
+    add("Metal1", {0, h / 2 - rail, width, h / 2 + rail}, "VDD");
+    add("Metal1", {0, h - rail, width, h + rail}, "VSS");
+
+    // Draw the tap strips with a contact in every site
+    const Coord tap = t.tap_activ_half_height;
+    for (const Coord y : {Coord{0}, h / 2, h}) {
+        add("Activ", {0, y - tap, width, y + tap});
+        for (int site = 0; site < sites; ++site) {
+            const Point at{site * t.site_width + t.site_width / 2, y};
+            add("Cont", centred(at, rules.contact, rules.contact), y == h / 2 ? "VDD" : "VSS");
+        }
+    }
+
+    // Draw the wells and implants
+    const Coord psd = t.tap_psd_half_height;
+    const Coord side = t.psd_side_overhang;
+    add("pSD", {-side, -psd, width + side, psd});
+    add("pSD", {-side, h - psd, width + side, h + psd});
+    add("pSD", {-side, t.psd_lower_edge, width + side, t.psd_upper_edge});
+    add("pSD", {-side, h - t.psd_upper_edge, width + side, h - t.psd_lower_edge});
+    add("NWell", {-t.nwell_side_overhang, t.nwell_lower_edge, width + t.nwell_side_overhang, h - t.nwell_lower_edge});
+}
+
 class Drawer {
 public:
     Drawer(const CellSource& source, const CellTemplate& t, const Kit& kit)
@@ -103,8 +136,7 @@ private:
     const Kit& kit_;
     DrawnCell cell_;
     DrawRules r_;
-    std::vector<Point> strap_vias_lower_;
-    std::set<Coord> upper_phase_columns_;
+    std::set<int> phase_columns_;
 
     Coord width() const { return cell_.width; }
     Coord height() const { return t_.height; }
@@ -114,8 +146,9 @@ private:
         return static_cast<int>(std::llround(static_cast<double>(x) / r_.column_pitch));
     }
 
+    // Turn a rectangle of the upper half about the cell's centre
     Rect place(const Rect& r, bool upper) const {
-        return upper ? Rect{r.x0, height() - r.y1, r.x1, height() - r.y0} : r;
+        return upper ? Rect{width() - r.x1, height() - r.y1, width() - r.x0, height() - r.y0} : r;
     }
 
     void add(const std::string& layer, const Rect& rect, const std::string& net = "") {
@@ -129,38 +162,14 @@ private:
     void draw_frame();
     LaidStrip lay_strip(const Strip& strip, bool upper, bool pmos);
     void draw_strip(const LaidStrip& laid, bool upper, bool pmos);
-    void draw_straps();
+    void draw_phase();
     void build_grid();
+    void find_images();
 };
 
 void Drawer::draw_frame() {
-    const Coord w = width();
-    const Coord h = height();
-    const Coord rail = t_.rail_width / 2;
-
-    // Draw the rails
-    add("Metal1", {0, -rail, w, rail}, "VSS");
-    add("Metal1", {0, h / 2 - rail, w, h / 2 + rail}, "VDD");
-    add("Metal1", {0, h - rail, w, h + rail}, "VSS");
-
-    // Draw the tap strips with a contact in every site
-    const Coord tap = t_.tap_activ_half_height;
-    for (const Coord y : {Coord{0}, h / 2, h}) {
-        add("Activ", {0, y - tap, w, y + tap});
-        for (int site = 0; site < source_.sites; ++site) {
-            const Point at{site * t_.site_width + t_.site_width / 2, y};
-            add("Cont", centred(at, r_.contact, r_.contact), y == h / 2 ? "VDD" : "VSS");
-        }
-    }
-
-    // Draw the wells and implants
-    const Coord psd = t_.tap_psd_half_height;
-    const Coord side = t_.psd_side_overhang;
-    add("pSD", {-side, -psd, w + side, psd});
-    add("pSD", {-side, h - psd, w + side, h + psd});
-    add("pSD", {-side, t_.psd_lower_edge, w + side, t_.psd_upper_edge});
-    add("pSD", place({-side, t_.psd_lower_edge, w + side, t_.psd_upper_edge}, true));
-    add("NWell", {-t_.nwell_side_overhang, t_.nwell_lower_edge, w + t_.nwell_side_overhang, h - t_.nwell_lower_edge});
+    draw_rows(cell_.layout, t_, r_, width(), source_.sites);
+    cell_.frame_shapes = cell_.layout.shapes.size();
 }
 
 LaidStrip Drawer::lay_strip(const Strip& strip, bool upper, bool pmos) {
@@ -251,7 +260,8 @@ void Drawer::draw_strip(const LaidStrip& laid, bool upper, bool pmos) {
         // Lengthen a strip to the least Metal1 area, downwards first, keeping clear of the rails
         const auto lengthen = [&](Rect& strip, const std::string& net) {
             const Coord least = ceil_to(static_cast<Coord>(std::ceil(r_.metal1_area * 1e6 / strip.width())), r_.grid);
-            const Coord floor = pmos ? row_y(t_.pmos_gate_row - 1) : t_.rail_width / 2 + r_.metal1_space;
+            const Coord floor = pmos ? row_y(t_.phase_track_row) + r_.metal1_width / 2 + r_.metal1_space
+                                     : t_.rail_width / 2 + r_.metal1_space;
             const Coord ceiling = pmos ? height() / 2 - t_.rail_width / 2 - r_.metal1_space
                                        : row_y(t_.nmos_gate_row) - r_.metal1_width - r_.metal1_space;
             if (strip.height() < least) strip.y0 = std::max(floor, strip.y1 - least);
@@ -273,21 +283,14 @@ void Drawer::draw_strip(const LaidStrip& laid, bool upper, bool pmos) {
                 continue;
             }
 
-            // Carry the phase up to the strap via
+            // Run the phase down to its track
             if (c.net == source_.phase) {
                 if (!pmos)
                     throw DrawError(source_.path + ": the phase " + c.net + " may feed only PMOS sources");
-                const Point via{column_x(nearest_column(c.x)), row_y(t_.phase_row)};
-                const Rect pad = r_.via_pad_metal1(via);
-                strip.y1 = std::max(strip.y1, pad.y1);
-                strip.y0 = std::min(strip.y0, pad.y0);
-                lengthen(strip, c.net);
+                strip.y0 = std::min(strip.y0, row_y(t_.phase_track_row) - r_.metal1_width / 2);
                 add("Metal1", place(strip, upper), c.net);
-                add("Metal1", place(pad, upper), c.net);
-                if (upper)
-                    upper_phase_columns_.insert(via.x);
-                else
-                    strap_vias_lower_.push_back(via);
+                const int column = nearest_column(c.x);
+                phase_columns_.insert(upper ? source_.sites - column : column);
                 continue;
             }
 
@@ -343,21 +346,37 @@ void Drawer::draw_strip(const LaidStrip& laid, bool upper, bool pmos) {
     }
 }
 
-void Drawer::draw_straps() {
-    for (const Point& low : strap_vias_lower_) {
-        if (!upper_phase_columns_.count(low.x))
-            throw DrawError(source_.path + ": the phase source at x = " + format_microns(low.x) +
-                            " um has no partner in the upper half for its strap");
-        const Point high{low.x, height() - low.y};
-        const Rect strap{low.x - r_.metal2_width / 2, r_.via_pad_metal2(low).y0, low.x + r_.metal2_width / 2,
-                         r_.via_pad_metal2(high).y1};
+void Drawer::draw_phase() {
+    if (phase_columns_.empty())
+        throw DrawError(source_.path + ": the phase " + source_.phase + " feeds no PMOS source");
+    const Coord low = row_y(t_.phase_track_row);
+    const Coord high = height() - low;
+    const Coord left = column_x(*phase_columns_.begin());
+    const Coord right = column_x(*phase_columns_.rbegin());
+    Pin pin{source_.phase, "", "", {}};
+
+    // Draw a Metal1 track in each half across every source
+    for (const Coord y : {low, high}) {
+        const Rect track{left - r_.metal1_width / 2, y - r_.metal1_width / 2, right + r_.metal1_width / 2,
+                         y + r_.metal1_width / 2};
+        add("Metal1", track, source_.phase);
+        pin.shapes.push_back({source_.phase, "Metal1", track});
+    }
+
+    // Join the tracks with a Metal2 strap on each source column
+    for (const int column : phase_columns_) {
+        const Coord x = column_x(column);
+        const Rect strap{x - r_.metal2_width / 2, r_.via_pad_metal2({x, low}).y0, x + r_.metal2_width / 2,
+                         r_.via_pad_metal2({x, high}).y1};
         add("Metal2", strap, source_.phase);
-        for (const Point& at : {low, high}) {
+        pin.shapes.push_back({source_.phase, "Metal2", strap});
+        for (const Point at : {Point{x, low}, Point{x, high}}) {
             add("Via1", r_.via_cut(at), source_.phase);
+            add("Metal1", r_.via_pad_metal1(at), source_.phase);
             add("Metal2", r_.via_pad_metal2(at), source_.phase);
         }
-        cell_.layout.pins.push_back({source_.phase, "", "", {{source_.phase, "Metal2", strap}}});
     }
+    cell_.layout.pins.push_back(pin);
 }
 
 void Drawer::build_grid() {
@@ -470,6 +489,29 @@ void Drawer::build_grid() {
         if (request.terminals.size() > 1) cell_.nets.push_back(request);
 }
 
+void Drawer::find_images() {
+    // Pair the nets of the two halves element by element
+    std::map<std::string, std::string> images;
+    const auto pair = [&](const Strip& lower, const Strip& upper) {
+        if (lower.elements.size() != upper.elements.size()) return false;
+        for (std::size_t i = 0; i < lower.elements.size(); ++i) {
+            const StripElement& a = lower.elements[i];
+            const StripElement& b = upper.elements[i];
+            if (a.kind != b.kind || a.width_um != b.width_um) return false;
+            if (a.kind == StripElement::Kind::Break) continue;
+            const auto [at_a, new_a] = images.emplace(a.net, b.net);
+            const auto [at_b, new_b] = images.emplace(b.net, a.net);
+            if (at_a->second != b.net || at_b->second != a.net) return false;
+        }
+        return true;
+    };
+    if (!pair(source_.lower.pmos, source_.upper.pmos) || !pair(source_.lower.nmos, source_.upper.nmos)) return;
+
+    // Keep the nets that turn into another net
+    for (const auto& [net, image] : images)
+        if (net != image) cell_.images[net] = image;
+}
+
 DrawnCell Drawer::run() {
     if (t_.site_width != r_.column_pitch)
         throw DrawError(source_.template_path + ": the site width differs from the Metal2 pitch");
@@ -489,8 +531,9 @@ DrawnCell Drawer::run() {
         draw_strip(lay_strip(half.nmos, upper, false), upper, false);
         draw_strip(lay_strip(half.pmos, upper, true), upper, true);
     }
-    draw_straps();
+    draw_phase();
     build_grid();
+    find_images();
     return cell_;
 }
 
@@ -539,6 +582,50 @@ Rect DrawRules::via_cut(Point at) const { return centred(at, via1, via1); }
 
 Coord DrawRules::column_reach() const {
     return (via1 + 2 * metal1_endcap_over_via - metal1_width) / 2;
+}
+
+GridNode DrawnCell::image_of(const GridNode& node) const {
+    return {grid.columns() - 1 - node.column, grid.rows() - 1 - node.row, node.layer};
+}
+
+void route_as_images(const DrawnCell& cell, RouteResult& routes) {
+    const auto find = [&](const std::string& name) -> RoutedNet* {
+        for (RoutedNet& net : routes.nets)
+            if (net.name == name) return &net;
+        return nullptr;
+    };
+    const auto turned = [&](const RoutedNet& net, const std::string& name) {
+        RoutedNet image{name, {}, {}};
+        for (const GridEdge& e : net.edges) image.edges.push_back({cell.image_of(e.from), cell.image_of(e.to)});
+        for (const GridNode& n : net.nodes) image.nodes.insert(cell.image_of(n));
+        return image;
+    };
+
+    const auto fits = [&](const RoutedNet& net) {
+        for (const GridNode& n : net.nodes)
+            if (!cell.grid.usable(n, net.name)) return false;
+        for (const GridEdge& e : net.edges)
+            if (!cell.grid.edge_usable(e.from, e.to, net.name)) return false;
+        return shared_nets(routes.nets, cell.grid).empty();
+    };
+
+    for (const auto& [net, partner] : cell.images) {
+        if (net > partner) continue;
+        RoutedNet* first = find(net);
+        RoutedNet* second = find(partner);
+        if (!first || !second) continue;
+
+        // Turn the first net's route over, and else the second's
+        const RoutedNet kept_first = *first;
+        const RoutedNet kept_second = *second;
+        *second = turned(kept_first, partner);
+        if (fits(*second)) continue;
+        *second = kept_second;
+        *first = turned(kept_second, net);
+        if (fits(*first)) continue;
+        *first = kept_first;
+        throw DrawError(cell.layout.name + ": " + net + " and " + partner + " cannot be routed as images of each other");
+    }
 }
 
 Point DrawnCell::node_point(const GridNode& node) const {
@@ -619,6 +706,38 @@ std::vector<Rect> joined_runs(std::vector<Rect> rects) {
 
 }  // namespace
 
+namespace {
+
+// Makes pins from the rails, the phase pieces and each signal net's terminals, and labels every pin shape
+void make_pins(DrawnCell& cell) {
+    std::vector<Pin> pins;
+    for (const PinDeclaration& declared : cell.pin_declarations) {
+        Pin pin{declared.name, declared.direction, declared.use, {}};
+        if (declared.use == "POWER" || declared.use == "GROUND") {
+            for (const Shape& s : cell.layout.shapes)
+                if (s.layer == "Metal1" && s.net == declared.name && s.rect.width() == cell.width)
+                    pin.shapes.push_back({declared.name, "Metal1", s.rect});
+        } else if (declared.name == cell.phase) {
+            for (const Pin& piece : cell.layout.pins)
+                for (const PinShape& shape : piece.shapes) pin.shapes.push_back(shape);
+        } else {
+            for (const Terminal& t : cell.terminals)
+                if (t.net == declared.name) pin.shapes.push_back({declared.name, "Metal1", t.metal1});
+        }
+        if (pin.shapes.empty()) throw DrawError(cell.layout.name + ": pin " + declared.name + " has no metal");
+        pins.push_back(pin);
+    }
+    cell.layout.pins = pins;
+
+    // Label every pin shape, so that the rails in separate pieces each carry their name
+    cell.layout.labels.clear();
+    for (const Pin& pin : cell.layout.pins)
+        for (const PinShape& s : pin.shapes)
+            cell.layout.labels.push_back({s.layer, "text", {(s.rect.x0 + s.rect.x1) / 2, (s.rect.y0 + s.rect.y1) / 2}, pin.name});
+}
+
+}  // namespace
+
 void finish_cell(DrawnCell& cell, const RouteResult& routes) {
     const DrawRules& r = cell.rules;
 
@@ -674,31 +793,63 @@ void finish_cell(DrawnCell& cell, const RouteResult& routes) {
         }
     }
 
-    // Make pins: rails, the phase strap, and each signal net's terminals
-    std::vector<Pin> pins;
-    for (const PinDeclaration& declared : cell.pin_declarations) {
-        Pin pin{declared.name, declared.direction, declared.use, {}};
-        if (declared.use == "POWER" || declared.use == "GROUND") {
-            for (const Shape& s : cell.layout.shapes)
-                if (s.layer == "Metal1" && s.net == declared.name && s.rect.width() == cell.width)
-                    pin.shapes.push_back({declared.name, "Metal1", s.rect});
-        } else if (declared.name == cell.phase) {
-            for (const Pin& strap : cell.layout.pins)
-                for (const PinShape& shape : strap.shapes) pin.shapes.push_back(shape);
-        } else {
-            for (const Terminal& t : cell.terminals)
-                if (t.net == declared.name) pin.shapes.push_back({declared.name, "Metal1", t.metal1});
-        }
-        if (pin.shapes.empty()) throw DrawError(cell.layout.name + ": pin " + declared.name + " has no metal");
-        pins.push_back(pin);
-    }
-    cell.layout.pins = pins;
+    make_pins(cell);
+}
 
-    // Label every pin shape, so that the rails in separate pieces each carry their name
-    cell.layout.labels.clear();
-    for (const Pin& pin : cell.layout.pins)
-        for (const PinShape& s : pin.shapes)
-            cell.layout.labels.push_back({s.layer, "text", {(s.rect.x0 + s.rect.x1) / 2, (s.rect.y0 + s.rect.y1) / 2}, pin.name});
+DrawnCell repeat_stage(const CellSource& source, const DrawnCell& stage, const CellTemplate& cell_template) {
+    const Copies& copies = *source.copies;
+    DrawnCell cell;
+    cell.rules = stage.rules;
+    cell.phase = source.phase;
+    cell.pin_declarations = source.pins;
+    cell.width = copies.count * stage.width;
+    cell.layout.name = source.name;
+    cell.layout.outline = {0, 0, cell.width, cell_template.height};
+    cell.layout.site = cell_template.site;
+
+    // Draw the rows across the whole cell
+    draw_rows(cell.layout, cell_template, cell.rules, cell.width, source.sites);
+    cell.frame_shapes = cell.layout.shapes.size();
+
+    // Copy the stage's devices, wiring and terminals, renaming each copy's nets
+    const auto moved = [](const Rect& r, Coord dx) { return Rect{r.x0 + dx, r.y0, r.x1 + dx, r.y1}; };
+    Pin phase{source.phase, "", "", {}};
+    for (int bit = 0; bit < copies.count; ++bit) {
+        const Coord dx = bit * stage.width;
+        for (std::size_t i = stage.frame_shapes; i < stage.layout.shapes.size(); ++i) {
+            Shape shape = stage.layout.shapes[i];
+            shape.rect = moved(shape.rect, dx);
+            if (!shape.net.empty()) shape.net = copies.net_of(shape.net, bit);
+            cell.layout.shapes.push_back(shape);
+        }
+        for (Terminal terminal : stage.terminals) {
+            terminal.metal1 = moved(terminal.metal1, dx);
+            terminal.net = copies.net_of(terminal.net, bit);
+            terminal.name = "copy " + std::to_string(bit) + " " + terminal.name;
+            cell.terminals.push_back(terminal);
+        }
+        for (const Pin& piece : stage.layout.pins)
+            for (PinShape shape : piece.shapes)
+                if (piece.name == stage.phase && shape.layer == "Metal2") {
+                    shape.rect = moved(shape.rect, dx);
+                    phase.shapes.push_back(shape);
+                }
+    }
+
+    // Join the copies' phase tracks into one track in each half
+    for (const Pin& piece : stage.layout.pins)
+        for (const PinShape& shape : piece.shapes)
+            if (piece.name == stage.phase && shape.layer == "Metal1") {
+                const Rect track{shape.rect.x0, shape.rect.y0, shape.rect.x1 + (copies.count - 1) * stage.width,
+                                 shape.rect.y1};
+                cell.layout.shapes.push_back({"Metal1", "drawing", track, source.phase});
+                phase.shapes.push_back({source.phase, "Metal1", track});
+            }
+    if (phase.shapes.empty()) throw DrawError(source.name + ": stage " + stage.layout.name + " has no phase pin");
+    cell.layout.pins.push_back(phase);
+
+    make_pins(cell);
+    return cell;
 }
 
 }  // namespace ed

@@ -1,6 +1,7 @@
 // Cell drawer
 #pragma once
 
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -72,6 +73,11 @@ struct DrawnCell {
     std::string phase;
     std::vector<PinDeclaration> pin_declarations;
     Coord width = 0;
+    std::size_t frame_shapes = 0;  // the rails, taps, wells and implants come first in the layout
+    std::map<std::string, std::string> images;  // net to net under the half turn, where the halves are images
+
+    // The grid node that a half turn about the cell's centre takes a node to
+    GridNode image_of(const GridNode& node) const;
 
     Point node_point(const GridNode& node) const;
 };
@@ -81,6 +87,13 @@ DrawnCell draw_cell(const CellSource& source, const CellTemplate& cell_template,
 
 // Turns routes into wires and vias, meets the minimum areas, and adds pins and labels
 void finish_cell(DrawnCell& cell, const RouteResult& routes);
+
+// Routes each net of an image pair as the half turn of its partner's route, where the halves are images.
+// Throws DrawError when neither net's route turned over fits beside the others.
+void route_as_images(const DrawnCell& cell, RouteResult& routes);
+
+// Builds a multi-bit cell from copies of its finished stage, with one phase track through all of them
+DrawnCell repeat_stage(const CellSource& source, const DrawnCell& stage, const CellTemplate& cell_template);
 
 // Area of the union of rectangles, in nm2
 double union_area(const std::vector<Rect>& rects);

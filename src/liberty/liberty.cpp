@@ -219,8 +219,7 @@ private:
             write_pin(cell_place + ", pin " + pin.name, pin);
         }
 
-        if (cell.statetable) {
-            const Statetable& st = *cell.statetable;
+        for (const Statetable& st : cell.statetables) {
             place_ = cell_place + ", statetable";
             if (trim(st.inputs).empty() || trim(st.nodes).empty()) fail(place_, "statetable has no inputs or no nodes");
             if (st.rows.empty()) fail(place_, "statetable has no rows");

@@ -88,7 +88,7 @@ struct Cell {
     double area = 0;  // um2
     std::optional<double> leakage;  // cell_leakage_power, pW
     std::vector<LeakageState> leakage_states;
-    std::optional<Statetable> statetable;
+    std::vector<Statetable> statetables;  // one a stored bit, each with nodes of its own
     std::vector<Pin> pins;
     std::vector<std::string> notes;  // written as a comment block inside the cell group
 };

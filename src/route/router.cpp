@@ -371,6 +371,7 @@ public:
 
         std::vector<std::size_t> order(requests_.size());
         for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;
+        std::size_t fewest = requests_.size() + 1;  // colliding nets after the best pass so far
 
         for (int pass = 1; pass <= options_.max_iterations; ++pass) {
             result.iterations = pass;
@@ -387,9 +388,16 @@ public:
             const std::vector<std::string> colliding = shared_nets(result.nets, grid_);
             if (colliding.empty()) break;
             raise_history();
+
+            // Reroute the colliding nets while their count falls, and every net after a pass that stalls.
+            // A net that collides with nothing can hold the only way apart for two that do.
+            const bool clearing = colliding.size() < fewest;
+            fewest = std::min(fewest, colliding.size());
             order.clear();
             for (std::size_t i = 0; i < requests_.size(); ++i) {
-                if (std::binary_search(colliding.begin(), colliding.end(), requests_[i].name)) order.push_back(i);
+                if (!clearing || std::binary_search(colliding.begin(), colliding.end(), requests_[i].name)) {
+                    order.push_back(i);
+                }
             }
         }
 

@@ -106,6 +106,8 @@ struct RouteResult {
 };
 
 // Routes every net with A* (Boost Graph astar_search) and negotiated rip-up and reroute.
+// A pass after the first reroutes only the nets that collide, or every net when the pass before it
+// left no fewer colliding nets than an earlier pass did.
 // Throws std::invalid_argument for a garbled request: an unnamed or repeated net, a net without
 // terminals, an empty terminal, a terminal node off the grid, or options out of range.
 RouteResult route(const RoutingGrid& grid, const std::vector<NetRequest>& nets,

@@ -57,7 +57,80 @@ Strip strip_at(const toml::table& half, const std::string& key, const std::strin
     return strip;
 }
 
+// Reject unknown top-level tables; ed-char reads [model]
+void check_unknown_tables(const toml::table& root, const std::string& path) {
+    for (const auto& [key, node] : root) {
+        const std::string name(key.str());
+        if (name != "cell" && name != "nets" && name != "lower" && name != "upper" && name != "copies" &&
+            name != "model")
+            fail(place_of(path, &node), "unknown table [" + name + "]");
+    }
+}
+
 }  // namespace
+
+namespace {
+
+void read_copies(CellSource& cell, const toml::table& table, const std::string& path) {
+    auto copies = std::make_shared<Copies>();
+    const std::string stage_name = string_at(table, "stage", path, &table);
+    copies->stage_path = (std::filesystem::path(path).parent_path() / stage_name).string();
+    const toml::node* count = table.get("count");
+    if (!count || !count->is_integer() || count->value<int64_t>().value() < 2)
+        fail(place_of(path, count ? count : &table), "'count' must be an integer of at least 2");
+    copies->count = static_cast<int>(count->value<int64_t>().value());
+    if (const toml::node* nets = table.get("nets")) {
+        if (!nets->is_table()) fail(place_of(path, nets), "'nets' maps stage nets to cell nets");
+        for (const auto& [key, value] : *nets->as_table()) {
+            const auto name = value.value<std::string>();
+            if (!name || name->find("{bit}") == std::string::npos)
+                fail(place_of(path, &value), "net " + std::string(key.str()) + " must map to a name with {bit}");
+            copies->nets[std::string(key.str())] = *name;
+        }
+    }
+
+    // Read the stage, which must be a plain cell on the same phase
+    const CellSource stage = read_cell_source(copies->stage_path);
+    if (stage.copies) fail(place_of(path, &table), "stage " + stage_name + " is itself made of copies");
+    if (stage.phase != cell.phase) fail(place_of(path, &table), "stage " + stage_name + " runs on another phase");
+    if (cell.sites != copies->count * stage.sites)
+        fail(place_of(path, &table), "'sites' must be " + std::to_string(copies->count * stage.sites) + ", " +
+                                         std::to_string(copies->count) + " copies of " + std::to_string(stage.sites));
+    for (const auto& [net, name] : copies->nets)
+        if (!stage.is_net(net)) fail(place_of(path, &table), "stage " + stage_name + " has no net " + net);
+
+    // Match the copies' pins with the cell's, one to one
+    std::set<std::string> made;
+    for (int bit = 0; bit < copies->count; ++bit) {
+        for (const PinDeclaration& pin : stage.pins) {
+            const std::string name = copies->net_of(pin.name, bit);
+            const auto declared = std::find_if(cell.pins.begin(), cell.pins.end(),
+                                               [&](const PinDeclaration& p) { return p.name == name; });
+            if (declared == cell.pins.end())
+                fail(place_of(path, &table), "copy " + std::to_string(bit) + " makes pin " + name + ", which is not declared");
+            if (declared->direction != pin.direction || declared->use != pin.use)
+                fail(place_of(path, &table), "pin " + name + " differs from stage pin " + pin.name);
+            made.insert(name);
+        }
+    }
+    for (const PinDeclaration& pin : cell.pins)
+        if (!made.count(pin.name)) fail(place_of(path, &table), "pin " + pin.name + " comes from no copy");
+
+    copies->stage = std::make_shared<const CellSource>(stage);
+    cell.copies = copies;
+}
+
+}  // namespace
+
+std::string Copies::net_of(const std::string& stage_net, int bit) const {
+    const auto found = nets.find(stage_net);
+    if (found == nets.end()) return stage_net;
+    std::string name = found->second;
+    const std::string mark = "{bit}";
+    for (std::size_t at = name.find(mark); at != std::string::npos; at = name.find(mark, at))
+        name.replace(at, mark.size(), std::to_string(bit));
+    return name;
+}
 
 bool CellSource::is_pin(const std::string& net) const {
     return std::any_of(pins.begin(), pins.end(), [&](const PinDeclaration& p) { return p.name == net; });
@@ -188,6 +261,17 @@ CellSource read_cell_source(const std::string& path) {
         if (!cell.is_pin(rail)) fail(place_of(path, pins), "the rails need the pin " + rail);
     if (!cell.is_pin(cell.phase)) fail(place_of(path, header.get("phase")), "phase " + cell.phase + " is not a pin");
 
+    // Read the copies of a multi-bit cell in place of its halves
+    if (const toml::node* node = root.get("copies")) {
+        const toml::table* table = node->as_table();
+        if (!table) fail(place_of(path, node), "[copies] is not a table");
+        if (root.get("lower") || root.get("upper"))
+            fail(place_of(path, node), "a cell with [copies] has no [lower] or [upper] of its own");
+        read_copies(cell, *table, path);
+        check_unknown_tables(root, path);
+        return cell;
+    }
+
     // Read the strips of each half
     const toml::table& lower = table_at(root, "lower", path);
     const toml::table& upper = table_at(root, "upper", path);
@@ -215,12 +299,7 @@ CellSource read_cell_source(const std::string& path) {
             fail(place_of(path, pins), "output " + pin.name + " is driven by no diffusion");
     }
 
-    // Reject unknown top-level tables; ed-char reads [model]
-    for (const auto& [key, node] : root) {
-        const std::string name(key.str());
-        if (name != "cell" && name != "nets" && name != "lower" && name != "upper" && name != "model")
-            fail(place_of(path, &node), "unknown table [" + name + "]");
-    }
+    check_unknown_tables(root, path);
     return cell;
 }
 

@@ -1,6 +1,8 @@
 // Symbolic cell source
 #pragma once
 
+#include <map>
+#include <memory>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -37,6 +39,19 @@ struct Half {
     Strip nmos;
 };
 
+struct CellSource;
+
+// A multi-bit cell made of copies of one routed stage, side by side, bit 0 on the left
+struct Copies {
+    std::string stage_path;                   // resolved against the source's folder
+    int count = 0;
+    std::map<std::string, std::string> nets;  // stage net to cell net, "{bit}" standing for the copy's index
+    std::shared_ptr<const CellSource> stage;
+
+    // The cell net that a stage net becomes in one copy; nets not listed keep their names
+    std::string net_of(const std::string& stage_net, int bit) const;
+};
+
 struct CellSource {
     std::string path;
     std::string name;
@@ -47,6 +62,7 @@ struct CellSource {
     std::vector<std::string> internal_nets;
     Half lower;
     Half upper;
+    std::shared_ptr<const Copies> copies;  // set in place of the halves for a multi-bit cell
 
     bool is_pin(const std::string& net) const;
     bool is_net(const std::string& net) const;

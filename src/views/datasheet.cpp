@@ -11,6 +11,7 @@
 #include <fstream>
 #include <locale>
 #include <set>
+#include <optional>
 #include <sstream>
 
 #include <toml++/toml.hpp>
@@ -334,6 +335,18 @@ CellWords read_cell_words(const CellModel& model) {
     }
     for (const auto& pin : model.pins)
         if (!words.pins.count(pin.first)) fail(pins_place, "pins has no description of " + pin.first);
+
+    // Read the bench figure of the phase energy
+    const toml::node* energy_node = table->get("phase_energy");
+    const toml::table* energy = energy_node ? energy_node->as_table() : nullptr;
+    if (!energy) fail(model_place, "[model] has no phase_energy, a table { figure, about }");
+    const std::string energy_place = path + ":" + std::to_string(line_of(*energy_node));
+    const auto figure = energy->get("figure") ? energy->get("figure")->value<std::string>() : std::nullopt;
+    const auto about = energy->get("about") ? energy->get("about")->value<std::string>() : std::nullopt;
+    if (!figure || figure->find('.') == std::string::npos) fail(energy_place, "phase_energy.figure is not a BENCH.NAME");
+    if (!about || trim(*about).empty()) fail(energy_place, "phase_energy.about is not text");
+    words.phase_energy = *figure;
+    words.phase_energy_about = trim(*about);
     return words;
 }
 
@@ -420,8 +433,8 @@ std::string cell_datasheet(const DatasheetInput& input) {
     const CellModel& model = input.model;
     const Nominal& nominal = input.nominal;
     if (input.corners.empty()) fail(model.source, "no corner to write a datasheet for");
-    if (!input.figures) fail(model.source, "the datasheet needs a figures file with " + kPhaseEnergyFigure + " for each corner");
     const CellWords words = read_cell_words(model);
+    if (!input.figures) fail(model.source, "the datasheet needs a figures file with " + words.phase_energy + " for each corner");
     const auto [width, height] = lef_size(input.lef_path, model.name);
 
     // Find the cell at every corner, the typical one first
@@ -476,8 +489,8 @@ std::string cell_datasheet(const DatasheetInput& input) {
     // Function
     out << heading("Function", '-') << "\n";
     std::vector<std::string> function;
-    const liberty::Group* statetable = typical_cell.find("statetable");
-    if (statetable) {
+    const std::vector<const liberty::Group*> statetables = typical_cell.all("statetable");
+    for (const liberty::Group* statetable : statetables) {
         if (statetable->names.size() != 2) fail(place_of(*statetable), "statetable does not name its inputs and nodes");
         function.push_back("statetable (\"" + statetable->names[0] + "\", \"" + statetable->names[1] + "\")");
         std::istringstream table(statetable->attribute("table"));
@@ -490,13 +503,13 @@ std::string cell_datasheet(const DatasheetInput& input) {
         if (!expression.empty()) function.push_back(name_of(*pin) + " = " + expression);
     }
     if (function.empty()) fail(place_of(typical_cell), title_of(typical_cell) + " has neither a statetable nor a function");
-    out << wrapped(statetable ? "Each row of the statetable gives the inputs, the present state and the next state, and the "
+    out << wrapped(!statetables.empty() ? "Each row of the statetable gives the inputs, the present state and the next state, and the "
                                 "lines below it give each output as a function of the state and the inputs."
                               : "Each line gives an output as a function of the inputs.")
         << "\n::\n\n";
     for (const std::string& line : function) out << (line.empty() ? "" : "   " + line) << "\n";
     out << "\n";
-    if (statetable)
+    if (!statetables.empty())
         out << wrapped("An X as the next state means that the cell does not promise what it stores, so the Verilog model "
                        "stores x there, and you should keep your inputs out of those rows.")
             << "\n";
@@ -560,14 +573,15 @@ std::string cell_datasheet(const DatasheetInput& input) {
                    "signoff compares, and ``ed-char`` made it on the netlist of ``signoff extract``. It is small and may be "
                    "negative, since the supplies only trade charge with the outputs through their capacitance to the "
                    "rails, taking it back as an output rises and giving it as the output falls. The phase row is the "
-                   "energy that one stage draws through " + phase + " per cycle in a four-phase chain at T = 20 ns. It "
-                   "comes from ``signoff sim signoff/ed.toml ecrl_chain`` at each corner.")
+                   "energy drawn through " + phase + " per cycle by " + words.phase_energy_about + ". It comes from "
+                   "``signoff sim signoff/ed.toml " + words.phase_energy.substr(0, words.phase_energy.find('.')) +
+                   "`` at each corner.")
         << "\n";
     rows.clear();
     for (std::size_t k = 0; k < cells.size(); ++k) {
         const CornerLibrary& corner = input.corners[k];
         rows.push_back({corner.name, "Liberty, from VDD and VSS", three_digits(liberty_energy(corner.library, *cells[k], model, nominal))});
-        rows.push_back({corner.name, "phase, through " + phase + " per cycle", three_digits(input.figures->at(corner.name, kPhaseEnergyFigure))});
+        rows.push_back({corner.name, "phase, through " + phase + " per cycle", three_digits(input.figures->at(corner.name, words.phase_energy))});
     }
     out << simple_table({"Corner", "Energy", "fJ"}, rows) << "\n";
 

@@ -13,7 +13,6 @@
 namespace ed::views {
 
 // The figure of the phase energy that a datasheet quotes for each corner
-inline const std::string kPhaseEnergyFigure = "ecrl_chain.energy_fj";
 
 // Figures of other runs, read from lines "CORNER NAME VALUE"
 struct Figures {
@@ -41,9 +40,11 @@ struct CellWords {
     std::string summary;
     std::map<std::string, std::string> pins;  // signal pin, what it does
     std::string unknown;                      // where the model is unknown and the circuit is not, if anywhere
+    std::string phase_energy;                 // the bench figure of the energy drawn through the phase, BENCH.NAME
+    std::string phase_energy_about;           // what draws that energy, and where
 };
 
-// Reads [model] summary, pins and the optional unknown. Throws ViewError naming the file and line when either is missing
+// Reads [model] summary, pins, phase_energy and the optional unknown. Throws ViewError naming the file and line when either is missing
 // or not text, when a signal pin has no description, and when a description names no signal pin.
 CellWords read_cell_words(const CellModel& model);
 

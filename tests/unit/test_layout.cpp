@@ -105,10 +105,10 @@ TEST_CASE("template: a missing key fails naming the file", "[symbolic]") {
         std::string text;
         std::ifstream in(path);
         for (std::string line; std::getline(in, line);)
-            if (line.rfind("phase_row", 0) != 0) text += line + "\n";
+            if (line.rfind("phase_track_row", 0) != 0) text += line + "\n";
         std::ofstream(path) << text;
     }
-    CHECK_THROWS_WITH(ed::read_template(path), ContainsSubstring("short.toml") && ContainsSubstring("phase_row"));
+    CHECK_THROWS_WITH(ed::read_template(path), ContainsSubstring("short.toml") && ContainsSubstring("phase_track_row"));
 }
 
 TEST_CASE("layout: the buffer stage routes with no node shared", "[layout]") {
@@ -163,18 +163,95 @@ TEST_CASE("layout: union area counts overlaps once", "[layout]") {
     CHECK(ed::union_area({}) == 0.0);
 }
 
-TEST_CASE("layout: the eight cross-half nets of a four-stage case route (R1)", "[layout]") {
-    std::cout << "layout: tests/cases/four_stage.toml\n";
+// Listed miss: one strip of four stages no longer routes, since the upper half turns about the
+// cell's centre and puts each stage's halves at opposite ends. Multi-bit cells are copies of a stage.
+TEST_CASE("layout: the eight cross-half nets of a four-stage strip route (listed miss)", "[layout][!mayfail]") {
+    std::cout << "layout: tests/cases/four_stage.toml, a listed miss\n";
     Built built = build(kSource + "/tests/cases/four_stage.toml");
-    std::set<std::string> routed;
-    for (const ed::RoutedNet& net : built.routes.nets) routed.insert(net.name);
-    for (int bit = 0; bit < 4; ++bit) {
-        CHECK(routed.count("Y" + std::to_string(bit)) == 1);
-        CHECK(routed.count("Y" + std::to_string(bit) + "_N") == 1);
-    }
     CHECK(built.routes.complete);
     CHECK(built.routes.failed.empty());
-    CHECK(ed::shared_nets(built.routes.nets, built.cell.grid).empty());
+}
+
+TEST_CASE("layout: the eight cross-half nets of ed_ecrl_reg4 route as copies of one stage (R1)", "[layout]") {
+    std::cout << "layout: ed_ecrl_reg4 from four copies of ed_ecrl_buf_x1\n";
+    const ed::CellSource source = ed::read_cell_source(kSource + "/cells/ed_ecrl_reg4.toml");
+    REQUIRE(source.copies);
+    const ed::CellTemplate cell_template = ed::read_template(source.template_path);
+    Built stage = build(source.copies->stage_path);
+    REQUIRE(stage.routes.complete);
+    ed::route_as_images(stage.cell, stage.routes);
+    ed::finish_cell(stage.cell, stage.routes);
+    const ed::DrawnCell cell = ed::repeat_stage(source, stage.cell, cell_template);
+
+    // Find each rail's metal on both sides of the middle rail
+    const ed::Coord middle = cell_template.height / 2;
+    for (int bit = 0; bit < 4; ++bit)
+        for (const std::string& rail : {"Y" + std::to_string(bit), "Y" + std::to_string(bit) + "_N"}) {
+            bool below = false, above = false;
+            for (const ed::Shape& s : cell.layout.shapes) {
+                if (s.net != rail || (s.layer != "Metal1" && s.layer != "Metal2")) continue;
+                below = below || s.rect.y0 < middle;
+                above = above || s.rect.y1 > middle;
+            }
+            INFO(rail);
+            CHECK((below && above));
+        }
+
+    // Check that the cell has one phase pin whose pieces touch
+    int phase_pins = 0;
+    for (const ed::Pin& pin : cell.layout.pins) {
+        if (pin.name != "PC") continue;
+        ++phase_pins;
+        std::vector<ed::Rect> metal1, metal2;
+        for (const ed::PinShape& shape : pin.shapes) (shape.layer == "Metal1" ? metal1 : metal2).push_back(shape.rect);
+        CHECK(ed::connected_pieces(metal1).size() == 2);
+        for (const ed::Rect& strap : metal2) {
+            int tracks = 0;
+            for (const ed::Rect& track : metal1) tracks += strap.touches(track) ? 1 : 0;
+            CHECK(tracks == 2);
+        }
+    }
+    CHECK(phase_pins == 1);
+}
+
+TEST_CASE("layout: the buffer stage is its own image under a half turn, rails exchanged", "[layout]") {
+    std::cout << "layout: half turn of ed_ecrl_buf_x1\n";
+    Built built = build(kSource + "/cells/ed_ecrl_buf_x1.toml");
+    REQUIRE(built.routes.complete);
+    CHECK(built.cell.images == std::map<std::string, std::string>{{"A", "A_N"}, {"A_N", "A"}, {"Y", "Y_N"}, {"Y_N", "Y"}});
+    ed::route_as_images(built.cell, built.routes);
+    ed::finish_cell(built.cell, built.routes);
+
+    // Compare each layer and net with the turned layer of its image net
+    const ed::Coord width = built.cell.width, height = built.cell.layout.outline.y1;
+    std::map<std::pair<std::string, std::string>, std::vector<ed::Rect>> drawn;
+    for (const ed::Shape& s : built.cell.layout.shapes) drawn[{s.layer, s.net}].push_back(s.rect);
+    for (const auto& [key, rects] : drawn) {
+        const auto image = built.cell.images.count(key.second) ? built.cell.images.at(key.second) : key.second;
+        std::vector<ed::Rect> turned;
+        for (const ed::Rect& r : rects) turned.push_back({width - r.x1, height - r.y1, width - r.x0, height - r.y0});
+        const std::vector<ed::Rect>& other = drawn[{key.first, image}];
+        std::vector<ed::Rect> both = turned;
+        both.insert(both.end(), other.begin(), other.end());
+        INFO(key.first << " of " << key.second);
+        CHECK(ed::union_area(turned) == ed::union_area(other));
+        CHECK(ed::union_area(both) == ed::union_area(other));
+    }
+}
+
+TEST_CASE("layout: a route whose image is blocked on both sides is refused", "[layout]") {
+    std::cout << "layout: blocked images of Y and Y_N must fail\n";
+    Built built = build(kSource + "/cells/ed_ecrl_buf_x1.toml");
+    REQUIRE(built.routes.complete);
+
+    // Block the image of one Metal2 node of each route, where the other route would turn onto it
+    for (const ed::RoutedNet& net : built.routes.nets)
+        for (const ed::GridNode& node : net.nodes)
+            if (node.layer == ed::kMetal2) {
+                built.cell.grid.block(built.cell.image_of(node));
+                break;
+            }
+    CHECK_THROWS_WITH(ed::route_as_images(built.cell, built.routes), ContainsSubstring("cannot be routed as images"));
 }
 
 TEST_CASE("layout: a contact with no Metal2 column within reach is rejected (R9)", "[layout]") {

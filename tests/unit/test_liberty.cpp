@@ -149,8 +149,8 @@ lib::Library sample_library() {
     y_n.function = "IQ'";
 
     cell.pins = {pc, a, a_n, y, y_n};
-    cell.statetable = lib::Statetable{"PC A A_N", "IQ",
-                                      {"R H L : - : H", "R L H : - : L", "R L L : - : X", "R H H : - : X", "~R - - : - : N"}};
+    cell.statetables.push_back(lib::Statetable{
+        "PC A A_N", "IQ", {"R H L : - : H", "R L H : - : L", "R L L : - : X", "R H H : - : X", "~R - - : - : N"}});
     library.cells = {cell};
     return library;
 }
@@ -335,7 +335,7 @@ TEST_CASE("a written library reads back", "[liberty]") {
         rows.push_back(row.substr(b, e - b + 1));
         row.clear();
     }
-    CHECK(rows == wc.statetable->rows);
+    CHECK(rows == wc.statetables.front().rows);
 
     // same input, same bytes; the file equals the stream
     CHECK(write_text(written) == text);

@@ -1,12 +1,15 @@
 // Grid router tests
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <algorithm>
 #include <deque>
+#include <fstream>
 #include <iostream>
 #include <map>
 #include <random>
 #include <set>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -14,8 +17,11 @@
 #include "route/router.hpp"
 
 using namespace ed;
+using Catch::Matchers::ContainsSubstring;
 
 namespace {
+
+const std::string kSource = ED_SOURCE_DIR;
 
 void progress(const std::string& text) { std::cout << "[router] " << text << std::endl; }
 
@@ -129,6 +135,167 @@ void build_wall(RoutingGrid& grid, int column, const std::set<int>& gaps) {
     }
 }
 
+// One case of the random test, drawn from its generator
+struct RandomCase {
+    RoutingGrid grid;
+    std::vector<NetRequest> nets;
+};
+
+// Draw the generator's next case, which is case `number` when the cases are drawn in order from 0
+RandomCase draw_random_case(std::mt19937& random, int number) {
+    const int columns = std::uniform_int_distribution<int>(5, 9)(random);
+    const int rows = std::uniform_int_distribution<int>(4, 8)(random);
+    const int net_count = std::uniform_int_distribution<int>(3, 6)(random);
+    const bool reserve = number % 2 == 0;
+    RandomCase drawn{RoutingGrid(columns, rows), {}};
+
+    // Pick distinct Metal1 terminal nodes, some of them two nodes wide
+    std::set<GridNode> taken;
+    const auto free_node = [&]() {
+        for (;;) {
+            const GridNode n = metal1(std::uniform_int_distribution<int>(0, columns - 1)(random),
+                                      std::uniform_int_distribution<int>(0, rows - 1)(random));
+            if (taken.insert(n).second) return n;
+        }
+    };
+    for (int i = 0; i < net_count; ++i) {
+        NetRequest net{"n" + std::to_string(i), {}};
+        for (int t = 0; t < 2; ++t) {
+            std::vector<GridNode> terminal{free_node()};
+            const GridNode beside = metal1(terminal[0].column + 1, terminal[0].row);
+            if (std::uniform_int_distribution<int>(0, 3)(random) == 0 && drawn.grid.inside(beside) &&
+                taken.insert(beside).second) {
+                terminal.push_back(beside);
+            }
+            net.terminals.push_back(terminal);
+        }
+        drawn.nets.push_back(net);
+    }
+    if (reserve) reserve_terminals(drawn.grid, drawn.nets);
+
+    // Block a few other nodes
+    for (int column = 0; column < columns; ++column) {
+        for (int row = 0; row < rows; ++row) {
+            for (const GridNode& n : {metal1(column, row), metal2(column, row)}) {
+                if (taken.count(n) == 0 && std::uniform_int_distribution<int>(0, 11)(random) == 0) drawn.grid.block(n);
+            }
+        }
+    }
+    return drawn;
+}
+
+// A grid, its nets and one routing of them, from a file of tests/cases/router
+struct RouterCase {
+    RoutingGrid grid{1, 1};
+    std::vector<NetRequest> nets;
+    std::vector<RoutedNet> witness;  // in the order of the nets
+};
+
+std::string router_case(const std::string& name) { return kSource + "/tests/cases/router/" + name; }
+
+int read_number(std::istringstream& words, const std::string& where) {
+    std::string word;
+    if (!(words >> word)) throw std::runtime_error(where + "a number is missing");
+    std::size_t used = 0;
+    int value = 0;
+    try {
+        value = std::stoi(word, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used == 0 || used != word.size()) throw std::runtime_error(where + "'" + word + "' is not a number");
+    return value;
+}
+
+GridNode read_node(std::istringstream& words, const RoutingGrid& grid, const std::string& where) {
+    const int column = read_number(words, where);
+    const int row = read_number(words, where);
+    std::string layer;
+    if (!(words >> layer)) throw std::runtime_error(where + "a layer is missing");
+    if (layer != "Metal1" && layer != "Metal2") throw std::runtime_error(where + "unknown layer " + layer);
+    const GridNode n{column, row, layer == "Metal1" ? kMetal1 : kMetal2};
+    if (!grid.inside(n)) throw std::runtime_error(where + "node off the grid");
+    return n;
+}
+
+std::string read_name(std::istringstream& words, const std::string& where) {
+    std::string name;
+    if (!(words >> name)) throw std::runtime_error(where + "a net name is missing");
+    return name;
+}
+
+// Read a case file; a missing file, a garbled line or a net without terminals throws std::runtime_error
+RouterCase read_router_case(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error(path + " is missing");
+
+    RouterCase read;
+    bool has_grid = false;
+    std::map<std::string, std::size_t> index;
+    const auto find = [&](const std::string& name, const std::string& where) {
+        const auto found = index.find(name);
+        if (found == index.end()) throw std::runtime_error(where + "net " + name + " has no net line before it");
+        return found->second;
+    };
+
+    std::string line;
+    for (int number = 1; std::getline(in, line); ++number) {
+        const std::string where = path + ":" + std::to_string(number) + ": ";
+        std::istringstream words(line);
+        std::string keyword;
+        if (!(words >> keyword) || keyword[0] == '#') continue;
+        if (keyword != "grid" && !has_grid) throw std::runtime_error(where + keyword + " before the grid line");
+
+        // Take each kind of line
+        if (keyword == "grid") {
+            if (has_grid) throw std::runtime_error(where + "a second grid line");
+            const int columns = read_number(words, where);
+            const int rows = read_number(words, where);
+            if (columns < 1 || rows < 1) throw std::runtime_error(where + "a grid without columns or rows");
+            read.grid = RoutingGrid(columns, rows);
+            has_grid = true;
+        } else if (keyword == "block") {
+            read.grid.block(read_node(words, read.grid, where));
+        } else if (keyword == "reserve") {
+            const GridNode n = read_node(words, read.grid, where);
+            read.grid.reserve(n, read_name(words, where));
+        } else if (keyword == "net") {
+            const std::string name = read_name(words, where);
+            if (!index.emplace(name, read.nets.size()).second) throw std::runtime_error(where + "net " + name + " twice");
+            read.nets.push_back({name, {}});
+            read.witness.push_back({name, {}, {}});
+        } else if (keyword == "terminal") {
+            NetRequest& net = read.nets[find(read_name(words, where), where)];
+            std::vector<GridNode> terminal{read_node(words, read.grid, where)};
+            while (words >> std::ws && !words.eof()) terminal.push_back(read_node(words, read.grid, where));
+            net.terminals.push_back(terminal);
+        } else if (keyword == "step") {
+            RoutedNet& net = read.witness[find(read_name(words, where), where)];
+            const GridNode from = read_node(words, read.grid, where);
+            const GridNode to = read_node(words, read.grid, where);
+            net.edges.push_back({from, to});
+            net.nodes.insert(from);
+            net.nodes.insert(to);
+        } else {
+            throw std::runtime_error(where + "unknown line " + keyword);
+        }
+
+        // Refuse anything left on the line
+        std::string rest;
+        if (words >> rest) throw std::runtime_error(where + "'" + rest + "' left over");
+    }
+
+    if (!has_grid) throw std::runtime_error(path + " has no grid line");
+    if (read.nets.empty()) throw std::runtime_error(path + " has no nets");
+    for (const NetRequest& net : read.nets) {
+        if (net.terminals.empty()) throw std::runtime_error(path + ": net " + net.name + " has no terminals");
+    }
+    return read;
+}
+
+// The case files drawn from the random generator, by case number
+const std::vector<std::pair<int, std::string>> kRandomCaseFiles{{257, "random_257.txt"}, {1830, "random_1830.txt"}};
+
 std::vector<NetRequest> parallel_rows() {
     return {two_point("A", metal1(0, 0), metal1(4, 0)), two_point("B", metal1(0, 1), metal1(4, 1))};
 }
@@ -224,48 +391,11 @@ TEST_CASE("random small grids keep complete nets apart and connected", "[router]
     int complete = 0;
 
     for (int c = 0; c < cases; ++c) {
-        const int columns = std::uniform_int_distribution<int>(5, 9)(random);
-        const int rows = std::uniform_int_distribution<int>(4, 8)(random);
-        const int net_count = std::uniform_int_distribution<int>(3, 6)(random);
-        const bool reserve = c % 2 == 0;
-        RoutingGrid grid(columns, rows);
-
-        // Pick distinct Metal1 terminal nodes, some of them two nodes wide
-        std::set<GridNode> taken;
-        const auto free_node = [&]() {
-            for (;;) {
-                const GridNode n = metal1(std::uniform_int_distribution<int>(0, columns - 1)(random),
-                                          std::uniform_int_distribution<int>(0, rows - 1)(random));
-                if (taken.insert(n).second) return n;
-            }
-        };
-        std::vector<NetRequest> nets;
-        for (int i = 0; i < net_count; ++i) {
-            NetRequest net{"n" + std::to_string(i), {}};
-            for (int t = 0; t < 2; ++t) {
-                std::vector<GridNode> terminal{free_node()};
-                const GridNode beside = metal1(terminal[0].column + 1, terminal[0].row);
-                if (std::uniform_int_distribution<int>(0, 3)(random) == 0 && grid.inside(beside) &&
-                    taken.insert(beside).second) {
-                    terminal.push_back(beside);
-                }
-                net.terminals.push_back(terminal);
-            }
-            nets.push_back(net);
-        }
-        if (reserve) reserve_terminals(grid, nets);
-
-        // Block a few other nodes
-        for (int column = 0; column < columns; ++column) {
-            for (int row = 0; row < rows; ++row) {
-                for (const GridNode& n : {metal1(column, row), metal2(column, row)}) {
-                    if (taken.count(n) == 0 && std::uniform_int_distribution<int>(0, 11)(random) == 0) grid.block(n);
-                }
-            }
-        }
-
+        const RandomCase drawn = draw_random_case(random, c);
+        const RoutingGrid& grid = drawn.grid;
+        const std::vector<NetRequest>& nets = drawn.nets;
         const RouteResult result = route(grid, nets);
-        INFO("case " << c << ", " << columns << " by " << rows << ", " << net_count << " nets");
+        INFO("case " << c << ", " << grid.columns() << " by " << grid.rows() << ", " << nets.size() << " nets");
         CHECK(result.iterations >= 1);
         CHECK(result.iterations <= RouterOptions{}.max_iterations);
         CHECK(std::is_sorted(result.failed.begin(), result.failed.end()));
@@ -282,8 +412,105 @@ TEST_CASE("random small grids keep complete nets apart and connected", "[router]
     }
 
     progress("random grids: " + std::to_string(complete) + " of " + std::to_string(cases) + " complete");
-    // Keep the property from holding only vacuously
-    CHECK(complete >= cases / 2);
+    // Keep the property from holding only vacuously, and every case that completes now.
+    // An exhaustive search outside the project found no legal routing for any of the other 16.
+    CHECK(complete >= 24);
+}
+
+TEST_CASE("router case files hold the cases the random generator draws", "[router]") {
+    for (const auto& [number, name] : kRandomCaseFiles) {
+        progress("case file " + name + " against random case " + std::to_string(number));
+        const RouterCase read = read_router_case(router_case(name));
+
+        // Draw the generator up to the case of the file
+        std::mt19937 random(20417);
+        for (int c = 0; c < number; ++c) draw_random_case(random, c);
+        const RandomCase drawn = draw_random_case(random, number);
+
+        // Compare the nets, and every node for each net and for a net of neither
+        REQUIRE(read.grid.columns() == drawn.grid.columns());
+        REQUIRE(read.grid.rows() == drawn.grid.rows());
+        REQUIRE(read.nets.size() == drawn.nets.size());
+        std::vector<std::string> names{"outsider"};
+        for (std::size_t i = 0; i < read.nets.size(); ++i) {
+            CHECK(read.nets[i].name == drawn.nets[i].name);
+            CHECK(read.nets[i].terminals == drawn.nets[i].terminals);
+            names.push_back(read.nets[i].name);
+        }
+        for (int column = 0; column < read.grid.columns(); ++column) {
+            for (int row = 0; row < read.grid.rows(); ++row) {
+                for (const GridNode& n : {metal1(column, row), metal2(column, row)}) {
+                    for (const std::string& net : names) CHECK(read.grid.usable(n, net) == drawn.grid.usable(n, net));
+                }
+            }
+        }
+    }
+}
+
+TEST_CASE("the witness of each router case file is a complete legal routing", "[router]") {
+    for (const auto& [number, name] : kRandomCaseFiles) {
+        progress("witness of " + name);
+        const RouterCase read = read_router_case(router_case(name));
+        REQUIRE(read.witness.size() == read.nets.size());
+        for (std::size_t i = 0; i < read.nets.size(); ++i) {
+            INFO("net " << read.nets[i].name);
+            CHECK_FALSE(read.witness[i].edges.empty());
+            CHECK(within_rules(read.witness[i], read.grid));
+            CHECK(connected(read.witness[i], read.nets[i]));
+        }
+        CHECK(shared_nets(read.witness, read.grid).empty());
+        CHECK(most_users(read.witness) == 1);
+
+        // Spoil copies of the witness and expect the checks to catch each
+        std::vector<RoutedNet> shared = read.witness;
+        shared[0].nodes.insert(*read.witness[1].nodes.begin());
+        CHECK_FALSE(shared_nets(shared, read.grid).empty());
+        CHECK(most_users(shared) == 2);
+        RoutedNet cut = read.witness[0];
+        cut.edges.pop_back();
+        CHECK_FALSE(connected(cut, read.nets[0]));
+        std::vector<GridNode> unusable;
+        for (int column = 0; column < read.grid.columns(); ++column) {
+            for (int row = 0; row < read.grid.rows(); ++row) {
+                for (const GridNode& n : {metal1(column, row), metal2(column, row)}) {
+                    if (!read.grid.usable(n, read.nets[0].name)) unusable.push_back(n);
+                }
+            }
+        }
+        REQUIRE_FALSE(unusable.empty());
+        RoutedNet closed = read.witness[0];
+        closed.nodes.insert(unusable.front());
+        CHECK_FALSE(within_rules(closed, read.grid));
+    }
+}
+
+TEST_CASE("the router completes the routable cases it once missed", "[router]") {
+    for (const auto& [number, name] : kRandomCaseFiles) {
+        const RouterCase read = read_router_case(router_case(name));
+        const RouteResult result = route(read.grid, read.nets);
+        progress(name + ": " + (result.complete ? "complete" : "incomplete") + " in " +
+                 std::to_string(result.iterations) + " passes");
+        CHECK(result.complete);
+        CHECK(result.failed.empty());
+        CHECK(shared_nets(result.nets, read.grid).empty());
+        CHECK(most_users(result.nets) == 1);
+        REQUIRE(result.nets.size() == read.nets.size());
+        for (std::size_t i = 0; i < read.nets.size(); ++i) {
+            CHECK(within_rules(result.nets[i], read.grid));
+            CHECK(connected(result.nets[i], read.nets[i]));
+        }
+    }
+}
+
+TEST_CASE("a missing or garbled router case file is refused", "[router]") {
+    progress("missing and garbled case files");
+    CHECK_THROWS_WITH(read_router_case(router_case("none.txt")), ContainsSubstring("none.txt is missing"));
+    CHECK_THROWS_WITH(read_router_case(router_case("garbled.txt")),
+                      ContainsSubstring("garbled.txt:8: a layer is missing"));
+    CHECK_THROWS_WITH(read_router_case(router_case("off_grid.txt")),
+                      ContainsSubstring("off_grid.txt:4: node off the grid"));
+    CHECK_THROWS_WITH(read_router_case(router_case("undeclared_net.txt")),
+                      ContainsSubstring("undeclared_net.txt:8: net n1 has no net line before it"));
 }
 
 TEST_CASE("a walled-in terminal is reported on the first pass", "[router]") {

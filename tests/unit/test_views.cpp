@@ -335,11 +335,13 @@ TEST_CASE("a datasheet without a summary, a pin description or a phase energy fa
     CHECK_THAT(error_of([&] { views::cell_datasheet(small_datasheet("no_summary.toml", &figures)); }),
                ContainsSubstring("no_summary.toml:21: [model] has no summary"));
     CHECK_THAT(error_of([&] { views::cell_datasheet(small_datasheet("no_description.toml", &figures)); }),
-               ContainsSubstring("no_description.toml:41: pins has no description of Y_N"));
+               ContainsSubstring("no_description.toml:42: pins has no description of Y_N"));
     CHECK_THAT(error_of([&] { views::cell_datasheet(small_datasheet("stray_description.toml", &figures)); }),
-               ContainsSubstring("stray_description.toml:46: pins describes VDD, which is no signal pin"));
+               ContainsSubstring("stray_description.toml:47: pins describes VDD, which is no signal pin"));
     CHECK_THAT(error_of([&] { views::cell_datasheet(small_datasheet("unknown_not_text.toml", &figures)); }),
                ContainsSubstring("unknown is not text"));
+    CHECK_THAT(error_of([&] { views::cell_datasheet(small_datasheet("no_phase_energy.toml", &figures)); }),
+               ContainsSubstring("no_phase_energy.toml") && ContainsSubstring("[model] has no phase_energy"));
 
     // A corner without its phase energy, and no figures at all
     const views::Figures typical_only = views::read_figures(views_case("typical_only.txt"), kCorners);

@@ -15,7 +15,7 @@ On a fresh machine, these two commands do all the set-up.
 
 The views land in `build/`: `build/gds`, `build/lef` and `build/svg` for each cell, `build/schematics` for the netlists, `build/extracted` for the netlists that sign-off simulates, `build/lib` for one Liberty file a corner, and `build/verilog` and `build/datasheets`. The committed LEF, Liberty, Verilog and datasheet files in `lef/`, `lib/`, `verilog/` and `doc/cells/` are generated. After a change to a cell, to the template or to the characterisation, run `make views` and commit what it copies. Sign-off checks that the committed views equal the ones just built.
 
-Characterisation skips its work when its inputs are unchanged since the last run, and so does the chain bench that gives the datasheets their phase energy. `make lib` prints the time of each corner.
+Characterisation skips its work when its inputs are unchanged since the last run, and so do the benches that give the datasheets their phase energy. `make lib` prints the time of each corner.
 
 ## Sign-off
 
@@ -28,6 +28,9 @@ The specification part of the configuration, `signoff/ed.limits.toml`, is a lock
 | Cell | Function | Ports | Size | Views |
 |---|---|---|---|---|
 | ed_ecrl_buf_x1 | one dual-rail ECRL pipeline stage | A, A_N, PC, Y, Y_N, VDD, VSS | 2.40 um by 7.56 um, 5 sites | GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_ecrl_buf_x1.rst) |
+| ed_ecrl_reg4 | four stages on one shared phase, copies of ed_ecrl_buf_x1 | A0..A3, A0_N..A3_N, PC, Y0..Y3, Y0_N..Y3_N, VDD, VSS | 9.60 um by 7.56 um, 20 sites | GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_ecrl_reg4.rst) |
+
+Each cell has one phase pin, joined inside the cell, and the two rails of each output pair are wired as images of each other. `doc/template.rst` explains both.
 
 The Liberty files use their own delay and slew thresholds, 70% for delays and 55% to 85% for slews, because an ECRL output never falls below its residual. `doc/template.rst` states them with the study behind them.
 
@@ -47,7 +50,7 @@ The machine image provides the kit under `$PDK_ROOT` (default `/opt/pdk`), xsche
 | `schematics/` | xschem schematics and symbols, and `netlist.sh` |
 | `src/` | the C++ library: kit reader, symbolic reader, drawer, router, GDS, LEF and SVG writers, ngspice runner, characteriser, Liberty reader and writer, Verilog and datasheet writers |
 | `tools/` | the programs `ed-layout`, `ed-char` and `ed-views` |
-| `benches/` | ngspice benches: the `ecrl_chain` bench of the specification, the residual study, the script that takes the chain's figures, and `kit.sh`, which the ngspice scripts share |
+| `benches/` | ngspice benches: the `ecrl_chain` and `reg4_skew` benches of the specification, the residual study, the script that takes the benches' figures for the datasheets, and `kit.sh`, which the ngspice scripts share |
 | `signoff/` | `ed.toml`, the locked `ed.limits.toml` and `pending` |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, generated |
 | `doc/` | the template, the design review, and the cell datasheets in `doc/cells/`, generated |
@@ -59,9 +62,11 @@ The machine image provides the kit under `$PDK_ROOT` (default `/opt/pdk`), xsche
 |---|---|
 | `make views` | copies the views just built into `lef/`, `lib/`, `verilog/` and `doc/cells/` |
 | `make lib` | extracts the cells and characterises them at every corner |
-| `make checks` | runs the project's checks of the built views: simulations written apart from ed-char of one delay, one setup and one hold against the typical Liberty, and the three-stage chain in Verilog and ngspice |
+| `make checks` | runs the project's checks of the built views: simulations written apart from ed-char of one delay, one setup and one hold against the typical Liberty, the `reg4_skew` bench against a second simulation of bit 0, the matching of each output pair's extracted capacitances, and the three-stage chain in Verilog and ngspice |
 | `make residuals` | prints the residual study behind the library's thresholds |
-| `make bench` | prints how long `ed-layout` takes for each cell and for the four-stage case, and how long `ed-char` takes for each cell at both corners |
+| `make bench` | prints how long `ed-layout` takes for each cell, and how long `ed-char` takes for each cell at both corners |
+| `make bench-layout` | prints how long `ed-layout` takes for each cell, which is all that CI times, since `make lib` prints the characterisation's own time |
+| `make router-tests` | builds and runs the router's unit tests alone, as the planted router fault does |
 | `make review` | extracts ed_ecrl_buf_x1 with `signoff extract` and runs the decks of the second review's cases on it |
 | `make unit` | runs the unit tests alone |
 | `make clean` | removes `build/` |
