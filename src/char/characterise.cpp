@@ -359,7 +359,7 @@ std::vector<double> Characteriser::constraints(const std::vector<ConstraintRun>&
     const std::size_t clock_step = group.front().clock_step;
     const bool setup = first.type == "setup_rising";
 
-    // Build the run for one gap a pin between its data edge and the clock edge, each at its own middle crossing
+    // Build the run for each pin's gap between its data edge and the clock edge, each at its own middle crossing
     const auto plan_for = [&](const std::vector<double>& gaps) {
         Plan plan;
         plan.load = job_.setup.loads.front() * 1e-12;

@@ -704,10 +704,6 @@ std::vector<Rect> joined_runs(std::vector<Rect> rects) {
     return rects;
 }
 
-}  // namespace
-
-namespace {
-
 // Makes pins from the rails, the phase pieces and each signal net's terminals, and labels every pin shape
 void make_pins(DrawnCell& cell) {
     std::vector<Pin> pins;
