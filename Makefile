@@ -1,5 +1,5 @@
 # eddy-phase build
-CELLS := ed_ecrl_buf_x1 ed_ecrl_reg4
+CELLS := ed_ecrl_buf_x1 ed_ecrl_reg4 ed_cmos2ecrl
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C
 PDK_ROOT ?= /opt/pdk
@@ -13,7 +13,7 @@ LAYOUT := $(TOOLS)/ed-layout
 CHAR := $(TOOLS)/ed-char
 VIEWS := $(TOOLS)/ed-views
 
-.PHONY: all packages tools layout-tool router-tests cells schematics extract lib figures views-built views unit checks signoff test bench bench-layout residuals review clean
+.PHONY: all packages tools layout-tool router-tests cells schematics extract lib figures views-built views unit checks signoff test bench bench-layout residuals entry-sizing review clean
 
 all: cells schematics lib views-built
 
@@ -60,7 +60,7 @@ extract: cells schematics
 # records the new checksum
 CHAR_INPUTS := $(CHAR) cells/template.toml signoff/ed.toml signoff/ed.limits.toml $(CELLS:%=cells/%.toml) \
   $(CELLS:%=$(BUILD)/extracted/%.spice)
-FIGURE_INPUTS := benches/ecrl_chain.sp benches/reg4_skew.sp benches/reg4_skew_spread.inc benches/figures.sh signoff/ed.toml signoff/ed.limits.toml \
+FIGURE_INPUTS := benches/ecrl_chain.sp benches/reg4_skew.sp benches/cmos2ecrl_hold.sp benches/reg4_skew_spread.inc benches/figures.sh signoff/ed.toml signoff/ed.limits.toml \
   $(CELLS:%=$(BUILD)/extracted/%.spice)
 unchanged = [ -f $(1) ] && [ "$$(cat $(2) | sha256sum)" = "$$(cat $(1))" ]
 record = cat $(2) | sha256sum > $(1)
@@ -113,6 +113,10 @@ bench-layout: tools extract
 # Print the residual study behind the library's thresholds
 residuals: extract
 	benches/residuals/run.sh
+
+# Print the delays of ed_cmos2ecrl for several widths of its input inverter
+entry-sizing: extract
+	benches/entry_sizing/run.sh
 
 # Run the second review's decks on the extracted buffer stage
 review: extract

@@ -28,7 +28,7 @@ First review
        stage (T1 below).
      - The unit test that builds ed_ecrl_reg4 from four copies and finds each of its eight rails
        on both sides of the middle rail, and signoff's drc and lvs items of ed_ecrl_reg4, which
-       pass with its one PC pin. A strap-per-stage strip of four stages in one cell,
+       pass with its one PC pin, and of ed_cmos2ecrl, whose three crossings (Y, Y_N and D_N) route. A strap-per-stage strip of four stages in one cell,
        ``tests/cases/four_stage.toml``, no longer routes and stays in as a listed miss.
    * - R2
      - A combinational model gives 0 on both rails from the second stage on.
@@ -36,8 +36,9 @@ First review
      - The state-holding model: a statetable that takes the dual rail as PC rises, with
        Y = IQ & PC and Y_N = !IQ & PC, and four-phase vectors for the logic check.
      - signoff's logic check with the vectors of ``signoff/ed.toml`` at both corners, and the ctest
-       ``chain: Verilog and ngspice agree``, which runs three stages on three phases in Icarus
-       Verilog and in ngspice on the extracted netlist and compares the bits.
+       ``chain: Verilog and ngspice agree``, which runs ed_cmos2ecrl and three ed_ecrl_buf_x1 on
+       four phases in Icarus Verilog and in ngspice on the extracted netlists and compares the
+       bits.
    * - R3
      - The kit's 20% and 80% thresholds are never crossed by ECRL outputs or by ed_pcg_n.
      - blocks releases 1 and 2
@@ -111,8 +112,20 @@ Template changes
        the same wiring, where the former mirror about the middle rail routed them on different
        columns, with 0.36 fF from Y to VDD against 0.26 fF from Y_N.
      - signoff's drc, lvs and lef items of ed_ecrl_buf_x1 and ed_ecrl_reg4, the unit tests that
-       turn the buffer stage onto itself and build ed_ecrl_reg4 with one PC pin, and the ctest
-       ``extracted: each output pair matches within the template's limit``.
+       turn the buffer stage onto itself and build ed_ecrl_reg4 with one PC pin, and the ctests
+       ``extracted: each output pair of ed_ecrl_buf_x1 matches within the template's limit`` and
+       the same of ed_ecrl_reg4.
+   * - T2
+     - The template is released. A stage that makes its own complement puts its inverter in the
+       upper half on the right, beside a stage drawn as ed_ecrl_buf_x1, and every stage on a
+       phase keeps its nominal delays within ``matching.delay_ps`` of ed_ecrl_buf_x1's.
+     - ed_cmos2ecrl routes on the template with the stage's halves still turned onto each other.
+       In a first layout with the inverter in the lower half on the left, D_N ran under the Metal2
+       of Y, and the matching ctest found Y 76 aF closer to D_N than Y_N to D. With the inverter in
+       the upper half on the right it finds 37 aF at most, Y to PC.
+     - signoff's drc, lvs, lef and abutment items of ed_cmos2ecrl, and the ctests that compare each
+       stage's delays with ed_ecrl_buf_x1's. ed_cmos2ecrl misses both the capacitance limit and
+       the delay limit, and both ctests stay in as listed misses.
 
 Second review
 -------------
@@ -133,9 +146,14 @@ the typical corner with ``make review``. The figures below are from that run.
        1 and 0 to 0 and 1, never to 0 and 0, and the stage flips while its model keeps the data.
      - The case holds for the ECRL stage. With A falling and A_N rising at 6 ns, Y went from
        1.20 V to 0 V before the end of hold, and Y_N rose to 1.20 V.
-     - Not built yet. ed_cmos2ecrl must require D stable from its setup before PC rises until PC
-       has fallen, in Liberty and in the Verilog timing checks, and its bench must flip D during
-       hold.
+     - Fixed in ed_cmos2ecrl. Its Liberty holds D from a setup before the rise of PC to a hold
+       after its fall, and its Verilog model has a $setup and a $hold check for each edge of D. The
+       ``cmos2ecrl_hold`` bench runs the extracted entry into two ed_ecrl_buf_x1, and in the run of
+       ``signoff sim signoff/ed.toml cmos2ecrl_hold`` behind the datasheets, with D held by
+       the rule, the output that was high ended hold at 100.0% of vdd at both corners. With D
+       flipped in the middle of hold it ended at 0.01%, in both directions and at both corners,
+       which the rows ``cmos2ecrl_held_y`` to ``cmos2ecrl_flipped_y_n`` of ``signoff/ed.toml``
+       record.
    * - S2
      - One enable for the four phase switches of a domain cuts off three charged lines whatever
        its timing, and E_SOH measured on one switch makes T_MPD,0 too short.

@@ -1,11 +1,6 @@
 Cell template
 =============
 
-.. note::
-
-   This is a draft. It is released once ed_ecrl_reg4 and ed_cmos2ecrl route on it. Until then a
-   cell that you add may still move an edge or a column.
-
 Every eddy-phase cell is a double-height row cell. It lines up with a pair of sg13g2_stdcell rows,
 the lower one in R0 and the upper one flipped MX, so you can place it beside the kit's cells. The
 lower half holds the Y side of each stage and the upper half the Y_N side. The upper half is the
@@ -96,14 +91,28 @@ and routes the stage once, copies its devices and wiring, draws the rows across 
 and runs each phase track on through all the copies. Every bit therefore has the same wiring, and
 the cell has one phase pin. ed_ecrl_reg4 is four copies of ed_ecrl_buf_x1.
 
+Cells with an inverter
+----------------------
+
+A stage that makes its own complement, such as ed_cmos2ecrl, puts the stage in the left five
+sites exactly as ed_ecrl_buf_x1 draws it and its inverter in the upper half on the right. The
+source writes the inverter first in both upper strips, so that the turned upper half places it on
+the right and keeps the stage's halves turned onto each other. The PMOS of the inverter is at
+most 0.56 um wide, since the kit asks 0.3 um of pSD around a PMOS gate and the PMOS pSD ends at 3.60 um.
+
 Matched outputs
 ---------------
 
 The extracted capacitance of each output rail to any other net must match that of its partner
 rail to the image of that net, within the limit that ``matching.output_capacitance_ff`` states.
 The image of a net swaps the true and complement rails of a pair, such as A and A_N, and keeps
-every other net. A ctest reads the netlists of ``signoff extract`` for every cell and fails on a
-pair past the limit.
+every other net. SPICE reads names without case, so D_N and d_n are one net. A ctest reads the
+netlists of ``signoff extract`` for every cell and fails on a pair past the limit.
+
+Every stage that drives a dual-rail pair on a phase must also rise and fall with ed_ecrl_buf_x1.
+Its PC-to-output delays at the nominal point, in the committed Liberty of each corner, may differ
+from those of ed_ecrl_buf_x1 by at most ``matching.delay_ps``, so that stages on one phase hand
+their bits on together. A ctest compares them.
 
 Pins
 ----
@@ -168,6 +177,7 @@ devices.phase_track_row          5                                       Metal1 
 devices.first_contact_column     1                                       column of the first diffusion contact
 grid.blocked_rows                [1, 8]                                  Metal1 rows beside the rails, mirrored in the upper half
 matching.output_capacitance_ff   0.01                                    most that a rail may differ from its partner to any net, in fF
+matching.delay_ps                10                                      most that a stage's nominal delay may differ from ed_ecrl_buf_x1's, in ps
 liberty.delay_threshold_pct      70                                      delay point of every edge, in percent of vdd
 liberty.slew_lower_pct           55                                      lower slew point, in percent of vdd
 liberty.slew_upper_pct           85                                      upper slew point, in percent of vdd

@@ -155,6 +155,9 @@ private:
     // Searches the constraints of one group together, each pin with its own gap; gives each one's limit
     std::vector<double> constraints(const std::vector<ConstraintRun>& group, const OutputLevels& stored, double data_slew,
                                     double clock_slew, const std::string& label) const;
+    // Searches a hold after the clock falls, judged by the output that each pin holds low until then
+    std::vector<double> hold_after_fall(const std::vector<ConstraintRun>& group, double data_slew, double clock_slew,
+                                        const std::string& label) const;
 
     const CharJob& job_;
     spice::EdgeShape rise_, fall_;
@@ -358,6 +361,7 @@ std::vector<double> Characteriser::constraints(const std::vector<ConstraintRun>&
     const ConstraintSpec& first = *group.front().spec;
     const std::size_t clock_step = group.front().clock_step;
     const bool setup = first.type == "setup_rising";
+    if (first.type == "hold_falling") return hold_after_fall(group, data_slew, clock_slew, label);
 
     // Build the run for each pin's gap between its data edge and the clock edge, each at its own middle crossing
     const auto plan_for = [&](const std::vector<double>& gaps) {
@@ -434,6 +438,59 @@ std::vector<double> Characteriser::constraints(const std::vector<ConstraintRun>&
     for (std::size_t k = 0; k < size; ++k)
         if (wrong_side[k])
             throw CharError(job_.work + "/" + label + ": " + group[k].spec->pin + " is still stored with its data a whole step on the wrong side");
+    for (int round = 0; round < 14; ++round) {
+        std::vector<double> middle(size);
+        for (std::size_t k = 0; k < size; ++k) middle[k] = (failing[k] + passing[k]) / 2;
+        const std::vector<bool> passed = passes(middle);
+        for (std::size_t k = 0; k < size; ++k) (passed[k] ? passing[k] : failing[k]) = middle[k];
+    }
+    return passing;
+}
+
+std::vector<double> Characteriser::hold_after_fall(const std::vector<ConstraintRun>& group, double data_slew, double clock_slew,
+                                                   const std::string& label) const {
+    const ConstraintSpec& first = *group.front().spec;
+    const std::size_t size = group.size();
+
+    // Replay the vectors up to the fall, then move the clock and each data pin its gap after it
+    const auto plan_for = [&](const std::vector<double>& gaps) {
+        Plan plan;
+        plan.load = job_.setup.loads.front() * 1e-12;
+        plan.path.assign(vectors_.begin(), vectors_.begin() + static_cast<long>(group.front().clock_step));
+        plan.events = {{{first.related}, 0, clock_slew}};
+        for (std::size_t k = 0; k < size; ++k) plan.events.push_back({{group[k].spec->pin}, gaps[k], data_slew});
+        return plan;
+    };
+
+    // Pass a pin while the output that it holds low stays at or below its 0 level after the path
+    int count = 0;
+    const auto passes = [&](const std::vector<double>& gaps) {
+        Schedule times;
+        const spice::Waves waves = simulate(plan_for(gaps), true, 20, label + "-" + std::to_string(count++), times);
+        std::vector<bool> passed(size);
+        for (std::size_t k = 0; k < size; ++k) {
+            const std::vector<double>& volts = waves.column(group[k].output);
+            double peak = -vdd_;
+            for (std::size_t i = 0; i < volts.size(); ++i)
+                if (waves.time()[i] >= times.watch) peak = std::max(peak, volts[i]);
+            passed[k] = peak <= bounds_.at(group[k].output).first;
+        }
+        return passed;
+    };
+
+    // Search each pin between a failing and a passing gap, all in the same runs
+    std::vector<double> failing(size, -step_);
+    std::vector<double> passing(size, step_);
+    const std::vector<bool> wrong_side = passes(failing);
+    const std::vector<bool> right_side = passes(passing);
+    for (std::size_t k = 0; k < size; ++k) {
+        if (wrong_side[k])
+            throw CharError(job_.work + "/" + label + ": " + group[k].output + " stays low although " + group[k].spec->pin +
+                            " changes a whole step before " + first.related + " falls");
+        if (!right_side[k])
+            throw CharError(job_.work + "/" + label + ": " + group[k].output + " rises although " + group[k].spec->pin +
+                            " changes a whole step after " + first.related + " falls");
+    }
     for (int round = 0; round < 14; ++round) {
         std::vector<double> middle(size);
         for (std::size_t k = 0; k < size; ++k) middle[k] = (failing[k] + passing[k]) / 2;
@@ -531,16 +588,33 @@ liberty::Cell Characteriser::run(std::vector<std::string>& report) {
     for (std::size_t c = 0; c < model.constraints.size(); ++c) {
         const ConstraintSpec& spec = model.constraints[c];
         const bool setup_kind = spec.type == "setup_rising";
+        const bool after_fall = spec.type == "hold_falling";
         ConstraintRun found{c, &spec, 0, "", {}};
         OutputLevels stored;
         for (const StartState& state : states) {
             const std::size_t k = state.step;
-            if (state.moved != std::vector<std::string>{spec.related} || vectors_[k].levels.at(spec.related) != 1) continue;
+            if (state.moved != std::vector<std::string>{spec.related} || vectors_[k].levels.at(spec.related) != (after_fall ? 0 : 1)) continue;
             const std::size_t data_step = setup_kind ? k - 1 : k + 1;
             if (data_step < 1 || data_step >= vectors_.size()) continue;
             const Vector& before = vectors_[data_step - 1];
             const Vector& after = vectors_[data_step];
             if (after.levels.at(spec.pin) != (spec.rising ? 1 : 0) || before.levels.at(spec.pin) == after.levels.at(spec.pin)) continue;
+
+            // Judge a hold after the fall by the output that the pin set low at the rise before it
+            if (after_fall) {
+                std::size_t rise = k;
+                while (rise > 0 && !(vectors_[rise].levels.at(spec.related) == 1 && vectors_[rise - 1].levels.at(spec.related) == 0)) --rise;
+                if (rise == 0) continue;
+                for (const std::string& pin : set_by(model, vectors_, rise, spec.pin))
+                    if (found.output.empty() && state.before.at(pin) == 0) found.output = pin;
+                if (!found.output.empty()) {
+                    found.clock_step = k;
+                    found.owned = {found.output};
+                    stored = state.before;
+                    break;
+                }
+                continue;
+            }
             for (const std::string& pin : stored_by(model, vectors_, k, spec.pin))
                 if (found.output.empty() && state.before.at(pin) == 0 && state.after.at(pin) == 1) found.output = pin;
             if (!found.output.empty()) {
@@ -550,11 +624,12 @@ liberty::Cell Characteriser::run(std::vector<std::string>& report) {
                 break;
             }
         }
+        const std::string edge_word = after_fall ? "fall" : "rise";
         if (found.output.empty())
-            throw CharError(model.name + ": no judged rise of " + spec.related + " that stores a level of " + spec.pin + " next to its " +
+            throw CharError(model.name + ": no judged " + edge_word + " of " + spec.related + " whose data " + spec.pin + " changes next to it with a " +
                             (spec.rising ? "rise" : "fall"));
-        constraint_notes[c] = spec.pin + " " + spec.type + " on " + found.output + ", about the rise of " + spec.related + " at vector " +
-                              std::to_string(found.clock_step);
+        constraint_notes[c] = spec.pin + " " + spec.type + " on " + found.output + ", about the " + edge_word + " of " + spec.related +
+                              " at vector " + std::to_string(found.clock_step);
 
         // Join a group of the same kind at the same clock edge whose pins set other outputs
         bool joined = false;

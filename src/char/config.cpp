@@ -362,7 +362,7 @@ CellModel read_cell_model(const std::string& source_path) {
         ConstraintSpec constraint{string_at(*entry, "pin", source_path, &node), string_at(*entry, "related", source_path, &node),
                                   string_at(*entry, "type", source_path, &node),
                                   edge_of(string_at(*entry, "edge", source_path, &node), place_of(source_path, &node))};
-        if (constraint.type != "setup_rising" && constraint.type != "hold_rising")
+        if (constraint.type != "setup_rising" && constraint.type != "hold_rising" && constraint.type != "hold_falling")
             fail(place_of(source_path, &node), "unknown constraint type " + constraint.type);
         model.constraints.push_back(constraint);
     }

@@ -63,7 +63,7 @@ struct ArcSpec {
 struct ConstraintSpec {
     std::string pin;
     std::string related;
-    std::string type;    // setup_rising, hold_rising
+    std::string type;    // setup_rising, hold_rising, hold_falling
     bool rising = true;  // the edge of the constrained pin
 };
 

@@ -83,6 +83,8 @@ CellTemplate read_template(const std::string& path) {
     t.first_contact_column = in.count("devices", "first_contact_column");
     t.output_match = in.number("matching", "output_capacitance_ff") * 1e-15;
     if (!(t.output_match > 0)) throw SourceError(path + ": [matching] output_capacitance_ff must be positive");
+    t.delay_match = in.number("matching", "delay_ps") * 1e-12;
+    if (!(t.delay_match > 0)) throw SourceError(path + ": [matching] delay_ps must be positive");
 
     const toml::node& blocked = in.node("grid", "blocked_rows");
     const toml::array* rows = blocked.as_array();

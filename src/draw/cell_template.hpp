@@ -29,6 +29,7 @@ struct CellTemplate {
     int first_contact_column = 0;
     std::vector<int> blocked_rows;
     double output_match = 0;  // farads, the most that a rail's capacitance to a net may differ from its partner's
+    double delay_match = 0;   // seconds, the most that a stage's nominal delay may differ from ed_ecrl_buf_x1's
 };
 
 // Reads the template; throws SourceError naming the file and line

@@ -16,6 +16,11 @@ std::string lower(std::string text) {
     return text;
 }
 
+std::string upper(std::string text) {
+    for (char& c : text) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
+    return text;
+}
+
 // Reads a SPICE value with an optional scale suffix, such as 1.2e-16 or 0.12f
 bool spice_value(const std::string& text, double& value) {
     std::size_t used = 0;
@@ -89,7 +94,7 @@ Couplings read_couplings(const std::string& path, const std::string& cell) {
             if (!inside) continue;
             seen = true;
             for (std::string port; words >> port;)
-                if (port.find('=') == std::string::npos) couplings.nets.insert(port);
+                if (port.find('=') == std::string::npos) couplings.nets.insert(upper(port));
             continue;
         }
         if (keyword == ".ends") {
@@ -106,6 +111,8 @@ Couplings read_couplings(const std::string& path, const std::string& cell) {
         if (!spice_value(value_text, value) || value < 0) throw MatchError(place + ": the capacitor " + first + " has the value '" + value_text + "'");
         if (words >> extra && extra.find('=') == std::string::npos)
             throw MatchError(place + ": the capacitor " + first + " has more than two nets and a value");
+        a = upper(a);
+        b = upper(b);
         if (a == b) continue;
         couplings.nets.insert(a);
         couplings.nets.insert(b);
@@ -126,6 +133,22 @@ std::vector<Mismatch> output_mismatches(const Couplings& couplings, const std::v
     std::vector<Mismatch> over;
     for (const Mismatch& m : compare(couplings, outputs))
         if (m.difference() > limit) over.push_back(m);
+    return over;
+}
+
+double DelayMismatch::difference() const { return std::fabs(delay - reference); }
+
+std::vector<DelayMismatch> delay_mismatches(const std::vector<std::pair<std::string, double>>& delays,
+                                            const std::map<std::string, double>& reference, double limit) {
+    if (delays.empty()) throw MatchError("the cell has no delay to compare");
+    std::vector<DelayMismatch> over;
+    for (const auto& [arc, delay] : delays) {
+        const auto found = reference.find(arc);
+        if (found == reference.end()) throw MatchError("the reference has no arc " + arc);
+        const DelayMismatch m{arc, delay, found->second};
+        if (m.difference() > limit) over.push_back(m);
+    }
+    std::stable_sort(over.begin(), over.end(), [](const DelayMismatch& a, const DelayMismatch& b) { return a.difference() > b.difference(); });
     return over;
 }
 

@@ -16,7 +16,8 @@ public:
     using std::runtime_error::runtime_error;
 };
 
-// The capacitors of one subcircuit of an extracted netlist, summed between each pair of nets
+// The capacitors of one subcircuit of an extracted netlist, summed between each pair of nets. SPICE
+// reads names without case, and Magic writes inner nets in lower case, so every name is upper case.
 struct Couplings {
     std::set<std::string> nets;
     std::map<std::pair<std::string, std::string>, double> farads;  // the pair in name order
@@ -46,5 +47,19 @@ std::vector<Mismatch> output_mismatches(const Couplings& couplings, const std::v
 
 // The largest difference of any output pair to any net, whether or not it is within a limit
 Mismatch largest_mismatch(const Couplings& couplings, const std::vector<std::string>& outputs);
+
+// A nominal delay of a cell beside the delay of the reference cell's arc that it should match
+struct DelayMismatch {
+    std::string arc;
+    double delay = 0;
+    double reference = 0;
+    double difference() const;
+};
+
+// Every arc of the cell, keyed as its reference arc is, against the reference; those that differ by
+// more than the limit, largest first. Throws MatchError for an arc that the reference lacks, or for
+// no arcs at all.
+std::vector<DelayMismatch> delay_mismatches(const std::vector<std::pair<std::string, double>>& delays,
+                                            const std::map<std::string, double>& reference, double limit);
 
 }  // namespace ed

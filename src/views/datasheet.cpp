@@ -489,12 +489,17 @@ std::string cell_datasheet(const DatasheetInput& input) {
     // Function
     out << heading("Function", '-') << "\n";
     std::vector<std::string> function;
+    bool stores_unknown = false;
     const std::vector<const liberty::Group*> statetables = typical_cell.all("statetable");
     for (const liberty::Group* statetable : statetables) {
         if (statetable->names.size() != 2) fail(place_of(*statetable), "statetable does not name its inputs and nodes");
         function.push_back("statetable (\"" + statetable->names[0] + "\", \"" + statetable->names[1] + "\")");
         std::istringstream table(statetable->attribute("table"));
-        for (std::string row; std::getline(table, row, ',');) function.push_back("  " + trim(row));
+        for (std::string row; std::getline(table, row, ',');) {
+            function.push_back("  " + trim(row));
+            const std::string next = trim(row.substr(row.rfind(':') + 1));
+            stores_unknown = stores_unknown || next == "X";
+        }
         function.push_back("");
     }
     for (const liberty::Group* pin : typical_cell.all("pin")) {
@@ -509,7 +514,7 @@ std::string cell_datasheet(const DatasheetInput& input) {
         << "\n::\n\n";
     for (const std::string& line : function) out << (line.empty() ? "" : "   " + line) << "\n";
     out << "\n";
-    if (!statetables.empty())
+    if (stores_unknown)
         out << wrapped("An X as the next state means that the cell does not promise what it stores, so the Verilog model "
                        "stores x there, and you should keep your inputs out of those rows.")
             << "\n";

@@ -229,11 +229,11 @@ std::string path_line(const PathDelay& delay) {
     return "(" + delay.from + " => " + delay.to + ") = (" + nanoseconds(delay.rise) + ", " + nanoseconds(delay.fall) + ");";
 }
 
-std::string setuphold_line(const TimingCheck& check) {
-    const std::string setup = check.setup == 0 ? "0" : nanoseconds(check.setup);
-    const std::string hold = check.hold == 0 ? "0" : nanoseconds(check.hold);
-    return "$setuphold(" + edge_word(check.clock_rising) + " " + check.clock + ", " + edge_word(check.data_rising) + " " +
-           check.data + ", " + setup + ", " + hold + ");";
+std::string timing_check_line(const TimingCheck& check) {
+    const std::string clock = edge_word(check.clock_rising) + " " + check.clock;
+    const std::string data = edge_word(check.data_rising) + " " + check.data;
+    if (check.is_setup) return "$setup(" + data + ", " + clock + ", " + nanoseconds(check.setup) + ");";
+    return "$hold(" + clock + ", " + data + ", " + nanoseconds(check.hold) + ");";
 }
 
 std::string cell_verilog(const CellModel& model, const liberty::Group& typical, const std::string& typical_path,
@@ -269,7 +269,7 @@ std::string cell_verilog(const CellModel& model, const liberty::Group& typical, 
     if (!delays.empty() || !checks.empty()) {
         out << "\n  specify\n";
         for (const PathDelay& delay : delays) out << "    " << path_line(delay) << "\n";
-        for (const TimingCheck& check : checks) out << "    " << setuphold_line(check) << "\n";
+        for (const TimingCheck& check : checks) out << "    " << timing_check_line(check) << "\n";
         out << "  endspecify\n";
     }
     out << "endmodule\n";

@@ -55,7 +55,7 @@ struct PathDelay {
     double fall = 0;
 };
 
-// A $setuphold check at the nominal slew of both pins, ns; the limit that does not apply is 0
+// A $setup or $hold check at the nominal slew of both pins, ns; the limit that does not apply is 0
 struct TimingCheck {
     std::string clock;
     bool clock_rising = true;
@@ -80,8 +80,8 @@ std::string nanoseconds(double value);
 // "(PC => Y) = (0.073, 0.035);"
 std::string path_line(const PathDelay& delay);
 
-// "$setuphold(posedge PC, posedge A, 0.081, 0);"
-std::string setuphold_line(const TimingCheck& check);
+// "$setup(posedge A, posedge PC, 0.081);" or "$hold(negedge PC, posedge D, 0.761);"
+std::string timing_check_line(const TimingCheck& check);
 
 // The whole Verilog file of a cell: header, ports in the source's pin order, the [model] verilog
 // body as written, and a specify block with the typical library's delays and checks. Throws

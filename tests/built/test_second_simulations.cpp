@@ -31,12 +31,13 @@ std::string read_text(const std::string& path) {
     return text.str();
 }
 
-// Runs a deck of tests/cases/second at the typical corner on the extracted cell, with each
+// Runs a deck of tests/cases/second at the typical corner on a cell's extracted netlist, with each
 // placeholder word replaced, and returns what it printed
-std::map<std::string, double> run_hand(const std::string& name, const std::string& placeholder = "", const std::string& value = "") {
+std::map<std::string, double> run_hand(const std::string& name, const std::string& placeholder = "", const std::string& value = "",
+                                       const std::string& cell = kCell) {
     std::string body = read_text(kSource + "/tests/cases/second/" + name + ".sp");
     if (!placeholder.empty()) body.replace(body.find(placeholder), placeholder.size(), value);
-    const std::string netlist = kSource + "/build/extracted/" + kCell + ".spice";
+    const std::string netlist = kSource + "/build/extracted/" + cell + ".spice";
     REQUIRE(std::ifstream(netlist).good());
     const ed::spice::Corner typical{"typ_1p20V_25C", "tt", 1.2, 25};
     const std::string deck = "* second simulation " + name + "\n" + ed::spice::model_lines(typical, pdk_root()) + ".include \"" + netlist + "\"\n" + body;
@@ -156,4 +157,93 @@ TEST_CASE("second simulation: A stores at its Liberty setup and not well short o
 TEST_CASE("second simulation: A stores at its Liberty hold and not well short of it", "[hand]") {
     std::cout << "second: hold of A at 1.5 ns slews, typical corner" << std::endl;
     check_constraint("hold_rising", "fall_constraint", "hold_a");
+}
+
+namespace {
+
+const std::string kEntry = "ed_cmos2ecrl";
+
+// One constraint table of D at a data slew of 0.03 ns and a clock slew of 1.5 ns
+double entry_constraint(const std::string& type, const std::string& table) {
+    const ed::liberty::Group* cell = typical_library().find("cell", kEntry);
+    REQUIRE(cell);
+    for (const ed::liberty::Group* timing : cell->find("pin", "D")->all("timing")) {
+        if (timing->attribute("timing_type") != type || !timing->find(table)) continue;
+        const ed::liberty::Table found = ed::liberty::table_of(typical_library(), *timing->find(table));
+        REQUIRE(std::fabs(found.index_1.front() - 0.03) < 1e-9);
+        REQUIRE(std::fabs(found.index_2.back() - 1.5) < 1e-9);
+        return found.at(0, found.index_2.size() - 1);
+    }
+    FAIL("no " + type + " " + table + " on D");
+    return 0;
+}
+
+std::string gap_of(double ns) {
+    std::ostringstream text;
+    text << "gap=" << ns << "n";
+    return text.str();
+}
+
+// Steps the gap by step_ns from the first value upward and returns the first gap at which the
+// judge passes and goes on passing to the last; NAN when none does. A measure that finds no edge
+// fails the gap, and any other fault of a run stops the sweep.
+template <typename Judge>
+double first_passing(const std::string& deck, double from_ns, double step_ns, int count, Judge judge) {
+    double found = NAN;
+    for (int k = 0; k < count; ++k) {
+        const double gap = from_ns + k * step_ns;
+        bool passed = false;
+        try {
+            passed = judge(run_hand(deck, "gap=GAP", gap_of(gap), kEntry));
+        } catch (const ed::spice::SpiceError& error) {
+            if (std::string(error.what()).find("out of interval") == std::string::npos) throw;
+        }
+        std::cout << "second: " << deck << " gap " << gap << " ns " << (passed ? "passes" : "fails") << std::endl;
+        if (!passed) found = NAN;
+        else if (std::isnan(found)) found = gap;
+    }
+    return found;
+}
+
+// The sweep's step, which is also the most that its first passing gap may lie off the Liberty's
+// value either way
+constexpr double kSweepStepNs = 0.02;
+
+bool near(double found, double liberty) { return std::fabs(found - liberty) <= kSweepStepNs + 1e-6; }
+
+// Sweeps the deck from 0.1 ns short of the Liberty's value of a rising D to 0.1 ns past it, and
+// checks that the first passing gap lies within a step of that value and not of the falling D's
+template <typename Judge>
+void check_sweep(const std::string& type, const std::string& deck, Judge judge) {
+    const double rise_ns = entry_constraint(type, "rise_constraint");
+    const double fall_ns = entry_constraint(type, "fall_constraint");
+    std::cout << "second: " << type << " of D, rising, at 0.03 ns on D and 1.5 ns on PC: Liberty " << rise_ns << " ns (falling "
+              << fall_ns << " ns)" << std::endl;
+    double found = NAN;
+    try {
+        found = first_passing(deck, rise_ns - 0.1, kSweepStepNs, 11, judge);
+    } catch (const ed::spice::SpiceError& error) {
+        FAIL(std::string("a run of the sweep failed: ") + error.what());
+    }
+    std::cout << "second: the sweep passes from " << found << " ns" << std::endl;
+    REQUIRE(std::isfinite(found));
+    CHECK(near(found, rise_ns));
+    CHECK_FALSE(near(found, fall_ns));
+}
+
+}  // namespace
+
+TEST_CASE("second simulation: a sweep of D's setup before PC rises agrees with the typical Liberty", "[hand]") {
+    // Judge each gap as ed-char does: Y stored and its delay within 10% of the delay with a whole step of margin
+    const double reference = run_hand("setup_d", "gap=GAP", gap_of(5), kEntry).at("delay");
+    check_sweep("setup_rising", "setup_d", [&](const std::map<std::string, double>& run) {
+        return run.at("y_end") >= 0.95 * 1.2 && run.at("y_n_end") <= 0.45 * 1.2 && run.at("delay") <= 1.1 * reference;
+    });
+}
+
+TEST_CASE("second simulation: a sweep of D's hold after PC falls agrees with the typical Liberty", "[hand]") {
+    // Judge each gap as ed-char does: Y, which holds a 0, stays at or below its 0 level
+    check_sweep("hold_falling", "hold_d", [](const std::map<std::string, double>& run) {
+        return run.at("y_peak") <= 0.45 * 1.2 && run.at("y_n_start") >= 0.95 * 1.2;
+    });
 }

@@ -1,18 +1,20 @@
 #!/usr/bin/env bash
-# Three-stage chain, ngspice against Verilog
-# Runs three ed_ecrl_buf_x1 on phases 1, 2 and 3, fed by an ideal dual-rail source on phase 0,
-# in ngspice on the extracted netlist at the typical corner and in Icarus Verilog with the cell's
-# model. It prints each stage's bits from both runs, and fails unless they agree with each other
+# Chain from the entry, ngspice against Verilog
+# Runs ed_cmos2ecrl on phase 0, fed by a static bit, and three ed_ecrl_buf_x1 on phases 1, 2 and 3,
+# in ngspice on the extracted netlists at the typical corner and in Icarus Verilog with the cells'
+# models. It prints each stage's bits from both runs, and fails unless they agree with each other
 # and with the source.
-#   tests/chain/run.sh [MODEL]    MODEL defaults to verilog/ed_ecrl_buf_x1.v
+#   tests/chain/run.sh [MODEL]    MODEL of ed_ecrl_buf_x1 defaults to verilog/ed_ecrl_buf_x1.v
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 model=$(realpath -m "${1:-$root/verilog/ed_ecrl_buf_x1.v}")
+entry_model=$(realpath -m "${CHAIN_ENTRY_MODEL:-$root/verilog/ed_cmos2ecrl.v}")
 cd "$root"
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 source benches/kit.sh
 
 netlist=${CHAIN_NETLIST:-build/extracted/ed_ecrl_buf_x1.spice}
+entry_netlist=${CHAIN_ENTRY_NETLIST:-build/extracted/ed_cmos2ecrl.spice}
 runs=${CHAIN_RUNS:-build/chain}
 corner=typ_1p20V_25C
 bits=(1 1 0 0 1 0 1 1 0 0 0 1)
@@ -24,7 +26,9 @@ fail() {
 }
 
 [ -f "$netlist" ] || fail "$netlist is missing; run signoff extract signoff/ed.toml ed_ecrl_buf_x1 first"
+[ -f "$entry_netlist" ] || fail "$entry_netlist is missing; run signoff extract signoff/ed.toml ed_cmos2ecrl first"
 [ -f "$model" ] || fail "$model is missing"
+[ -f "$entry_model" ] || fail "$entry_model is missing"
 
 # Read the typical corner from the locked limits
 process=$(corner_value "$corner" process)
@@ -33,23 +37,32 @@ temp=$(corner_value "$corner" temp)
 [[ $process =~ ^[a-z]+$ && $vdd =~ ^[0-9.]+$ && $temp =~ ^-?[0-9.]+$ ]] ||
     fail "signoff/ed.limits.toml gives no process, vdd and temp for $corner"
 
-# Read the output levels of the cell, as shares of vdd
-read -r low_y high_y low_y_n high_y_n < <(awk '
-    /^\[/ { cell = 0 }
-    $0 == "name = \"ed_ecrl_buf_x1\"" { cell = 1 }
-    cell && $1 == "levels" {
-        for (rail = 1; rail <= 2; rail++) {
-            pattern = rail == 1 ? "[{ ]Y = \\[[^]]*\\]" : "[{ ]Y_N = \\[[^]]*\\]"
-            if (!match($0, pattern)) exit
-            pair = substr($0, RSTART, RLENGTH)
-            if (split(pair, share, /"/) != 5 || share[2] !~ /^[0-9.]+ \* vdd$/ || share[4] !~ /^[0-9.]+ \* vdd$/) exit
-            printf "%s %s ", share[2] + 0, share[4] + 0
-        }
-        print ""
-        exit
-    }' signoff/ed.toml) || true
-[[ ${high_y_n:-} =~ ^[0-9.]+$ ]] || fail "signoff/ed.toml gives no levels for Y and Y_N of ed_ecrl_buf_x1"
-echo "chain: $corner ($process, $vdd V, $temp C), high at least $high_y of vdd, low at most $low_y"
+# Read the output levels of a cell, as shares of vdd: low and high of Y, then of Y_N
+levels_of() {
+    awk -v cell="name = \"$1\"" '
+        /^\[/ { found = 0 }
+        $0 == cell { found = 1 }
+        found && $1 == "levels" {
+            for (rail = 1; rail <= 2; rail++) {
+                pattern = rail == 1 ? "[{ ]Y = \\[[^]]*\\]" : "[{ ]Y_N = \\[[^]]*\\]"
+                if (!match($0, pattern)) exit
+                pair = substr($0, RSTART, RLENGTH)
+                if (split(pair, share, /"/) != 5 || share[2] !~ /^[0-9.]+ \* vdd$/ || share[4] !~ /^[0-9.]+ \* vdd$/) exit
+                printf "%s %s ", share[2] + 0, share[4] + 0
+            }
+            print ""
+            exit
+        }' signoff/ed.toml
+}
+stage_levels=()
+for cell in ed_cmos2ecrl ed_ecrl_buf_x1; do
+    read -r low_y high_y low_y_n high_y_n < <(levels_of "$cell") || true
+    [[ ${high_y_n:-} =~ ^[0-9.]+$ ]] || fail "signoff/ed.toml gives no levels for Y and Y_N of $cell"
+    echo "chain: $cell high at least $high_y of vdd, low at most $low_y"
+    stage_levels+=("$low_y $high_y $low_y_n $high_y_n")
+    unset low_y high_y low_y_n high_y_n
+done
+echo "chain: $corner ($process, $vdd V, $temp C)"
 
 # Write the ngspice run folder
 spice=$runs/ngspice
@@ -57,20 +70,22 @@ rm -rf "$spice"
 mkdir -p "$spice"
 cp tests/chain/chain.sp "$spice/deck.sp"
 cp "$netlist" "$spice/ed_ecrl_buf_x1.spice"
+cp "$entry_netlist" "$spice/ed_cmos2ecrl.spice"
 kit_folder "$spice"
 printf '* Typical corner\n.lib cornerMOSlv.lib mos_%s\n.temp %s\n.param vdd=%s\n' "$process" "$temp" "$vdd" > "$spice/corner.spice"
 
-# Write the source in four-phase form, each bit on its rail during phase 0's evaluate and hold
+# Write the static source, each bit set in the wait of phase 0 before its evaluate
 echo "${bits[*]}" | awk '{
-    print "* Dual-rail source on phase 0, bits " $0
+    print "* Static bit on D, bits " $0
     print ".param cycles=" NF
     print ".csparam cycles={cycles}"
-    for (n = 1; n <= NF; n++) {
-        start = 20 * (n - 1)
-        points[$n] = points[$n] sprintf("\n+ %dn 0 %dn {vdd} %dn {vdd} %dn 0", start, start + 5, start + 10, start + 15)
+    points = sprintf("0 %s", $1 ? "{vdd}" : "0")
+    for (n = 2; n <= NF; n++) {
+        if ($n == $(n - 1)) continue
+        at = 20 * (n - 1) - 2.5
+        points = points sprintf("\n+ %.2fn %s %.2fn %s", at - 0.05, $(n - 1) ? "{vdd}" : "0", at + 0.05, $n ? "{vdd}" : "0")
     }
-    print "va y0 0 pwl(" (points[1] == "" ? "0 0" : points[1]) ")"
-    print "van y0_n 0 pwl(" (points[0] == "" ? "0 0" : points[0]) ")"
+    print "vd d 0 pwl(" points ")"
 }' > "$spice/source.spice"
 
 # Run ngspice
@@ -87,9 +102,9 @@ verilog=$runs/iverilog
 rm -rf "$verilog"
 mkdir -p "$verilog"
 data=$(printf '%s' "${bits[@]}")
-echo "chain: iverilog with $model"
+echo "chain: iverilog with $entry_model and $model"
 if ! iverilog -g2012 -o "$verilog/chain.vvp" -Pchain_tb.CYCLES="$cycles" -Pchain_tb.DATA="$cycles'b$data" \
-    tests/chain/chain_tb.v "$model" > "$verilog/compile.out" 2>&1; then
+    tests/chain/chain_tb.v "$entry_model" "$model" > "$verilog/compile.out" 2>&1; then
     fail "iverilog failed, see $verilog/compile.out"
 fi
 if [ -s "$verilog/compile.out" ]; then
@@ -100,7 +115,8 @@ if ! vvp -n "$verilog/chain.vvp" > "$verilog/run.out" 2>&1; then
 fi
 grep -qx done "$verilog/run.out" || fail "the Verilog run did not finish, see $verilog/run.out"
 
-# Turn the samples into one bit sequence a stage, x for a fault
+# Turn the samples into one bit sequence a stage, x for a fault. The levels are the entry's four,
+# then the buffer's four, or the word logic for the Verilog run.
 sequences() {
     awk -v cycles="$cycles" -v vdd="$vdd" -v levels="$2" '
         BEGIN { split(levels, level, " ") }
@@ -110,21 +126,22 @@ sequences() {
             if (level[1] == "logic") {
                 bit = $4 == "1" && $5 == "0" ? "1" : $4 == "0" && $5 == "1" ? "0" : "x"
             } else {
-                high_y = $4 >= level[2] * vdd; low_y = $4 <= level[1] * vdd
-                high_y_n = $5 >= level[4] * vdd; low_y_n = $5 <= level[3] * vdd
+                base = $2 == 0 ? 0 : 4
+                high_y = $4 >= level[base + 2] * vdd; low_y = $4 <= level[base + 1] * vdd
+                high_y_n = $5 >= level[base + 4] * vdd; low_y_n = $5 <= level[base + 3] * vdd
                 bit = high_y && low_y_n ? "1" : low_y && high_y_n ? "0" : "x"
             }
             sequence[$2] = sequence[$2] bit
         }
         END {
             if (bad) exit 1
-            for (stage = 1; stage <= 3; stage++) {
+            for (stage = 0; stage <= 3; stage++) {
                 if (length(sequence[stage]) != cycles) exit 1
                 print sequence[stage]
             }
         }' "$1"
 }
-spice_bits=$(sequences "$spice/run.out" "$low_y $high_y $low_y_n $high_y_n") ||
+spice_bits=$(sequences "$spice/run.out" "${stage_levels[*]}") ||
     fail "ngspice gave samples out of order or not $cycles a stage, see $spice/run.out"
 verilog_bits=$(sequences "$verilog/run.out" logic) ||
     fail "Verilog gave samples out of order or not $cycles a stage, see $verilog/run.out"
@@ -132,9 +149,9 @@ verilog_bits=$(sequences "$verilog/run.out" logic) ||
 # Compare stage by stage
 echo "chain: source   $data"
 failed=0
-for stage in 1 2 3; do
-    from_spice=$(sed -n "${stage}p" <<< "$spice_bits")
-    from_verilog=$(sed -n "${stage}p" <<< "$verilog_bits")
+for stage in 0 1 2 3; do
+    from_spice=$(sed -n "$((stage + 1))p" <<< "$spice_bits")
+    from_verilog=$(sed -n "$((stage + 1))p" <<< "$verilog_bits")
     verdict=agree
     if [[ $from_spice == *x* || $from_verilog == *x* ]]; then
         verdict="FAULT, x marks a sample that is neither 1 nor 0"

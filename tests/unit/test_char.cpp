@@ -113,6 +113,15 @@ TEST_CASE("a cell's model reads, and one naming a missing pin fails", "[char]") 
     CHECK(model.functions.at("Y") == "IQ & PC");
     CHECK_THAT(char_error([] { ed::read_cell_model(char_case("unknown_arc_pin.toml")); }), ContainsSubstring("unknown pin"));
     CHECK_THAT(char_error([] { ed::read_cell_model(char_case("no_statetable.toml")); }), ContainsSubstring("no statetable"));
+    CHECK_THAT(char_error([] { ed::read_cell_model(char_case("unknown_constraint_type.toml")); }),
+               ContainsSubstring("unknown constraint type hold_sideways"));
+
+    // Read a hold against the fall of the clock
+    const ed::CellModel entry = ed::read_cell_model(kSource + "/cells/ed_cmos2ecrl.toml");
+    REQUIRE(entry.constraints.size() == 4);
+    CHECK(entry.constraints[2].type == "hold_falling");
+    CHECK(entry.constraints[2].rising);
+    CHECK_FALSE(entry.constraints[3].rising);
 }
 
 TEST_CASE("start states are the first judged showing of each change", "[char]") {

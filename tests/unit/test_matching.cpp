@@ -4,6 +4,7 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <iostream>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -72,6 +73,16 @@ TEST_CASE("matching: each net is compared with its own image", "[matching]") {
     CHECK(((over[0].rail == "Y" && over[0].net == "A") || (over[0].rail == "Y_N" && over[0].net == "A_N")));
 }
 
+TEST_CASE("matching: names are read without case, as SPICE reads them", "[matching]") {
+    const ed::Couplings couplings = pair_case("inner_lower_case.spice");
+    CHECK(couplings.between("Y", "D_N") == Approx(8e-17));
+    CHECK(ed::rail_image("D_N", couplings.nets) == "D");
+    const std::vector<ed::Mismatch> over = ed::output_mismatches(couplings, kOutputs, kLimit);
+    REQUIRE(over.size() == 2);
+    CHECK(over.front().difference() == Approx(3e-17));
+    CHECK(((over[0].rail == "Y" && over[0].net == "D_N") || (over[0].rail == "Y_N" && over[0].net == "D")));
+}
+
 TEST_CASE("matching: a missing, garbled or foreign netlist fails", "[matching]") {
     std::cout << "matching: bad netlists must fail\n";
     CHECK_THAT(match_error("no_such.spice"), ContainsSubstring("cannot read"));
@@ -79,4 +90,30 @@ TEST_CASE("matching: a missing, garbled or foreign netlist fails", "[matching]")
     CHECK_THAT(match_error("short_line.spice"), ContainsSubstring("short_line.spice:3") && ContainsSubstring("lacks"));
     CHECK_THAT(match_error("other_cell.spice"), ContainsSubstring("no .subckt pair"));
     CHECK_THROWS_AS(ed::largest_mismatch(ed::read_couplings(kCases + "other_cell.spice", "other"), {"Y"}), ed::MatchError);
+}
+
+TEST_CASE("matching: a delay just past the limit fails, whether slower or faster", "[matching]") {
+    const std::map<std::string, double> reference{{"Y rise", 80e-12}, {"Y fall", 30e-12}};
+
+    // Take cases 0.1 ps inside and past the limit, both ways round
+    CHECK(ed::delay_mismatches({{"Y rise", 89.9e-12}, {"Y fall", 20.1e-12}}, reference, 1e-11).empty());
+    for (const double rise : {90.1e-12, 69.9e-12}) {
+        const std::vector<ed::DelayMismatch> over = ed::delay_mismatches({{"Y rise", rise}, {"Y fall", 30e-12}}, reference, 1e-11);
+        REQUIRE(over.size() == 1);
+        CHECK(over.front().arc == "Y rise");
+        CHECK(over.front().difference() == Approx(10.1e-12));
+    }
+
+    // Put the larger miss first in either order
+    const auto over = ed::delay_mismatches({{"Y rise", 95e-12}, {"Y fall", 50e-12}}, reference, 1e-11);
+    REQUIRE(over.size() == 2);
+    CHECK(over.front().arc == "Y fall");
+    const auto swapped = ed::delay_mismatches({{"Y fall", 50e-12}, {"Y rise", 95e-12}}, reference, 1e-11);
+    CHECK(swapped.front().arc == "Y fall");
+}
+
+TEST_CASE("matching: an arc with no reference, or no arc at all, fails", "[matching]") {
+    const std::map<std::string, double> reference{{"Y rise", 80e-12}};
+    CHECK_THROWS_AS(ed::delay_mismatches({{"Z rise", 80e-12}}, reference, 1e-11), ed::MatchError);
+    CHECK_THROWS_AS(ed::delay_mismatches({}, reference, 1e-11), ed::MatchError);
 }

@@ -148,19 +148,19 @@ TEST_CASE("a pair with two cell_rise tables fails naming the second", "[views]")
     CHECK_THAT(message, ContainsSubstring("two.lib:11: a second cell_rise from A to Y"));
 }
 
-TEST_CASE("the $setuphold line of each timing type and edge", "[views]") {
-    std::cout << "views: setuphold lines\n";
+TEST_CASE("the $setup or $hold line of each timing type and edge", "[views]") {
+    std::cout << "views: timing check lines\n";
     const lib::Group library = lib::read_file(views_case("rise_first.lib"));
     const std::vector<views::TimingCheck> checks = views::timing_checks(library, stage_cell(library), kNominal);
     std::vector<std::string> lines;
-    for (const views::TimingCheck& check : checks) lines.push_back(views::setuphold_line(check));
+    for (const views::TimingCheck& check : checks) lines.push_back(views::timing_check_line(check));
     const std::vector<std::string> expected{
-        "$setuphold(posedge PC, posedge A, 0.250, 0);",    // setup_rising, rise_constraint
-        "$setuphold(posedge PC, negedge A, 0.200, 0);",    // setup_rising, fall_constraint
-        "$setuphold(posedge PC, posedge A, 0, -0.250);",   // hold_rising, rise_constraint
-        "$setuphold(posedge PC, negedge A, 0, 0.050);",    // hold_rising, fall_constraint
-        "$setuphold(negedge PC, posedge A_N, 0.300, 0);",  // setup_falling, rise_constraint
-        "$setuphold(negedge PC, negedge A_N, 0, 0.020);",  // hold_falling, fall_constraint
+        "$setup(posedge A, posedge PC, 0.250);",   // setup_rising, rise_constraint
+        "$setup(negedge A, posedge PC, 0.200);",   // setup_rising, fall_constraint
+        "$hold(posedge PC, posedge A, -0.250);",   // hold_rising, rise_constraint
+        "$hold(posedge PC, negedge A, 0.050);",    // hold_rising, fall_constraint
+        "$setup(posedge A_N, negedge PC, 0.300);", // setup_falling, rise_constraint
+        "$hold(negedge PC, negedge A_N, 0.020);",  // hold_falling, fall_constraint
     };
     CHECK(lines == expected);
 }

@@ -29,10 +29,13 @@ The specification part of the configuration, `signoff/ed.limits.toml`, is a lock
 |---|---|---|---|---|
 | ed_ecrl_buf_x1 | one dual-rail ECRL pipeline stage | A, A_N, PC, Y, Y_N, VDD, VSS | 2.40 um by 7.56 um, 5 sites | GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_ecrl_buf_x1.rst) |
 | ed_ecrl_reg4 | four stages on one shared phase, copies of ed_ecrl_buf_x1 | A0..A3, A0_N..A3_N, PC, Y0..Y3, Y0_N..Y3_N, VDD, VSS | 9.60 um by 7.56 um, 20 sites | GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_ecrl_reg4.rst) |
+| ed_cmos2ecrl | entry from a static CMOS bit D to a dual-rail stage, with its inverter inside | D, PC, Y, Y_N, VDD, VSS | 4.32 um by 7.56 um, 9 sites | GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_cmos2ecrl.rst) |
 
 Each cell has one phase pin, joined inside the cell, and the two rails of each output pair are wired as images of each other. `doc/template.rst` explains both.
 
 The Liberty files use their own delay and slew thresholds, 70% for delays and 55% to 85% for slews, because an ECRL output never falls below its residual. `doc/template.rst` states them with the study behind them.
+
+D of ed_cmos2ecrl must stay stable from its setup before PC rises until PC has fallen. Its Liberty gives a setup against the rise of PC and a hold against its fall, and its Verilog model has the same two checks. The `cmos2ecrl_hold` bench shows what happens when D flips in the middle of hold.
 
 The other cells of the plan are on the list of open items.
 
@@ -50,11 +53,11 @@ The machine image provides the kit under `$PDK_ROOT` (default `/opt/pdk`), xsche
 | `schematics/` | xschem schematics and symbols, and `netlist.sh` |
 | `src/` | the C++ library: kit reader, symbolic reader, drawer, router, GDS, LEF and SVG writers, ngspice runner, characteriser, Liberty reader and writer, Verilog and datasheet writers |
 | `tools/` | the programs `ed-layout`, `ed-char` and `ed-views` |
-| `benches/` | ngspice benches: the `ecrl_chain` and `reg4_skew` benches of the specification, the residual study, the script that takes the benches' figures for the datasheets, and `kit.sh`, which the ngspice scripts share |
+| `benches/` | ngspice benches: the `ecrl_chain` and `reg4_skew` benches of the specification, the `cmos2ecrl_hold` bench of the entry's hold rule, the residual study, the entry's inverter sizing, the script that takes the benches' figures for the datasheets, and `kit.sh`, which the ngspice scripts share |
 | `signoff/` | `ed.toml`, the locked `ed.limits.toml` and `pending` |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, generated |
 | `doc/` | the template, the design review, and the cell datasheets in `doc/cells/`, generated |
-| `tests/` | unit tests, checks of the built views in `built/`, the three-stage chain in `chain/`, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted by sign-off |
+| `tests/` | unit tests, checks of the built views in `built/`, the chain from the entry in `chain/`, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted by sign-off |
 
 ## Other targets
 
@@ -62,8 +65,9 @@ The machine image provides the kit under `$PDK_ROOT` (default `/opt/pdk`), xsche
 |---|---|
 | `make views` | copies the views just built into `lef/`, `lib/`, `verilog/` and `doc/cells/` |
 | `make lib` | extracts the cells and characterises them at every corner |
-| `make checks` | runs the project's checks of the built views: simulations written apart from ed-char of one delay, one setup and one hold against the typical Liberty, the `reg4_skew` bench against a second simulation of bit 0, the matching of each output pair's extracted capacitances, and the three-stage chain in Verilog and ngspice |
+| `make checks` | runs the project's checks of the built views: simulations written apart from ed-char of one delay, one setup and one hold of ed_ecrl_buf_x1 and swept setup and hold of D of ed_cmos2ecrl against the typical Liberty, the `reg4_skew` bench against a second simulation of bit 0, the matching of each output pair's extracted capacitances and of each stage's delays with ed_ecrl_buf_x1's, and the chain from ed_cmos2ecrl through three ed_ecrl_buf_x1 in Verilog and ngspice |
 | `make residuals` | prints the residual study behind the library's thresholds |
+| `make entry-sizing` | prints the delays of ed_cmos2ecrl for several widths of its input inverter |
 | `make bench` | prints how long `ed-layout` takes for each cell, and how long `ed-char` takes for each cell at both corners |
 | `make bench-layout` | prints how long `ed-layout` takes for each cell, which is all that CI times, since `make lib` prints the characterisation's own time |
 | `make router-tests` | builds and runs the router's unit tests alone, as the planted router fault does |
