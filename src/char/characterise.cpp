@@ -81,6 +81,19 @@ struct Measured {
     double to = 0;
 };
 
+// Halves each pin's interval between a failing and a passing gap 14 times, all pins in the same
+// runs, and gives the passing end of each
+template <typename Passes>
+std::vector<double> bisect(std::vector<double> failing, std::vector<double> passing, Passes passes) {
+    for (int round = 0; round < 14; ++round) {
+        std::vector<double> middle(failing.size());
+        for (std::size_t k = 0; k < failing.size(); ++k) middle[k] = (failing[k] + passing[k]) / 2;
+        const std::vector<bool> passed = passes(middle);
+        for (std::size_t k = 0; k < failing.size(); ++k) (passed[k] ? passing[k] : failing[k]) = middle[k];
+    }
+    return passing;
+}
+
 // One constraint in a search: the output that stores its pin, and every output whose level the pin sets
 struct ConstraintRun {
     std::size_t index = 0;  // in the model's constraints
@@ -438,13 +451,7 @@ std::vector<double> Characteriser::constraints(const std::vector<ConstraintRun>&
     for (std::size_t k = 0; k < size; ++k)
         if (wrong_side[k])
             throw CharError(job_.work + "/" + label + ": " + group[k].spec->pin + " is still stored with its data a whole step on the wrong side");
-    for (int round = 0; round < 14; ++round) {
-        std::vector<double> middle(size);
-        for (std::size_t k = 0; k < size; ++k) middle[k] = (failing[k] + passing[k]) / 2;
-        const std::vector<bool> passed = passes(middle);
-        for (std::size_t k = 0; k < size; ++k) (passed[k] ? passing[k] : failing[k]) = middle[k];
-    }
-    return passing;
+    return bisect(failing, passing, passes);
 }
 
 std::vector<double> Characteriser::hold_after_fall(const std::vector<ConstraintRun>& group, double data_slew, double clock_slew,
@@ -491,13 +498,7 @@ std::vector<double> Characteriser::hold_after_fall(const std::vector<ConstraintR
             throw CharError(job_.work + "/" + label + ": " + group[k].output + " rises although " + group[k].spec->pin +
                             " changes a whole step after " + first.related + " falls");
     }
-    for (int round = 0; round < 14; ++round) {
-        std::vector<double> middle(size);
-        for (std::size_t k = 0; k < size; ++k) middle[k] = (failing[k] + passing[k]) / 2;
-        const std::vector<bool> passed = passes(middle);
-        for (std::size_t k = 0; k < size; ++k) (passed[k] ? passing[k] : failing[k]) = middle[k];
-    }
-    return passing;
+    return bisect(failing, passing, passes);
 }
 
 liberty::Cell Characteriser::run(std::vector<std::string>& report) {
