@@ -100,6 +100,12 @@ source writes the inverter first in both upper strips, so that the turned upper 
 the right and keeps the stage's halves turned onto each other. The PMOS of the inverter is at
 most 0.56 um wide, since the kit asks 0.3 um of pSD around a PMOS gate and the PMOS pSD ends at 3.60 um.
 
+The inverter of ed_cmos2ecrl has an NMOS of 0.6 um and a PMOS of 0.5 um. Its size barely moves the
+stage. ``make entry-sizing`` simulates the extracted entry at the typical corner with the
+inverter's widths changed, and its run on this netlist gave a rise of Y from 64.9 ps with an NMOS
+of 0.15 um to 66.6 ps with 0.6 um, against 67.1 ps for Y_N at every size, with 2 fF on each output
+and 5 ns ramps. The widest NMOS brings Y closest to Y_N.
+
 Matched outputs
 ---------------
 

@@ -53,8 +53,8 @@ const ed::liberty::Group& typical_library() {
 
 // A table of the cell's pin, from the timing group of the related pin and type, at grid point (i, j)
 double table_entry(const std::string& pin, const std::string& type, const std::string& table, std::size_t i, std::size_t j,
-                   double slew_ns, double load_pf) {
-    const ed::liberty::Group* cell = typical_library().find("cell", kCell);
+                   double slew_ns, double load_pf, const std::string& cell_name = kCell) {
+    const ed::liberty::Group* cell = typical_library().find("cell", cell_name);
     REQUIRE(cell);
     const ed::liberty::Group* owner = cell->find("pin", pin);
     REQUIRE(owner);
@@ -246,4 +246,34 @@ TEST_CASE("second simulation: a sweep of D's hold after PC falls agrees with the
     check_sweep("hold_falling", "hold_d", [](const std::map<std::string, double>& run) {
         return run.at("y_peak") <= 0.45 * 1.2 && run.at("y_n_start") >= 0.95 * 1.2;
     });
+}
+
+TEST_CASE("second simulation: the inverter sizing run as drawn agrees with the typical Liberty", "[hand]") {
+    std::cout << "second: benches/entry_sizing/run.sh on ed_cmos2ecrl as drawn, against 1.5 ns and 2 fF" << std::endl;
+    const std::string folder = kSource + "/build/second/entry_sizing";
+    const std::string command = "cd " + kSource + " && SIZING_NMOS= SIZING_PMOS= SIZING_RUNS=" + folder + " benches/entry_sizing/run.sh > " +
+                                folder + ".out 2>&1";
+    REQUIRE(std::system(command.c_str()) == 0);
+
+    // Read the row of the netlist as drawn
+    std::istringstream printed(read_text(folder + ".out"));
+    double rise_y = NAN, rise_y_n = NAN, fall_y = NAN;
+    for (std::string line; std::getline(printed, line);) {
+        std::istringstream words(line);
+        std::string wn, wp;
+        if (words >> wn >> wp && wn == "drawn" && wp == "drawn") words >> rise_y >> rise_y_n >> fall_y;
+    }
+    REQUIRE(std::isfinite(fall_y));
+
+    // Compare within 5%, and make sure that swapped edges would not pass
+    const double rise_table = table_entry("Y", "rising_edge", "cell_rise", 4, 2, 1.5, 0.002, kEntry) * 1000;
+    const double rise_n_table = table_entry("Y_N", "rising_edge", "cell_rise", 4, 2, 1.5, 0.002, kEntry) * 1000;
+    const double fall_table = table_entry("Y", "combinational", "cell_fall", 4, 2, 1.5, 0.002, kEntry) * 1000;
+    std::cout << "second: Y rise " << rise_y << " ps against " << rise_table << ", Y_N rise " << rise_y_n << " ps against " << rise_n_table
+              << ", Y fall " << fall_y << " ps against " << fall_table << std::endl;
+    CHECK(within(rise_y, rise_table, 0.05));
+    CHECK(within(rise_y_n, rise_n_table, 0.05));
+    CHECK(within(fall_y, fall_table, 0.05));
+    CHECK_FALSE(within(rise_y, fall_table, 0.05));
+    CHECK_FALSE(within(fall_y, rise_table, 0.05));
 }

@@ -65,7 +65,7 @@ The machine image provides the kit under `$PDK_ROOT` (default `/opt/pdk`), xsche
 |---|---|
 | `make views` | copies the views just built into `lef/`, `lib/`, `verilog/` and `doc/cells/` |
 | `make lib` | extracts the cells and characterises them at every corner |
-| `make checks` | runs the project's checks of the built views: simulations written apart from ed-char of one delay, one setup and one hold of ed_ecrl_buf_x1 and swept setup and hold of D of ed_cmos2ecrl against the typical Liberty, the `reg4_skew` bench against a second simulation of bit 0, the matching of each output pair's extracted capacitances and of each stage's delays with ed_ecrl_buf_x1's, and the chain from ed_cmos2ecrl through three ed_ecrl_buf_x1 in Verilog and ngspice |
+| `make checks` | runs the project's checks of the built views: simulations written apart from ed-char of one delay, one setup and one hold of ed_ecrl_buf_x1, swept setup and hold of D of ed_cmos2ecrl, and the entry's sizing run as drawn, against the typical Liberty, the `reg4_skew` bench against a second simulation of bit 0, the matching of each output pair's extracted capacitances and of each stage's delays with ed_ecrl_buf_x1's, and the chain from ed_cmos2ecrl through three ed_ecrl_buf_x1 in Verilog and ngspice |
 | `make residuals` | prints the residual study behind the library's thresholds |
 | `make entry-sizing` | prints the delays of ed_cmos2ecrl for several widths of its input inverter |
 | `make bench` | prints how long `ed-layout` takes for each cell, and how long `ed-char` takes for each cell at both corners |
