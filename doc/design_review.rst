@@ -46,8 +46,8 @@ First review
        ``make residuals`` with a margin of 10% of vdd, and stated in ``doc/template.rst``.
      - ``ed-char`` checks every run of its tables against the margin and stops at a miss, with the
        unit test ``an edge must clear each threshold by the margin`` holding cases just past it at
-       each end. signoff's arcs check passes on ed_ecrl_buf_x1 at both corners. ed_pcg_n is open,
-       planned with that cell.
+       each end. signoff's arcs check passes on ed_ecrl_buf_x1, ed_ecrl_reg4 and ed_cmos2ecrl at
+       both corners. ed_pcg_n is open, planned with that cell.
    * - R4
      - The lag of Y behind PC depends on the data history, beyond the skew target and the arcs
        tolerance.
