@@ -24,9 +24,13 @@ for width in "${nmos_um[@]}" "${pmos_um[@]}"; do
     [[ $width =~ ^[0-9]*\.?[0-9]+$ ]] || fail "the width $width is not a number"
 done
 
-# Find the inverter, the two devices that drive the inner net d_n from D
-inverter_n=$(awk '$1 ~ /^X/ && $3 == "D" && $4 == "d_n" && $6 == "sg13_lv_nmos" { print $1 }' "$netlist")
-inverter_p=$(awk '$1 ~ /^X/ && $3 == "D" && $4 == "d_n" && $6 == "sg13_lv_pmos" { print $1 }' "$netlist")
+# Find the inverter, the two devices with D on the gate and d_n on either side. SPICE reads names
+# without case, and Magic may write drain and source in either order.
+find_device() {
+    awk -v model="$1" '$1 ~ /^X/ && toupper($3) == "D" && (toupper($2) == "D_N" || toupper($4) == "D_N") && $6 == model { print $1 }' "$netlist"
+}
+inverter_n=$(find_device sg13_lv_nmos)
+inverter_p=$(find_device sg13_lv_pmos)
 [[ $inverter_n =~ ^X[0-9]+$ && $inverter_p =~ ^X[0-9]+$ ]] || fail "$netlist has no single inverter from D to d_n"
 
 # Runs one pair of widths in its own folder, or the netlist as drawn for the pair "drawn drawn"

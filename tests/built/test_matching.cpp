@@ -21,14 +21,13 @@ const char* const kCorners[] = {"typ_1p20V_25C", "slow_1p08V_125C"};
 
 // Compares every output rail of a cell with its partner, net by net
 void check_matching(const std::string& cell) {
-    const std::string& root = kRoot;
-    const ed::CellTemplate cell_template = ed::read_template(root + "/cells/template.toml");
-    const ed::CellSource source = ed::read_cell_source(root + "/cells/" + cell + ".toml");
+    const ed::CellTemplate cell_template = ed::read_template(kRoot + "/cells/template.toml");
+    const ed::CellSource source = ed::read_cell_source(kRoot + "/cells/" + cell + ".toml");
     std::vector<std::string> outputs;
     for (const ed::PinDeclaration& pin : source.pins)
         if (pin.direction == "OUTPUT") outputs.push_back(pin.name);
 
-    const std::string netlist = root + "/build/extracted/" + cell + ".spice";
+    const std::string netlist = kRoot + "/build/extracted/" + cell + ".spice";
     std::cout << "matching: " << netlist << "\n";
     const ed::Couplings couplings = ed::read_couplings(netlist, cell);
     const ed::Mismatch largest = ed::largest_mismatch(couplings, outputs);
