@@ -1,5 +1,5 @@
 # eddy-phase build
-CELLS := ed_ecrl_buf_x1 ed_ecrl_reg4 ed_cmos2ecrl
+CELLS := ed_ecrl_buf_x1 ed_ecrl_reg4 ed_cmos2ecrl ed_pcg_tg
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C
 PDK_ROOT ?= /opt/pdk
@@ -13,9 +13,9 @@ LAYOUT := $(TOOLS)/ed-layout
 CHAR := $(TOOLS)/ed-char
 VIEWS := $(TOOLS)/ed-views
 
-.PHONY: all packages tools layout-tool router-tests cells schematics extract lib figures views-built views unit checks signoff test bench bench-layout residuals entry-sizing review block clean
+.PHONY: all packages tools layout-tool router-tests cells schematics extract lib figures views-built views unit checks signoff test bench bench-layout residuals entry-sizing review block block-netlist clean
 
-all: cells schematics lib views-built
+all: cells schematics lib views-built block
 
 # Install the Debian packages that are missing
 packages:
@@ -118,9 +118,19 @@ residuals: extract
 entry-sizing: extract
 	benches/entry_sizing/run.sh
 
-# Place and route the block of every ed row cell beside kit cells, and run its checks
+# Place and route ed_pipe16, run its checks, stream and extract it, and write the probes of its
+# skew bench
+BLOCK := $(BUILD)/blocks/ed_pipe16
+BLOCK_INPUTS := $(wildcard flow/*.tcl flow/*.sh flow/*.sdc flow/ed_pipe16/*) benches/pipe16_taps.sh cells/template.toml \
+  $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/ed_site.lef $(CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/lib/ed_$(TYPICAL).lib
 block: cells lib
-	flow/run.sh flow/ed_mix $(BUILD)/blocks/ed_mix
+	@if $(call unchanged,$(BLOCK)/inputs.sha256,$(BLOCK_INPUTS)); then echo "block: inputs unchanged since the last run"; \
+	else flow/run.sh flow/ed_pipe16 $(BLOCK) && benches/pipe16_taps.sh $(BLOCK)/ed_pipe16.rc.spice $(BLOCK)/pipe16_taps.inc && \
+	  $(call record,$(BLOCK)/inputs.sha256,$(BLOCK_INPUTS)); fi
+
+# Write the netlist of ed_pipe16 from its generator
+block-netlist:
+	tclsh flow/ed_pipe16/netlist.tcl
 
 # Run the second review's decks on the extracted buffer stage
 review: extract

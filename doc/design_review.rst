@@ -88,8 +88,9 @@ First review
      - costly rework
      - The column rule of the template, and ``ed-layout`` rejects a contact out of a column's
        reach.
-     - The unit test on ``tests/cases/symbolic/unreachable.toml``. The drc item of the widest
-       switch slice is open, planned with ed_pcg_tg.
+     - The unit test on ``tests/cases/symbolic/unreachable.toml``, and signoff's drc and
+       abutment items of ed_pcg_tg, whose runs of two 0.56 um fingers are the widest of the
+       library. The width sweep past the slow corner's 10% is open, planned with the study.
 
 Template changes
 ----------------
@@ -160,9 +161,10 @@ the typical corner with ``make review``. The figures below are from that run.
    * - S2
      - One enable for the four phase switches of a domain cuts off three charged lines whatever
        its timing, and E_SOH measured on one switch makes T_MPD,0 too short.
-     - Not simulated, since no switch is built.
-     - Not built yet. Each phase of a domain gets its own enable, changed only in that phase's
-       wait interval, with SUB derived from it, and E_SOH is measured over all four phases.
+     - Not simulated.
+     - Each line of each domain of ed_pipe16 has its own enable port, and the datasheet of
+       ed_pcg_tg and ``doc/ed_pipe16.rst`` state the rule. SUB derived from the enables and
+       E_SOH over all four phases are open, planned with ed_pcg_cap and the study.
    * - S3
      - When PC rises with both inputs low, the stage repeats its old bit, while a model that
        loads A gives 0.
@@ -174,10 +176,10 @@ the typical corner with ``make review``. The figures below are from that run.
    * - S4
      - A bench built from cells leaves out the routed wiring that gating disconnects, so the
        oscillator shift reads near 0% where the block would shift by several percent.
-     - Not simulated, since ed_pipe16 is not built.
-     - Not built yet. The osc_shift figure is measured on the extracted routed ed_pipe16 at each
-       ungated phase line, the worst phase is reported, and the number of ed_pcg_cap cells per
-       phase is sized from it.
+     - Not simulated.
+     - The ``pipe16_skew`` bench prints the phase capacitance of each ungated line of the
+       extracted routed ed_pipe16 at both corners. The osc_shift figure that reads it, the worst
+       phase reported, and the sizing of ed_pcg_cap from it are open, planned with ed_pcg_cap.
 
 Trials of the release 1 views
 -----------------------------
@@ -208,8 +210,8 @@ of its checks has a planted case in ``tests/cases/block`` that must fail it.
        and output crossings.
      - Keep-out bands under the via stacks during placement, as ``doc/template.rst`` states, and
        rows filled with the kit's fillers afterwards.
-     - The grid_vias check of the block flow, and the ctest ``block: the case no_bands fails``.
-       The LVS of a routed block is open, planned with ed_pipe16.
+     - The grid_vias check of the block flow, the ctest ``block: the case no_bands fails``, and
+       signoff's routed check, whose LVS of ed_pipe16 passes.
    * - U3
      - The combinational fall arcs from PC made every ECRL data net a clock net.
      - Each output falls with PC as a falling_edge arc.

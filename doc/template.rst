@@ -106,6 +106,31 @@ inverter's widths changed, and its run on this netlist gave a rise of Y from 64.
 of 0.15 um to 66.6 ps with 0.6 um, against 67.1 ps for Y_N at every size, with 2 fF on each output
 and 5 ns ramps. The widest NMOS brings Y closest to Y_N.
 
+Gating switches
+---------------
+
+A gating switch slice, such as ed_pcg_tg, has no phase of its own. It joins two phase nets, the
+ungated phase PC_IN and a domain's line PC_OUT, and each is a vertical Metal2 strap at a fixed
+column that its source names under ``straps``. A strap runs from the strap end row of the lower
+half to the same row of the upper half, ``devices.strap_end_row``, and stays off the cell sides,
+so that abutted slices of different switches never touch. The router joins every diffusion of
+the net to its strap, and the strap alone is the pin.
+
+The transmission gate of ed_pcg_tg has Wp = 2 Wn. A PMOS finger is at most 0.56 um wide, as for
+an inverter, and an NMOS finger is at least 0.3 um wide, the least Activ that holds a contact, so
+the slice gives the PMOS twice as many fingers of 0.56 um. Each half holds one NMOS run and two
+PMOS runs of two fingers each, all between PC_IN and PC_OUT, for Wn = 2.24 um and Wp = 4.48 um in
+15 sites. The enable inverter stands in the upper half on the left, on the rails.
+
+A domain gets the width that it needs from several slices side by side. Each phase of a domain has
+its own enable, and that enable changes only in the wait interval of its phase, the quarter period
+while the phase is low before it rises. A switch that opens or closes during a ramp or a hold cuts
+the phase short, and the stages behind it lose their bit.
+
+When the least Metal1 area lengthens a PMOS strip down into a grid row, the drawer carries the
+strip across the whole row, since a wire that met a drifted strip there from below would leave a
+notch narrower than Metal1's width.
+
 Matched outputs
 ---------------
 
@@ -165,7 +190,8 @@ Blocks
 ------
 
 A block places ed cells in ordinary sg13g2_stdcell rows. ``flow/block.tcl`` is the flow that the
-project runs on its test block ``flow/ed_mix``, and you can follow it for your own. It makes the
+project runs on its block ``flow/ed_pipe16`` and its test block ``flow/ed_mix``, and you can follow
+it for your own. ``doc/ed_pipe16.rst`` describes the block and the steps after routing. It makes the
 kit's CoreSite rows with ``initialize_floorplan -additional_sites ed_site`` and the routing tracks at
 the technology LEF's pitches with ``make_tracks``.
 
@@ -186,7 +212,9 @@ the short. A block therefore powers its rows as follows.
   NWell and implant gaps between cells, such as the 0.48 um NWell gap between two ed cells that
   stand two sites apart, which fails NW.b.
 
-The flow checks the result. It fails on a row with an empty site, on a grid via whose metal comes
+The flow checks the result. It stops before it reads the block where the LEF of ed_site or of an
+ed cell of the netlist is missing, and it fails on a phase net that reaches any pin but an ed
+cell's phase pin, such as a buffer's, on a row with an empty site, on a grid via whose metal comes
 closer to a cell's metal of another net than the layer's spacing, on a net other than a clock's
 source that OpenSTA takes for a clock net, on a count of clock nets in global_route that differs
 from OpenSTA's, on a violation of the detailed router, and on a signal pin without an access point.
@@ -244,6 +272,7 @@ devices.pmos_activ_bottom        2.74                                    lower e
 devices.nmos_gate_row            4                                       Metal1 row of the NMOS gate pads
 devices.pmos_gate_row            6                                       Metal1 row of the PMOS gate pads
 devices.phase_track_row          5                                       Metal1 row of the phase track, mirrored in the upper half
+devices.strap_end_row            2                                       Metal1 row where each strap of a switch ends, mirrored in the upper half
 devices.first_contact_column     1                                       column of the first diffusion contact
 grid.blocked_rows                [1, 8]                                  Metal1 rows beside the rails, mirrored in the upper half
 matching.output_capacitance_ff   0.01                                    most that a rail may differ from its partner to any net, in fF

@@ -26,16 +26,40 @@ proc ed_step_done {name} {
     set step_start $now
 }
 
+# Stops the flow with a message that says what is missing
+proc ed_stop {message} {
+    puts "flow: FAIL: $message"
+    exit 1
+}
+
+# Find the ed cells of the netlist, and stop where the site's or a cell's LEF is missing
+set netlist $::env(ED_BLOCK)/$block_name.v
+if {![file exists $netlist]} { ed_stop "the netlist $netlist is missing" }
+set file [open $netlist]
+set block_cells [ed_netlist_cells [read $file]]
+close $file
+set site_lef $::env(ED_LEF_DIR)/ed_site.lef
+if {![file exists $site_lef]} { ed_stop "the site ed_site has no LEF: $site_lef is missing" }
+foreach cell $block_cells {
+    if {![file exists $::env(ED_LEF_DIR)/$cell.lef]} { ed_stop "the cell $cell has no LEF: $::env(ED_LEF_DIR)/$cell.lef is missing" }
+}
+
 # Read the kit, the ed cells and the netlist
 read_lef $kit/lef/sg13g2_tech.lef
 read_lef $kit/lef/sg13g2_stdcell.lef
-read_lef $::env(ED_LEF_DIR)/ed_site.lef
+read_lef $site_lef
+set sites 0
+foreach lib [[ord::get_db] getLibs] {
+    if {[$lib findSite ed_site] ne "NULL"} { incr sites }
+}
+if {$sites == 0} { ed_stop "$site_lef defines no site ed_site" }
 foreach cell $block_cells { read_lef $::env(ED_LEF_DIR)/$cell.lef }
 read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 read_liberty $::env(ED_LIB)
-read_verilog $::env(ED_BLOCK)/$block_name.v
+read_verilog $netlist
 link_design $block_name
 read_sdc $::env(ED_BLOCK)/$block_name.sdc
+ed_check_phase_nets
 source $::env(FLOW_HOME)/platforms/ihp-sg13g2/setRC.tcl
 ed_step_done read
 

@@ -23,6 +23,32 @@ proc ed_uncovered {low high intervals} {
     return $gaps
 }
 
+# Returns the ed cells that a structural netlist instantiates, each once, in order of name
+proc ed_netlist_cells {text} {
+    set cells {}
+    foreach {line cell} [regexp -all -inline -line {^\s*(ed_\w+)\s+\S+\s*\(} $text] { lappend cells $cell }
+    return [lsort -unique $cells]
+}
+
+# Returns a failure for each pin on a phase net that is no ed cell's phase pin. PINS holds one
+# {instance master pin use} a pin, and a net is a phase net where any ed cell's CLOCK pin is on it.
+proc ed_phase_net_failures {net pins} {
+    set phase 0
+    foreach pin $pins {
+        lassign $pin instance master name use
+        if {[string match ed_* $master] && $use eq "CLOCK"} { set phase 1 }
+    }
+    if {!$phase} { return {} }
+    set failures {}
+    foreach pin $pins {
+        lassign $pin instance master name use
+        if {![string match ed_* $master] || $use ne "CLOCK"} {
+            lappend failures "the phase net $net reaches $instance/$name of $master"
+        }
+    }
+    return $failures
+}
+
 # Prints one check's verdict in the line that flow/judge.sh reads, and stops the flow at a failure,
 # since the steps after it would work on a faulty block
 proc ed_report {name failures passed} {
@@ -171,7 +197,12 @@ proc ed_clashes {block pad layer net} {
 proc ed_check_clock_nets {} {
     set sources {}
     foreach clock [all_clocks] {
-        foreach source [get_property $clock sources] { lappend sources [get_full_name $source] }
+        foreach source [get_property $clock sources] {
+            set name [get_full_name $source]
+            set pin [get_pins -quiet $name]
+            if {[llength $pin] > 0} { set name [get_full_name [get_nets -of_objects $pin]] }
+            lappend sources $name
+        }
     }
     set failures {}
     set clock_nets {}
@@ -233,4 +264,25 @@ proc ed_check_timing {} {
         lappend worst [format "%s %.3f ns" $limit [sta::time_sta_ui $slack]]
     }
     ed_report timing $failures "worst slack [join $worst {, }]"
+}
+
+# Checks that every phase net joins only the phase pins of ed cells and the block's ports, so that
+# no buffer or other cell stands on a phase line
+proc ed_check_phase_nets {} {
+    set failures {}
+    set phase_nets 0
+    foreach net [[ord::get_db_block] getNets] {
+        set pins {}
+        foreach iterm [$net getITerms] {
+            set master [[$iterm getInst] getMaster]
+            lappend pins [list [[$iterm getInst] getName] [$master getName] [[$iterm getMTerm] getName] [$iterm getSigType]]
+        }
+        set found [ed_phase_net_failures [$net getName] $pins]
+        if {[llength $found] > 0} { set failures [concat $failures $found] }
+        foreach pin $pins {
+            if {[string match ed_* [lindex $pin 1]] && [lindex $pin 3] eq "CLOCK"} { incr phase_nets; break }
+        }
+    }
+    if {$phase_nets == 0} { lappend failures "the block has no phase net" }
+    ed_report phase_nets $failures "$phase_nets phase nets, each joining only phase pins and ports"
 }

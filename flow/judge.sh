@@ -4,7 +4,7 @@
 # a pass, and global_route counted as many clock nets as OpenSTA. Usage: flow/judge.sh LOG
 set -uo pipefail
 log=${1:-}
-checks="fill grid_vias clock_nets timing routing access"
+checks="phase_nets fill grid_vias clock_nets timing routing access"
 
 fail() {
     echo "block: FAIL: $*"

@@ -9,6 +9,9 @@
 #   no_fill             no fillers in the rows
 #   missing_netlist     the block's netlist missing
 #   garbled_constraints an unknown command in the block's constraints
+#   missing_cell_lef    the LEF of ed_ecrl_reg4 missing
+#   site_elsewhere      a site LEF that defines another site in place of ed_site
+#   buffered_phase      a kit buffer between the port pc1 and the cells on phase 1
 set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cases=$root/tests/cases/block
@@ -46,6 +49,20 @@ case "$case" in
     garbled_constraints)
         cp -r "$block" "$runs/ed_mix"
         echo "set_clock_nonsense pc0" >> "$runs/ed_mix/ed_mix.sdc"
+        block=$runs/ed_mix ;;
+    missing_cell_lef)
+        mkdir -p "$runs/lef"
+        cp "$lef"/*.lef "$runs/lef/"
+        rm "$runs/lef/ed_ecrl_reg4.lef"
+        lef=$runs/lef ;;
+    site_elsewhere)
+        mkdir -p "$runs/lef"
+        cp "$lef"/*.lef "$runs/lef/"
+        sed 's/\<ed_site\>/nokit_site/' "$lef/ed_site.lef" > "$runs/lef/ed_site.lef"
+        lef=$runs/lef ;;
+    buffered_phase)
+        cp -r "$block" "$runs/ed_mix"
+        sed -f "$cases/buffered_phase.sed" "$block/ed_mix.v" > "$runs/ed_mix/ed_mix.v" || exit 1
         block=$runs/ed_mix ;;
     *) echo "block case: unknown case '$case'"; exit 2 ;;
 esac

@@ -50,5 +50,20 @@ expect "a key of another table is not read" [catch {ed_template_number $root/cel
 expect "a missing key fails" [catch {ed_template_number $root/cells/template.toml nokey}] 1
 expect "a missing file fails" [catch {ed_template_number $root/tests/cases/block/none.toml rail_width}] 1
 
+# The ed cells of a netlist, each once, and a kit cell or a comment that names one
+set netlist "  ed_ecrl_reg4 r1 (.PC(pc1));\n  sg13g2_buf_1 b (.A(a));\n// ed_nothing here (x)\n  ed_cmos2ecrl e (.D(d));\n  ed_ecrl_reg4 r2 (.PC(pc2));"
+expect "two ed cells, each once" [ed_netlist_cells $netlist] {ed_cmos2ecrl ed_ecrl_reg4}
+expect "a netlist of kit cells alone" [ed_netlist_cells "  sg13g2_buf_1 b (.A(a));"] {}
+
+# Phase nets that join only phase pins, and a buffer on either side of one
+set stage {reg1 ed_ecrl_reg4 PC CLOCK}
+set slice {sw_a0_0 ed_pcg_tg PC_OUT CLOCK}
+set buffer {phase_buffer sg13g2_buf_1 X SIGNAL}
+expect "a phase line of ed phase pins" [ed_phase_net_failures pc_a0 [list $slice $stage]] {}
+expect "a buffer driving a phase line" [ed_phase_net_failures pc1 [list $buffer $stage]] {{the phase net pc1 reaches phase_buffer/X of sg13g2_buf_1}}
+expect "the same in the other order" [ed_phase_net_failures pc1 [list $stage $buffer]] {{the phase net pc1 reaches phase_buffer/X of sg13g2_buf_1}}
+expect "a data pin of an ed cell on a phase line" [ed_phase_net_failures pc1 [list $stage {reg2 ed_ecrl_reg4 A0 SIGNAL}]] {{the phase net pc1 reaches reg2/A0 of ed_ecrl_reg4}}
+expect "a kit clock pin with no ed phase pin is no phase net" [ed_phase_net_failures clk [list {flop sg13g2_dfrbpq_1 CLK CLOCK} $buffer]] {}
+
 puts "flow procs: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

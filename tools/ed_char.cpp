@@ -97,11 +97,15 @@ int main(int argc, char** argv) {
             std::filesystem::create_directories(work);
             report_file.open(work + "/" + corner.name + ".txt");
             for (const ed::CellModel& model : models) {
+                // Take a switch's missing [[cell]] as one with no vectors, since a switch reads none
                 const auto found = signoff.cells.find(model.name);
-                if (found == signoff.cells.end()) throw ed::CharError(config + ": no [[cell]] entry for " + model.name);
+                if (found == signoff.cells.end() && !model.is_switch()) throw ed::CharError(config + ": no [[cell]] entry for " + model.name);
+                ed::SignoffCell entry;
+                entry.name = model.name;
+                if (found != signoff.cells.end()) entry = found->second;
 
                 // Characterise in a fresh folder of runs
-                ed::CharJob job{model, found->second, setup, corner, extracted + "/" + model.name + ".spice", pdk_root,
+                ed::CharJob job{model, entry, setup, corner, extracted + "/" + model.name + ".spice", pdk_root,
                                 work + "/" + model.name + "/" + corner.name, jobs, progress};
                 if (!std::filesystem::exists(job.netlist)) throw ed::CharError(job.netlist + ": no extracted netlist; run signoff extract first");
                 job.netlist = std::filesystem::absolute(job.netlist).string();

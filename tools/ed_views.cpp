@@ -19,7 +19,7 @@ namespace {
 
 void usage() {
     std::cerr << "usage: ed-views --typical CORNER [--lib-dir DIR] [--template FILE] [--layout-dir DIR]\n"
-                 "                [--verilog-out DIR] [--datasheet-out DIR] [--figures FILE] CELL.toml ...\n";
+                 "                [--verilog-out DIR] [--datasheet-out DIR] [--figures FILE] [--config FILE] CELL.toml ...\n";
 }
 
 void write_text(const std::string& path, const std::string& text) {
@@ -40,6 +40,7 @@ int main(int argc, char** argv) {
     std::string verilog_out;
     std::string datasheet_out;
     std::string figures_path;
+    std::string config = "signoff/ed.toml";
     std::vector<std::string> sources;
 
     // Read the command line
@@ -59,6 +60,7 @@ int main(int argc, char** argv) {
         else if (arg == "--verilog-out") verilog_out = value();
         else if (arg == "--datasheet-out") datasheet_out = value();
         else if (arg == "--figures") figures_path = value();
+        else if (arg == "--config") config = value();
         else if (arg.size() > 1 && arg[0] == '-') {
             usage();
             return 2;
@@ -93,6 +95,7 @@ int main(int argc, char** argv) {
 
         std::optional<ed::views::Figures> figures;
         if (!figures_path.empty()) figures = ed::views::read_figures(figures_path, names);
+        std::optional<ed::SignoffSetup> signoff;
 
         for (const std::string& source : sources) {
             const ed::CellModel model = ed::read_cell_model(source);
@@ -107,8 +110,14 @@ int main(int argc, char** argv) {
             try {
                 if (!verilog_out.empty()) verilog = ed::views::cell_verilog(model, corners.front().library, corners.front().path, nominal);
                 if (!datasheet_out.empty()) {
+                    // Find the bench of a switch in the sign-off configuration
+                    ed::views::SwitchBench bench;
+                    if (model.is_switch()) {
+                        if (!signoff) signoff = ed::read_signoff_setup(config);
+                        bench = ed::views::switch_bench(*signoff, config, model.name);
+                    }
                     datasheet = ed::views::cell_datasheet({model, corners, nominal, template_path,
-                                                           layout_dir + "/lef/" + model.name + ".lef", figures ? &*figures : nullptr});
+                                                           layout_dir + "/lef/" + model.name + ".lef", figures ? &*figures : nullptr, bench});
                     if (!std::filesystem::is_regular_file(svg_path, error)) throw ed::views::ViewError(svg_path + ": cannot open: no such file");
                 }
             } catch (const std::exception&) {

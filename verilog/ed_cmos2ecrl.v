@@ -17,12 +17,12 @@ module ed_cmos2ecrl (D, PC, Y, Y_N);
   assign Y_N = PC & (kept ? ~stored : 1'bx);
 
   specify
-    (PC => Y) = (0.066, 0.052);
+    (PC => Y) = (0.066, 0.051);
     (PC => Y_N) = (0.066, 0.052);
     $setup(posedge D, posedge PC, 0.000);
     $setup(negedge D, posedge PC, 3.475);
-    $hold(negedge PC, posedge D, 0.444);
+    $hold(negedge PC, posedge D, 0.443);
     $hold(negedge PC, negedge D, 0.000);
-    $nochange(posedge PC, D, 3.475, 0.444);
+    $nochange(posedge PC, D, 3.475, 0.443);
   endspecify
 endmodule

@@ -1,5 +1,4 @@
 # ed_mix, the block of the access and power grid test
-set block_cells {ed_ecrl_buf_x1 ed_ecrl_reg4 ed_cmos2ecrl}
 
 # Floorplan in microns: 104 sites by two pairs of kit rows, so that the ed cells fill much of
 # their two rows and some of them stand where the grid's via stacks would land

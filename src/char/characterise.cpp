@@ -103,6 +103,16 @@ struct ConstraintRun {
     std::vector<std::string> owned;
 };
 
+// Adds each leakage state, W, and their mean to the cell in pW
+void add_leakage(liberty::Cell& cell, const std::vector<std::string>& states, const std::vector<double>& watts) {
+    double sum = 0;
+    for (std::size_t k = 0; k < states.size(); ++k) {
+        cell.leakage_states.push_back({states[k], watts[k] * 1e12});
+        sum += watts[k] * 1e12;
+    }
+    if (!states.empty()) cell.leakage = sum / static_cast<double>(states.size());
+}
+
 class Characteriser {
 public:
     explicit Characteriser(const CharJob& job) : job_(job) {
@@ -110,8 +120,12 @@ public:
         rise_ = {t.slew_lower_rise / 100, t.input_rise / 100, t.slew_upper_rise / 100};
         fall_ = {t.slew_lower_fall / 100, t.input_fall / 100, t.slew_upper_fall / 100};
         vdd_ = job.corner.vdd;
-        if (job.signoff.step_ns <= 0) throw CharError(job.model.name + ": its [[cell]] in the sign-off configuration has no step_ns");
-        step_ = job.signoff.step_ns * 1e-9;
+
+        // Take the step of the vectors, which a switch has none of
+        if (!job.model.is_switch()) {
+            if (job.signoff.step_ns <= 0) throw CharError(job.model.name + ": its [[cell]] in the sign-off configuration has no step_ns");
+            step_ = job.signoff.step_ns * 1e-9;
+        }
         quick_ = std::max(job.setup.walk_slew * 1e-9, step_ / 200);
 
         // Sort the pins
@@ -127,7 +141,7 @@ public:
                 std::find(outputs_.begin(), outputs_.end(), port) == outputs_.end())
                 throw CharError(job.netlist + ": the port " + port + " of " + job.model.name + " is no pin of its source");
 
-        vectors_ = parse_vectors(job.signoff.rows, inputs_, "the vectors of " + job.model.name);
+        if (!job.model.is_switch()) vectors_ = parse_vectors(job.signoff.rows, inputs_, "the vectors of " + job.model.name);
         for (const std::string& pin : outputs_) {
             const auto stated = job.signoff.levels.find(pin);
             bounds_[pin] = stated == job.signoff.levels.end()
@@ -164,7 +178,12 @@ private:
                                  const std::string& label) const;
     Measured measure(const ArcSpec& arc, const spice::Waves& waves, const Schedule& times, const std::string& label) const;
     double capacitance(const std::string& pin, const StartState& state, const std::string& label) const;
+    // A switch pin's capacitance, with every other signal pin held by a source
+    double held_capacitance(const HeldCapacitance& held, const std::string& label) const;
+    // A leakage state's power, W; a switch has its outputs held by sources as well
     double leakage(const std::string& when, const std::string& label) const;
+    // The Liberty of a switch: its pin capacitances and leakage, and no arc
+    liberty::Cell run_switch(std::vector<std::string>& report);
     // Searches the constraints of one group together, each pin with its own gap; gives each one's limit
     std::vector<double> constraints(const std::vector<ConstraintRun>& group, const OutputLevels& stored, double data_slew,
                                     double clock_slew, const std::string& label) const;
@@ -326,31 +345,63 @@ double Characteriser::capacitance(const std::string& pin, const StartState& stat
     return std::fabs(waves.charge("i " + pin)) / vdd_;
 }
 
+double Characteriser::held_capacitance(const HeldCapacitance& held, const std::string& label) const {
+    // Place a quiet ramp before the edge, and let the cell settle for a whole nominal ramp after it
+    const double slew = job_.setup.walk_slew * 1e-9;
+    const double ramp = spice::ramp_length(slew, rise_);
+    const double edge = ramp + rise_.middle * ramp;
+    const double end = 2 * ramp + spice::ramp_length(job_.setup.nominal_slew * 1e-9, rise_);
+
+    // Hold every other signal pin, the outputs too, and ramp the pin
+    std::ostringstream out;
+    out << header("capacitance of " + held.pin + " with " + held.held);
+    for (const auto& [pin, level] : held.levels) out << "v" << node(pin) << " " << node(pin) << " 0 " << number(level ? vdd_ : 0.0) << "\n";
+    const auto points = spice::pwl(false, {{edge, slew}}, 0, vdd_, rise_, fall_, end);
+    out << "v" << node(held.pin) << " " << node(held.pin) << " 0 pwl(";
+    for (std::size_t k = 0; k < points.size(); ++k) out << (k ? " " : "") << number(points[k].first) << " " << number(points[k].second, 9);
+    out << ")\n";
+
+    // Sample the ramp finely, since the charge is the integral of its current. ngspice takes a tenth
+    // of the largest step after each corner of the ramp, and the integral misses half of that step.
+    const std::string saved = " v(" + node(held.pin) + ") i(v" + node(held.pin) + ")";
+    out << ".option noinit klu method=gear reltol=1e-4 chgtol=1e-18\n.control\nset wr_singlescale\nsave" << saved << "\n";
+    out << "tran " << number(ramp / 200, 6) << " " << number(end) << " 0 " << number(ramp / 200, 6) << "\n";
+    out << "wrdata waves.txt" << saved << "\nquit\n.endc\n.end\n";
+    const std::string folder = job_.work + "/" + label;
+    spice::run(folder, out.str(), job_.pdk_root);
+    const spice::Waves waves = spice::Waves::read(folder + "/waves.txt", {held.pin, "i " + held.pin}, end);
+
+    // Take the charge that the source delivers, which flows out of its positive end
+    const double farads = -waves.charge("i " + held.pin) / vdd_;
+    if (!(farads > 0)) throw CharError(folder + "/deck.sp: the ramp on " + held.pin + " draws no charge from its source");
+    return farads;
+}
+
 double Characteriser::leakage(const std::string& when, const std::string& label) const {
     // Read the state as a product of pins
-    std::map<std::string, int> levels;
-    std::string text = when;
-    for (char& c : text)
-        if (c == '&') c = ' ';
-    std::istringstream words(text);
-    for (std::string word; words >> word;) {
-        const bool inverted = word[0] == '!';
-        const std::string pin = inverted ? word.substr(1) : word;
+    std::map<std::string, int> levels = product_levels(when, job_.model.source, "the leakage state");
+    for (const auto& [pin, level] : levels)
         if (std::find(inputs_.begin(), inputs_.end(), pin) == inputs_.end() && std::find(outputs_.begin(), outputs_.end(), pin) == outputs_.end())
             throw CharError(job_.model.source + ": the leakage state '" + when + "' names " + pin + ", which is no pin");
-        levels[pin] = inverted ? 0 : 1;
+
+    // Drive a switch's outputs too, since an output of a switch that is off floats and has no DC state
+    std::vector<std::string> driven = inputs_;
+    std::vector<std::string> powered = sources_;
+    if (job_.model.is_switch()) {
+        driven.insert(driven.end(), outputs_.begin(), outputs_.end());
+        powered.insert(powered.end(), outputs_.begin(), outputs_.end());
     }
-    for (const std::string& pin : inputs_)
+    for (const std::string& pin : driven)
         if (!levels.count(pin)) throw CharError(job_.model.source + ": the leakage state '" + when + "' does not set " + pin);
 
     // Solve the operating point with the outputs started at their levels
     std::ostringstream out;
     out << header("leakage " + when);
-    for (const std::string& pin : inputs_) out << "v" << node(pin) << " " << node(pin) << " 0 " << number(levels[pin] ? vdd_ : 0.0) << "\n";
+    for (const std::string& pin : driven) out << "v" << node(pin) << " " << node(pin) << " 0 " << number(levels[pin] ? vdd_ : 0.0) << "\n";
     for (const std::string& pin : outputs_)
-        if (levels.count(pin)) out << ".nodeset v(" << node(pin) << ")=" << number(levels[pin] ? vdd_ : 0.0) << "\n";
+        if (levels.count(pin) && !job_.model.is_switch()) out << ".nodeset v(" << node(pin) << ")=" << number(levels[pin] ? vdd_ : 0.0) << "\n";
     out << ".option klu abstol=1e-9 vntol=1e-5 itl1=1000\n.control\nop\nlet leakage_w = 0";
-    for (const std::string& source : sources_) out << " - v(" << node(source) << ") * i(v" << node(source) << ")";
+    for (const std::string& source : powered) out << " - v(" << node(source) << ") * i(v" << node(source) << ")";
     out << "\nprint leakage_w\n";
     for (std::size_t k = 0; k < outputs_.size(); ++k) out << "let level_" << k << " = v(" << node(outputs_[k]) << ")\nprint level_" << k << "\n";
     out << "quit\n.endc\n.end\n";
@@ -501,9 +552,45 @@ std::vector<double> Characteriser::hold_after_fall(const std::vector<ConstraintR
     return bisect(failing, passing, passes);
 }
 
+liberty::Cell Characteriser::run_switch(std::vector<std::string>& report) {
+    const CellModel& model = job_.model;
+
+    // Queue one run for each pin's capacitance and each leakage state
+    spice::Pool pool(job_.workers);
+    std::vector<double> capacitances(model.capacitance.size());
+    for (std::size_t k = 0; k < model.capacitance.size(); ++k)
+        pool.add([&, k] { capacitances[k] = held_capacitance(model.capacitance[k], "capacitance-" + model.capacitance[k].pin); });
+    std::vector<double> leakages(model.leakage.size());
+    for (std::size_t k = 0; k < model.leakage.size(); ++k)
+        pool.add([&, k] { leakages[k] = leakage(model.leakage[k], "leakage" + std::to_string(k)); });
+    say(std::to_string(model.capacitance.size() + model.leakage.size()) + " runs on " + std::to_string(job_.workers) + " workers");
+    pool.wait();
+
+    // Build the cell, with no function and no arc
+    liberty::Cell cell;
+    cell.name = model.name;
+    cell.area = model.area;
+    for (std::size_t k = 0; k < model.capacitance.size(); ++k) {
+        const HeldCapacitance& held = model.capacitance[k];
+        liberty::Pin entry;
+        entry.name = held.pin;
+        for (const auto& [pin, direction] : model.pins)
+            if (pin == held.pin) entry.direction = direction;
+        entry.capacitance = capacitances[k] * 1e12;
+        cell.pins.push_back(entry);
+        cell.notes.push_back("capacitance of " + held.pin + ": a ramp from 0 to vdd with " + held.held + " held");
+        report.push_back("capacitance of " + held.pin + " with " + held.held + " held: " + number(capacitances[k] * 1e15, 4) + " fF");
+    }
+    add_leakage(cell, model.leakage, leakages);
+    for (std::size_t k = 0; k < model.leakage.size(); ++k)
+        report.push_back("leakage with " + model.leakage[k] + ": " + number(leakages[k] * 1e12, 4) + " pW");
+    return cell;
+}
+
 liberty::Cell Characteriser::run(std::vector<std::string>& report) {
     const CellModel& model = job_.model;
     const LibertySetup& setup = job_.setup;
+    if (model.is_switch()) return run_switch(report);
 
     // Walk the vectors and find the start states
     say("walking " + std::to_string(vectors_.size()) + " vectors");
@@ -774,13 +861,7 @@ liberty::Cell Characteriser::run(std::vector<std::string>& report) {
         report.push_back(constraint_notes[c]);
     }
 
-    // Add the leakage states and their mean
-    double sum = 0;
-    for (std::size_t k = 0; k < model.leakage.size(); ++k) {
-        cell.leakage_states.push_back({model.leakage[k], leakages[k] * 1e12});
-        sum += leakages[k] * 1e12;
-    }
-    if (!model.leakage.empty()) cell.leakage = sum / static_cast<double>(model.leakage.size());
+    add_leakage(cell, model.leakage, leakages);
 
     // Check that sign-off's step covers the slowest edge at every load
     double slowest_edge = 0;

@@ -1,6 +1,7 @@
 // Characterisation settings
 #include "char/config.hpp"
 
+#include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <filesystem>
@@ -86,6 +87,46 @@ bool edge_of(const std::string& word, const std::string& place) {
     fail(place, "edge is rise or fall, not '" + word + "'");
 }
 
+// Reads a switch's [model]: a held state for each signal pin's capacitance, the leakage states and
+// the Verilog body, and nothing of a cell with logic
+void read_switch(CellModel& model, const toml::table& table, const std::string& source_path) {
+    for (const char* key : {"statetable", "functions", "arcs", "constraints"})
+        if (table.get(key))
+            fail(place_of(source_path, table.get(key)),
+                 std::string("[model] holds capacitance, so it is a switch and has no ") + key);
+    const toml::node* node = table.get("capacitance");
+    const toml::table* states = node->as_table();
+    if (!states) fail(place_of(source_path, node), "capacitance is not a table of each pin and the state of the others");
+    const std::string place = place_of(source_path, node);
+
+    // Check each pin's state against the signal pins
+    const auto known = [&](const std::string& name) {
+        return std::any_of(model.pins.begin(), model.pins.end(), [&](const auto& pin) { return pin.first == name; });
+    };
+    for (const auto& [key, value] : *states) {
+        const std::string pin(key.str());
+        if (!known(pin)) fail(place_of(source_path, &value), "capacitance names " + pin + ", which is no signal pin");
+    }
+    for (const auto& [pin, direction] : model.pins) {
+        const toml::node* value = states->get(pin);
+        if (!value) fail(place, "capacitance gives no state for " + pin);
+        const auto text = value->value<std::string>();
+        if (!text) fail(place_of(source_path, value), "the state of " + pin + " is not a string");
+        const std::string what = "the capacitance state of " + pin;
+        HeldCapacitance held{pin, *text, product_levels(*text, place_of(source_path, value), what)};
+        for (const auto& [other, level] : held.levels) {
+            if (other == pin) fail(place_of(source_path, value), what + " sets " + pin + " itself");
+            if (!known(other)) fail(place_of(source_path, value), what + " names " + other + ", which is no signal pin");
+        }
+        for (const auto& [other, other_direction] : model.pins)
+            if (other != pin && !held.levels.count(other)) fail(place_of(source_path, value), what + " does not set " + other);
+        model.capacitance.push_back(held);
+    }
+
+    model.leakage = strings_at(table, "leakage", source_path);
+    if (table.get("verilog")) model.verilog = string_at(table, "verilog", source_path);
+}
+
 // Arithmetic parser
 class Arithmetic {
 public:
@@ -161,6 +202,21 @@ private:
 }  // namespace
 
 double volts_of(const std::string& expression, double vdd) { return Arithmetic(expression, vdd).whole(); }
+
+std::map<std::string, int> product_levels(const std::string& text, const std::string& place, const std::string& what) {
+    std::map<std::string, int> levels;
+    std::string words = text;
+    for (char& c : words)
+        if (c == '&') c = ' ';
+    std::istringstream in(words);
+    for (std::string word; in >> word;) {
+        const bool inverted = word[0] == '!';
+        const std::string pin = inverted ? word.substr(1) : word;
+        if (!levels.emplace(pin, inverted ? 0 : 1).second) fail(place, what + " '" + text + "' sets " + pin + " twice");
+    }
+    if (levels.empty()) fail(place, what + " '" + text + "' sets no pin");
+    return levels;
+}
 
 LibertySetup read_liberty_setup(const std::string& template_path) {
     const toml::table root = parse(template_path);
@@ -247,7 +303,16 @@ SignoffSetup read_signoff_setup(const std::string& config_path) {
                 }
             }
             cell.rows = strings_at(*entry, "vectors", path);
+            if (entry->get("bench")) cell.bench = string_at(*entry, "bench", path, &node);
             setup.cells[cell.name] = cell;
+        }
+
+        // Keep the deck of each bench, for a switch's datasheet
+        const toml::array* benches = table.get("bench") ? table.get("bench")->as_array() : nullptr;
+        for (const toml::node& node : benches ? *benches : toml::array{}) {
+            const toml::table* entry = node.as_table();
+            if (!entry) fail(place_of(path, &node), "[[bench]] is not a table");
+            if (entry->get("deck")) setup.benches[string_at(*entry, "name", path, &node)] = string_at(*entry, "deck", path, &node);
         }
     }
     if (setup.corners.empty()) fail(config_path, "no [[corner]] gives a process, vdd and temp");
@@ -319,6 +384,11 @@ CellModel read_cell_model(const std::string& source_path) {
 
     // Read the model
     const toml::table& table = table_at(root, "model", source_path);
+    if (table.get("capacitance")) {
+        read_switch(model, table, source_path);
+        return model;
+    }
+
     // Read one statetable, or an array of them for a multi-bit cell
     const toml::node* state = table.get("statetable");
     std::vector<const toml::node*> states;

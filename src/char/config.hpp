@@ -43,6 +43,7 @@ struct SignoffCell {
     std::string name;
     std::vector<std::string> rows;  // the vectors as written, parsed once the inputs are known
     double step_ns = 0;
+    std::string bench;              // the [[bench]] that stands in for logic and arcs, if any
     std::map<std::string, std::pair<std::string, std::string>> levels;  // output: highest 0, least 1, as arithmetic on vdd
 };
 
@@ -50,6 +51,7 @@ struct SignoffCell {
 struct SignoffSetup {
     std::vector<spice::Corner> corners;
     std::map<std::string, SignoffCell> cells;
+    std::map<std::string, std::string> benches;  // name: deck, for the benches that have one
 };
 
 struct ArcSpec {
@@ -67,7 +69,15 @@ struct ConstraintSpec {
     bool rising = true;  // the edge of the constrained pin
 };
 
-// A cell's model, from the [model] table of its source, with its pins and area
+// A switch pin whose capacitance is measured with every other signal pin held at a level
+struct HeldCapacitance {
+    std::string pin;
+    std::string held;                   // as written, "!EN & !PC_OUT"
+    std::map<std::string, int> levels;  // every other signal pin, 0 or 1
+};
+
+// A cell's model, from the [model] table of its source, with its pins and area. A switch has no
+// logic: its model holds capacitance in place of a statetable, functions, arcs and constraints.
 struct CellModel {
     std::string name;
     std::string source;
@@ -79,8 +89,11 @@ struct CellModel {
     std::map<std::string, std::string> functions;  // output: state_function
     std::vector<ArcSpec> arcs;
     std::vector<ConstraintSpec> constraints;
+    std::vector<HeldCapacitance> capacitance;  // a switch's signal pins, in pin order
     std::vector<std::string> leakage;  // when, as a product of every input and output
     std::string verilog;               // behaviour, in the module body
+
+    bool is_switch() const { return !capacitance.empty(); }
 };
 
 LibertySetup read_liberty_setup(const std::string& template_path);
@@ -90,6 +103,10 @@ CellModel read_cell_model(const std::string& source_path);
 // Parses "? A=1 PC=0" rows in turn from all inputs at 0, as the sign-off vectors are written
 std::vector<Vector> parse_vectors(const std::vector<std::string>& rows, const std::vector<std::string>& inputs,
                                   const std::string& place);
+
+// The level of each pin in a product of pins, "!EN & PC_IN"; throws CharError naming the place and
+// what the product is for when it sets no pin or one pin twice
+std::map<std::string, int> product_levels(const std::string& text, const std::string& place, const std::string& what);
 
 // Arithmetic on numbers and vdd (+ - * / and parentheses); throws CharError for anything else
 double volts_of(const std::string& expression, double vdd);

@@ -80,6 +80,7 @@ CellTemplate read_template(const std::string& path) {
     t.nmos_gate_row = in.count("devices", "nmos_gate_row");
     t.pmos_gate_row = in.count("devices", "pmos_gate_row");
     t.phase_track_row = in.count("devices", "phase_track_row");
+    t.strap_end_row = in.count("devices", "strap_end_row");
     t.first_contact_column = in.count("devices", "first_contact_column");
     t.output_match = in.number("matching", "output_capacitance_ff") * 1e-15;
     if (!(t.output_match > 0)) throw SourceError(path + ": [matching] output_capacitance_ff must be positive");

@@ -26,6 +26,7 @@ struct CellTemplate {
     int nmos_gate_row = 0;
     int pmos_gate_row = 0;
     int phase_track_row = 0;
+    int strap_end_row = 0;  // where a switch's straps end, mirrored in the upper half
     int first_contact_column = 0;
     std::vector<int> blocked_rows;
     double output_match = 0;  // farads, the most that a rail's capacitance to a net may differ from its partner's

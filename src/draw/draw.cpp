@@ -161,8 +161,11 @@ private:
 
     void draw_frame();
     LaidStrip lay_strip(const Strip& strip, bool upper, bool pmos);
+    Point gate_pad_point(const LaidStrip::Gate& gate, bool pmos) const;
+    Rect gate_pad(const LaidStrip::Gate& gate, bool pmos) const;
     void draw_strip(const LaidStrip& laid, bool upper, bool pmos);
     void draw_phase();
+    void draw_straps();
     void build_grid();
     void find_images();
 };
@@ -241,6 +244,21 @@ LaidStrip Drawer::lay_strip(const Strip& strip, bool upper, bool pmos) {
     return laid;
 }
 
+Point Drawer::gate_pad_point(const LaidStrip::Gate& gate, bool pmos) const {
+    return {column_x(nearest_column(gate.right_contact) + 1), row_y(pmos ? t_.pmos_gate_row : t_.nmos_gate_row)};
+}
+
+// Size a gate's Metal1 pad for a via and for the least area, in the lower half
+Rect Drawer::gate_pad(const LaidStrip::Gate& gate, bool pmos) const {
+    const Point at = gate_pad_point(gate, pmos);
+    const Rect via_pad = r_.via_pad_metal1(at);
+    const Coord width = std::max(via_pad.width(), r_.contact);
+    Coord pad_height = std::max(via_pad.height(), r_.contact + 2 * r_.metal1_endcap);
+    const double least = r_.metal1_area * 1e6;
+    if (static_cast<double>(width) * pad_height < least) pad_height = ceil_to(static_cast<Coord>(std::ceil(least / width)), 2 * r_.grid);
+    return centred(at, width, pad_height);
+}
+
 void Drawer::draw_strip(const LaidStrip& laid, bool upper, bool pmos) {
     const Coord bottom = pmos ? t_.pmos_activ_bottom : t_.nmos_activ_bottom;
     const std::string rail_net = pmos ? "VDD" : "VSS";
@@ -257,17 +275,38 @@ void Drawer::draw_strip(const LaidStrip& laid, bool upper, bool pmos) {
         const Coord stack = count * r_.contact + (count - 1) * r_.contact_space;
         const Coord first = round_to(bottom + (run.width - stack) / 2, r_.grid);
 
-        // Lengthen a strip to the least Metal1 area, downwards first, keeping clear of the rails
+        // Lengthen a strip to the least Metal1 area, downwards first, keeping clear of the rails and of
+        // the gate pads on its column, and widen it when its room between them is too short
         const auto lengthen = [&](Rect& strip, const std::string& net) {
+            Coord floor = pmos ? row_y(t_.phase_track_row) + r_.metal1_width / 2 + r_.metal1_space
+                               : t_.rail_width / 2 + r_.metal1_space;
+            Coord ceiling = pmos ? height() / 2 - t_.rail_width / 2 - r_.metal1_space
+                                 : row_y(t_.nmos_gate_row) - r_.metal1_width - r_.metal1_space;
+            for (const LaidStrip::Gate& g : laid.gates) {
+                const Rect pad = gate_pad(g, pmos);
+                if (pad.x0 - strip.x1 >= r_.metal1_space || strip.x0 - pad.x1 >= r_.metal1_space) continue;
+                if (pmos) floor = std::max(floor, pad.y1 + r_.metal1_space);
+                else ceiling = std::min(ceiling, pad.y0 - r_.metal1_space);
+            }
+            const std::string what = source_.path + ": " + where(upper, pmos) + " diffusion " + net;
+            if (strip.y0 < floor || strip.y1 > ceiling) throw DrawError(what + " comes too close to a gate pad or a rail");
             const Coord least = ceil_to(static_cast<Coord>(std::ceil(r_.metal1_area * 1e6 / strip.width())), r_.grid);
-            const Coord floor = pmos ? row_y(t_.phase_track_row) + r_.metal1_width / 2 + r_.metal1_space
-                                     : t_.rail_width / 2 + r_.metal1_space;
-            const Coord ceiling = pmos ? height() / 2 - t_.rail_width / 2 - r_.metal1_space
-                                       : row_y(t_.nmos_gate_row) - r_.metal1_width - r_.metal1_space;
             if (strip.height() < least) strip.y0 = std::max(floor, strip.y1 - least);
             if (strip.height() < least) strip.y1 = std::min(ceiling, strip.y0 + least);
-            if (strip.height() < least)
-                throw DrawError(source_.path + ": " + where(upper, pmos) + " diffusion " + net + " has no room for the least Metal1 area");
+
+            // Carry a PMOS strip's lower end across the grid row that it stops inside, since a wire that
+            // meets a drifted strip there from below would overlap it by less than Metal1's width
+            for (int row = 0; pmos && row * r_.row_pitch <= height(); ++row) {
+                const Coord low = row_y(row) - r_.metal1_width / 2, high = row_y(row) + r_.metal1_width / 2;
+                if (strip.y0 > low && strip.y0 < high && low >= floor) strip.y0 = low;
+            }
+            if (strip.height() < least) {
+                const Coord wide = ceil_to(static_cast<Coord>(std::ceil(r_.metal1_area * 1e6 / strip.height())), 2 * r_.grid);
+                if (wide > r_.via_pad_metal1({0, 0}).width()) throw DrawError(what + " has no room for the least Metal1 area");
+                const Coord grow = (wide - strip.width()) / 2;
+                strip.x0 -= grow;
+                strip.x1 += grow;
+            }
         };
 
         for (const LaidStrip::Contact& c : run.contacts) {
@@ -318,7 +357,7 @@ void Drawer::draw_strip(const LaidStrip& laid, bool upper, bool pmos) {
         if (pad_column >= source_.sites)
             throw DrawError(source_.path + ": " + what + " has its pad column on the cell side; widen the cell");
 
-        const Point pad_at{column_x(pad_column), row_y(pad_row)};
+        const Point pad_at = gate_pad_point(g, pmos);
         const Rect contact = centred(pad_at, r_.contact, r_.contact);
         const Coord clearance = pmos ? bottom - contact.y1 : contact.y0 - top;
         if (clearance < r_.poly_contact_to_activ)
@@ -333,14 +372,7 @@ void Drawer::draw_strip(const LaidStrip& laid, bool upper, bool pmos) {
         add("GatPoly", place(centred(pad_at, poly_pad, poly_pad), upper), g.net);
         add("Cont", place(contact, upper), g.net);
 
-        // Size the Metal1 pad for a via and for the least area
-        const Rect via_pad = r_.via_pad_metal1(pad_at);
-        Coord pad_width = std::max(via_pad.width(), r_.contact);
-        Coord pad_height = std::max(via_pad.height(), r_.contact + 2 * r_.metal1_endcap);
-        const double least = r_.metal1_area * 1e6;
-        if (static_cast<double>(pad_width) * pad_height < least)
-            pad_height = ceil_to(static_cast<Coord>(std::ceil(least / pad_width)), 2 * r_.grid);
-        const Rect pad = place(centred(pad_at, pad_width, pad_height), upper);
+        const Rect pad = place(gate_pad(g, pmos), upper);
         add("Metal1", pad, g.net);
         cell_.terminals.push_back({g.net, pad, what, false});
     }
@@ -374,6 +406,18 @@ void Drawer::draw_phase() {
             add("Metal1", r_.via_pad_metal1(at), source_.phase);
             add("Metal2", r_.via_pad_metal2(at), source_.phase);
         }
+    }
+}
+
+void Drawer::draw_straps() {
+    const Coord low = row_y(t_.strap_end_row);
+    const Coord high = height() - low;
+    for (const auto& [net, column] : source_.straps) {
+        const Coord x = column_x(column);
+        const Rect strap{x - r_.metal2_width / 2, r_.via_pad_metal2({x, low}).y0, x + r_.metal2_width / 2,
+                         r_.via_pad_metal2({x, high}).y1};
+        add("Metal2", strap, net);
+        cell_.straps[net] = strap;
     }
 }
 
@@ -459,8 +503,20 @@ void Drawer::build_grid() {
         }
     }
 
-    // Gather each net's terminals as the grid nodes that touch them
+    // Start each strap net from its strap, which the router may join on any row it spans
     std::map<std::string, NetRequest> requests;
+    for (const auto& [net, column] : source_.straps) {
+        std::vector<GridNode> access;
+        for (int r = t_.strap_end_row; r < rows - t_.strap_end_row; ++r) {
+            const GridNode n{column, r, kMetal2};
+            if (grid.usable(n, net)) access.push_back(n);
+        }
+        if (access.empty()) throw DrawError(source_.path + ": the strap of " + net + " has no grid node free to it");
+        requests[net].name = net;
+        requests[net].terminals.push_back(access);
+    }
+
+    // Gather each net's terminals as the grid nodes that touch them
     for (const Terminal& t : cell_.terminals) {
         std::vector<GridNode> access;
         for (int c = 0; c < columns; ++c)
@@ -529,7 +585,8 @@ DrawnCell Drawer::run() {
         draw_strip(lay_strip(half.nmos, upper, false), upper, false);
         draw_strip(lay_strip(half.pmos, upper, true), upper, true);
     }
-    draw_phase();
+    if (!source_.phase.empty()) draw_phase();
+    draw_straps();
     build_grid();
     find_images();
     return cell_;
@@ -715,6 +772,8 @@ void make_pins(DrawnCell& cell) {
                     pin.shapes.push_back({declared.name, "Metal1", s.rect});
         } else if (declared.name == cell.phase) {
             pin.shapes = cell.phase_pieces;
+        } else if (cell.straps.count(declared.name)) {
+            pin.shapes = {{declared.name, "Metal2", cell.straps.at(declared.name)}};
         } else {
             for (const Terminal& t : cell.terminals)
                 if (t.net == declared.name) pin.shapes.push_back({declared.name, "Metal1", t.metal1});

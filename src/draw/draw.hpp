@@ -75,6 +75,7 @@ struct DrawnCell {
     Coord width = 0;
     std::size_t frame_shapes = 0;  // the rails, taps, wells and implants come first in the layout
     std::vector<PinShape> phase_pieces;  // the phase tracks and straps, which make the phase pin
+    std::map<std::string, Rect> straps;  // a switch's Metal2 strap of each strap net, which makes its pin
     std::map<std::string, std::string> images;  // net to net under the half turn, where the halves are images
 
     // The grid node that a half turn about the cell's centre takes a node to
@@ -83,7 +84,8 @@ struct DrawnCell {
     Point node_point(const GridNode& node) const;
 };
 
-// Draws devices, taps, rails, wells, implants, terminals and the phase strap, and sets up the routing grid
+// Draws devices, taps, rails, wells, implants, terminals, the phase strap or a switch's straps, and sets up
+// the routing grid
 DrawnCell draw_cell(const CellSource& source, const CellTemplate& cell_template, const Kit& kit);
 
 // Turns routes into wires and vias, meets the minimum areas, and adds pins and labels

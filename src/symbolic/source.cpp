@@ -67,6 +67,24 @@ void check_unknown_tables(const toml::table& root, const std::string& path) {
     }
 }
 
+// Read the strap columns of a switch, each on a column of its own clear of the cell sides
+void read_straps(CellSource& cell, const toml::node& node, const std::string& path) {
+    const toml::table* table = node.as_table();
+    if (!table || table->empty()) fail(place_of(path, &node), "'straps' maps each strap net to its column");
+    std::set<int> taken;
+    for (const auto& [key, value] : *table) {
+        const std::string net(key.str());
+        const auto column = value.value_exact<int64_t>();
+        if (!column) fail(place_of(path, &value), "strap " + net + " needs a whole column");
+        if (*column < 1 || *column >= cell.sites)
+            fail(place_of(path, &value), "strap " + net + " on column " + std::to_string(*column) +
+                                             " is not clear of the cell sides, columns 0 and " + std::to_string(cell.sites));
+        if (!taken.insert(static_cast<int>(*column)).second)
+            fail(place_of(path, &value), "strap " + net + " shares column " + std::to_string(*column) + " with another strap");
+        cell.straps[net] = static_cast<int>(*column);
+    }
+}
+
 }  // namespace
 
 namespace {
@@ -93,6 +111,7 @@ void read_copies(CellSource& cell, const toml::table& table, const std::string& 
     const CellSource stage = read_cell_source(copies->stage_path);
     if (stage.copies) fail(place_of(path, &table), "stage " + stage_name + " is itself made of copies");
     if (stage.phase != cell.phase) fail(place_of(path, &table), "stage " + stage_name + " runs on another phase");
+    if (!stage.straps.empty()) fail(place_of(path, &table), "stage " + stage_name + " has straps, which copies do not join");
     if (cell.sites != copies->count * stage.sites)
         fail(place_of(path, &table), "'sites' must be " + std::to_string(copies->count * stage.sites) + ", " +
                                          std::to_string(copies->count) + " copies of " + std::to_string(stage.sites));
@@ -226,7 +245,9 @@ CellSource read_cell_source(const std::string& path) {
     cell.sites = static_cast<int>(sites->value<int64_t>().value());
     const std::string template_name = string_at(header, "template", path, &header);
     cell.template_path = (std::filesystem::path(path).parent_path() / template_name).string();
-    cell.phase = string_at(header, "phase", path, &header);
+    if (header.get("phase")) cell.phase = string_at(header, "phase", path, &header);
+    if (const toml::node* straps = header.get("straps")) read_straps(cell, *straps, path);
+    if (cell.phase.empty() && cell.straps.empty()) fail(place_of(path, &header), "the cell needs a phase or straps");
 
     // Read pins and internal nets
     const toml::table& nets = table_at(root, "nets", path);
@@ -259,7 +280,14 @@ CellSource read_cell_source(const std::string& path) {
     }
     for (const std::string rail : {"VDD", "VSS"})
         if (!cell.is_pin(rail)) fail(place_of(path, pins), "the rails need the pin " + rail);
-    if (!cell.is_pin(cell.phase)) fail(place_of(path, header.get("phase")), "phase " + cell.phase + " is not a pin");
+    if (!cell.phase.empty() && !cell.is_pin(cell.phase))
+        fail(place_of(path, header.get("phase")), "phase " + cell.phase + " is not a pin");
+    for (const auto& [net, column] : cell.straps) {
+        const auto declared = std::find_if(cell.pins.begin(), cell.pins.end(), [&](const PinDeclaration& p) { return p.name == net; });
+        if (declared == cell.pins.end()) fail(place_of(path, header.get("straps")), "strap " + net + " is not a pin");
+        if (declared->use == "POWER" || declared->use == "GROUND" || net == cell.phase)
+            fail(place_of(path, header.get("straps")), "strap " + net + " is a rail or the phase");
+    }
 
     // Read the copies of a multi-bit cell in place of its halves
     if (const toml::node* node = root.get("copies")) {
@@ -267,6 +295,7 @@ CellSource read_cell_source(const std::string& path) {
         if (!table) fail(place_of(path, node), "[copies] is not a table");
         if (root.get("lower") || root.get("upper"))
             fail(place_of(path, node), "a cell with [copies] has no [lower] or [upper] of its own");
+        if (!cell.straps.empty()) fail(place_of(path, node), "a cell with [copies] has no straps of its own");
         read_copies(cell, *table, path);
         check_unknown_tables(root, path);
         return cell;

@@ -57,7 +57,8 @@ struct CellSource {
     std::string name;
     int sites = 0;
     std::string template_path;  // resolved against the source's folder
-    std::string phase;          // the power-clock net, drawn as the strap
+    std::string phase;          // the power-clock net, drawn as the strap; empty in a switch
+    std::map<std::string, int> straps;  // a switch's nets on vertical Metal2 straps, each at its column
     std::vector<PinDeclaration> pins;
     std::vector<std::string> internal_nets;
     Half lower;

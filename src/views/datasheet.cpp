@@ -255,6 +255,144 @@ double liberty_energy(const liberty::Group& library, const liberty::Group& cell,
     return energy;
 }
 
+// ---------------------------------------------------------------------------------------------
+// Sections that every datasheet shares
+// ---------------------------------------------------------------------------------------------
+
+// Title, the note of where the file comes from, the summary and the picture; `last` is the last input
+std::string opening(const DatasheetInput& input, const CellWords& words, const std::string& last) {
+    const CellModel& model = input.model;
+
+    // Keep each path and the closing words whole on a line
+    std::vector<std::string> note{"Generated", "by", "ed-views", "from", model.source + ","};
+    for (const CornerLibrary& corner : input.corners) note.push_back(corner.path + ",");
+    note.insert(note.end(), {input.lef_path, "and", last + "; do not edit."});
+    std::ostringstream out;
+    out << heading(model.name, '=') << "\n";
+    out << wrapped(note, ".. ", "   ") << "\n";
+    out << wrapped(escaped(words.summary)) << "\n";
+    out << ".. image:: " << model.name << ".svg\n\n";
+    return out.str();
+}
+
+// Constraints for the timer, as the file holds them; empty for a cell without
+std::string constraints_section(const CellWords& words) {
+    if (words.sdc_text.empty()) return {};
+    std::ostringstream out;
+    out << heading("Constraints", '-') << "\n";
+    out << wrapped(escaped(words.sdc_about) + " The lines are those of ``" + words.sdc_path + "``.") << "\n::\n\n";
+    std::istringstream lines(words.sdc_text);
+    for (std::string line; std::getline(lines, line);) out << (trim(line).empty() ? "" : "   " + line) << "\n";
+    out << "\n";
+    return out.str();
+}
+
+std::string area_section(double width, double height) {
+    return heading("Area", '-') + "\n" +
+           wrapped("The cell is " + three_digits(width) + " um by " + three_digits(height) + " um, the SIZE of its LEF, "
+                   "which makes " + three_digits(width * height) + " um2.") +
+           "\n";
+}
+
+// ---------------------------------------------------------------------------------------------
+// A switch's datasheet
+// ---------------------------------------------------------------------------------------------
+
+// The levels of the other pins while a pin's capacitance is measured, "EN low, PC_OUT low"
+std::string held_words(const CellModel& model, const HeldCapacitance& held) {
+    std::string text;
+    for (const auto& [pin, direction] : model.pins) {
+        const auto level = held.levels.find(pin);
+        if (level == held.levels.end()) continue;
+        text += (text.empty() ? "" : ", ") + pin + (level->second ? " high" : " low");
+    }
+    return text;
+}
+
+// Lines of the Verilog body without their common indent
+std::vector<std::string> body_lines(const std::string& body) {
+    std::vector<std::string> lines;
+    std::size_t indent = std::string::npos;
+    std::istringstream in(body);
+    for (std::string line; std::getline(in, line);) {
+        lines.push_back(line.substr(0, line.find_last_not_of(" \t\r") + 1));
+        if (!lines.back().empty()) indent = std::min(indent, lines.back().find_first_not_of(' '));
+    }
+    while (!lines.empty() && lines.front().empty()) lines.erase(lines.begin());
+    while (!lines.empty() && lines.back().empty()) lines.pop_back();
+    for (std::string& line : lines) line = line.empty() ? line : line.substr(indent);
+    return lines;
+}
+
+std::string switch_datasheet(const DatasheetInput& input, const CellWords& words, const std::vector<const liberty::Group*>& cells,
+                             double width, double height) {
+    const CellModel& model = input.model;
+    const SwitchBench& bench = input.bench;
+    if (bench.name.empty() || bench.deck.empty() || bench.config.empty())
+        fail(model.source, "the datasheet of a switch needs the bench that stands in for its logic and arcs");
+    std::ostringstream out;
+    out << opening(input, words, bench.config);
+
+    // Pins, each with the levels at which the others were held
+    out << heading("Pins", '-') << "\n";
+    out << wrapped("The table gives the capacitance of each pin at each corner. ``ed-char`` measured it on the netlist of "
+                   "``signoff extract`` as the charge that a ramp from 0 to vdd on the pin draws, divided by vdd, with the "
+                   "other pins held as the row says.")
+        << "\n";
+    std::vector<std::string> header{"Pin", "Direction"};
+    for (const CornerLibrary& corner : input.corners) header.push_back(corner.name + " (fF)");
+    header.insert(header.end(), {"Others held", "What it does"});
+    std::vector<std::vector<std::string>> rows;
+    for (const HeldCapacitance& held : model.capacitance) {
+        std::vector<std::string> row{escaped(held.pin)};
+        for (const auto& [name, direction] : model.pins)
+            if (name == held.pin) row.push_back(direction);
+        for (const liberty::Group* cell : cells) {
+            const liberty::Group& pin = find_pin(*cell, held.pin);
+            if (!pin.attributes.count("capacitance")) fail(place_of(pin), title_of(pin) + " has no capacitance");
+            row.push_back(three_digits(number_attribute(pin, "capacitance") * 1000));
+        }
+        row.push_back(escaped(held_words(model, held)));
+        row.push_back(escaped(words.pins.at(held.pin)));
+        rows.push_back(row);
+    }
+    out << simple_table(header, rows) << "\n";
+
+    // What stands in for the timing, and the Verilog body
+    out << heading("Switching", '-') << "\n";
+    out << wrapped(model.name + " has no logic, so its Liberty gives it no function and no timing arcs, only the capacitance "
+                   "of each pin and the leakage. The bench ``" + bench.deck + "`` gives its on-state behaviour, and ``signoff sim " +
+                   bench.config + " " + bench.name + "`` prints its figures at each corner.")
+        << "\n";
+    const std::vector<std::string> body = body_lines(model.verilog);
+    if (body.empty()) fail(model.source, "[model] has no verilog, the behaviour of the module");
+    out << wrapped("The Verilog model has no specify block. Its body is this.") << "\n::\n\n";
+    for (const std::string& line : body) out << (line.empty() ? "" : "   " + line) << "\n";
+    out << "\n";
+    if (!words.unknown.empty()) out << wrapped(escaped(words.unknown)) << "\n";
+    out << constraints_section(words);
+    out << area_section(width, height);
+
+    // Leakage of each state, and the mean
+    out << heading("Leakage", '-') << "\n";
+    out << wrapped("``ed-char`` simulated the leakage of each state on the netlist of ``signoff extract``, with every pin held "
+                   "by a source at the level that the state gives, since the output of a switch that is off floats. The last "
+                   "row is the cell_leakage_power of each corner, the mean of the states.")
+        << "\n";
+    std::vector<std::vector<Measured>> states(cells.size());
+    for (std::size_t k = 0; k < cells.size(); ++k) {
+        for (const liberty::Group* state : cells[k]->all("leakage_power")) {
+            const std::string when = state->attribute("when");
+            add_row(states[k], {when, {escaped(when)}, {number_attribute(*state, "value")}}, *state);
+        }
+        add_row(states[k], {"mean", {"mean, cell_leakage_power"}, {number_attribute(*cells[k], "cell_leakage_power")}}, *cells[k]);
+    }
+    header = {"State"};
+    for (const CornerLibrary& corner : input.corners) header.push_back(corner.name + " (pW)");
+    out << simple_table(header, merged(states, input.corners, model.name, "leakage state"));
+    return out.str();
+}
+
 }  // namespace
 
 double Figures::at(const std::string& corner, const std::string& name) const {
@@ -350,8 +488,12 @@ CellWords read_cell_words(const CellModel& model) {
     for (const auto& pin : model.pins)
         if (!words.pins.count(pin.first)) fail(pins_place, "pins has no description of " + pin.first);
 
-    // Read the bench figure of the phase energy
+    // Read the bench figure of the phase energy, which a switch has none of
     const toml::node* energy_node = table->get("phase_energy");
+    if (model.is_switch()) {
+        if (energy_node) fail(path + ":" + std::to_string(line_of(*energy_node)), "phase_energy is given for a switch, which draws no phase of its own");
+        return words;
+    }
     const toml::table* energy = energy_node ? energy_node->as_table() : nullptr;
     if (!energy) fail(model_place, "[model] has no phase_energy, a table { figure, about }");
     const std::string energy_place = path + ":" + std::to_string(line_of(*energy_node));
@@ -362,6 +504,16 @@ CellWords read_cell_words(const CellModel& model) {
     words.phase_energy = *figure;
     words.phase_energy_about = trim(*about);
     return words;
+}
+
+SwitchBench switch_bench(const SignoffSetup& setup, const std::string& config, const std::string& cell) {
+    const auto entry = setup.cells.find(cell);
+    if (entry == setup.cells.end()) fail(config, "no [[cell]] for " + cell + ", whose bench the datasheet of a switch names");
+    const std::string& name = entry->second.bench;
+    if (name.empty()) fail(config, "the [[cell]] of " + cell + " names no bench");
+    const auto deck = setup.benches.find(name);
+    if (deck == setup.benches.end()) fail(config, "no [[bench]] " + name + " with a deck, which the [[cell]] of " + cell + " names");
+    return {config, name, deck->second};
 }
 
 std::pair<double, double> lef_size(const std::string& path, const std::string& macro) {
@@ -448,7 +600,8 @@ std::string cell_datasheet(const DatasheetInput& input) {
     const Nominal& nominal = input.nominal;
     if (input.corners.empty()) fail(model.source, "no corner to write a datasheet for");
     const CellWords words = read_cell_words(model);
-    if (!input.figures) fail(model.source, "the datasheet needs a figures file with " + words.phase_energy + " for each corner");
+    if (!input.figures && !model.is_switch())
+        fail(model.source, "the datasheet needs a figures file with " + words.phase_energy + " for each corner");
     const auto [width, height] = lef_size(input.lef_path, model.name);
 
     // Find the cell at every corner, the typical one first
@@ -458,6 +611,7 @@ std::string cell_datasheet(const DatasheetInput& input) {
         cells.push_back(&find_cell(corner.library, model.name));
         check_pins(model, *cells.back());
     }
+    if (model.is_switch()) return switch_datasheet(input, words, cells, width, height);
     const CornerLibrary& typical = input.corners.front();
     const liberty::Group& typical_cell = *cells.front();
     const std::vector<std::string> notes = cell_notes(typical_cell);
@@ -467,16 +621,7 @@ std::string cell_datasheet(const DatasheetInput& input) {
                               three_digits(nominal.load * 1000) + " fF";
 
     std::ostringstream out;
-
-    // Title and the note of where the file comes from
-    // Keep each path and the closing words whole on a line
-    std::vector<std::string> note{"Generated", "by", "ed-views", "from", model.source + ","};
-    for (const CornerLibrary& corner : input.corners) note.push_back(corner.path + ",");
-    note.insert(note.end(), {input.lef_path, "and", input.figures->path + "; do not edit."});
-    out << heading(model.name, '=') << "\n";
-    out << wrapped(note, ".. ", "   ") << "\n";
-    out << wrapped(escaped(words.summary)) << "\n";
-    out << ".. image:: " << model.name << ".svg\n\n";
+    out << opening(input, words, input.figures->path);
 
     // Pins
     out << heading("Pins", '-') << "\n";
@@ -534,20 +679,8 @@ std::string cell_datasheet(const DatasheetInput& input) {
             << "\n";
     if (!words.unknown.empty()) out << wrapped(escaped(words.unknown)) << "\n";
 
-    // Constraints for the timer, as the file holds them
-    if (!words.sdc_text.empty()) {
-        out << heading("Constraints", '-') << "\n";
-        out << wrapped(escaped(words.sdc_about) + " The lines are those of ``" + words.sdc_path + "``.") << "\n::\n\n";
-        std::istringstream lines(words.sdc_text);
-        for (std::string line; std::getline(lines, line);) out << (trim(line).empty() ? "" : "   " + line) << "\n";
-        out << "\n";
-    }
-
-    // Area
-    out << heading("Area", '-') << "\n";
-    out << wrapped("The cell is " + three_digits(width) + " um by " + three_digits(height) + " um, the SIZE of its LEF, "
-                   "which makes " + three_digits(width * height) + " um2.")
-        << "\n";
+    out << constraints_section(words);
+    out << area_section(width, height);
 
     // Delays
     std::vector<std::vector<Measured>> arcs;

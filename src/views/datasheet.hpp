@@ -50,8 +50,19 @@ struct CellWords {
 // Reads [model] summary, pins, phase_energy and the optional unknown and sdc, with the file that sdc
 // names. Throws ViewError naming the file and line when either is missing or not text, when a signal
 // pin has no description, when a description names no signal pin, and when the sdc file is missing
-// or empty.
+// or empty. A switch has no phase_energy, and one that gives it fails.
 CellWords read_cell_words(const CellModel& model);
+
+// The bench that stands in for a switch's logic and arcs, from the sign-off configuration
+struct SwitchBench {
+    std::string config;  // signoff/ed.toml
+    std::string name;    // pcg_tg_switch
+    std::string deck;    // benches/pcg_tg_switch.sp
+};
+
+// The bench of the cell's [[cell]] and the deck of that [[bench]]; throws ViewError naming the
+// configuration when the cell has no [[cell]], its [[cell]] no bench, or the bench no deck
+SwitchBench switch_bench(const SignoffSetup& setup, const std::string& config, const std::string& cell);
 
 // The SIZE of a LEF macro, width and height in um; throws ViewError naming the file
 std::pair<double, double> lef_size(const std::string& path, const std::string& macro);
@@ -69,11 +80,13 @@ struct DatasheetInput {
     Nominal nominal;
     std::string template_path;           // where the nominal point is written
     std::string lef_path;
-    const Figures* figures = nullptr;    // none is an error
+    const Figures* figures = nullptr;    // none is an error, except for a switch
+    SwitchBench bench;                   // a switch's, which it needs
 };
 
 // The reStructuredText datasheet of a cell. Throws ViewError, or the Liberty reader's error, for a
-// missing source key, pin, table or figure, and for a nominal point outside a table.
+// missing source key, pin, table or figure, and for a nominal point outside a table. A switch's
+// datasheet gives its pins, area and leakage states, and its bench in place of timing and energy.
 std::string cell_datasheet(const DatasheetInput& input);
 
 }  // namespace ed::views

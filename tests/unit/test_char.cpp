@@ -6,10 +6,17 @@
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <cstdlib>
+#include <filesystem>
 #include <functional>
 #include <iostream>
+#include <map>
+#include <sstream>
 #include <string>
 #include <vector>
+
+#include "liberty/liberty.hpp"
+#include "scratch.hpp"
 
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::WithinAbs;
@@ -88,6 +95,14 @@ TEST_CASE("the sign-off levels sit at the thresholds less and plus the margin", 
     REQUIRE(signoff.corners.size() == 2);
     for (const auto& [name, cell] : signoff.cells) {
         INFO(name);
+
+        // Check that a bench standing in for the logic has a deck, and that its cell has no vectors
+        if (!cell.bench.empty()) {
+            CHECK(signoff.benches.count(cell.bench) == 1);
+            CHECK(cell.step_ns == 0);
+            CHECK(cell.rows.empty());
+            continue;
+        }
         CHECK(cell.step_ns > 0);
         CHECK_FALSE(cell.rows.empty());
         for (const auto& [pin, pair] : cell.levels)
@@ -202,4 +217,141 @@ TEST_CASE("subcircuit ports follow continuation lines", "[char]") {
     CHECK(ports == std::vector<std::string>{"A", "A_N", "PC", "Y", "Y_N", "VDD", "VSS"});
     CHECK_THAT(char_error([] { ed::subcircuit_ports(char_case("ports.spice"), "ed_other"); }), ContainsSubstring("no .subckt ed_other"));
     CHECK_THAT(char_error([] { ed::subcircuit_ports(char_case("none.spice"), "ed_case"); }), ContainsSubstring("cannot open"));
+}
+
+TEST_CASE("a switch's model reads its held states, and a garbled one fails", "[char]") {
+    std::cout << "char: [model] of a switch" << std::endl;
+    const ed::CellModel model = ed::read_cell_model(char_case("switch.toml"));
+    CHECK(model.is_switch());
+    CHECK(model.statetables.empty());
+    CHECK(model.functions.empty());
+    CHECK(model.arcs.empty());
+    CHECK(model.leakage == std::vector<std::string>{"!EN & !IN & !OUT", "EN & IN & OUT", "!EN & IN & !OUT"});
+
+    // Keep the pins' order, and read each state as the levels of the other pins
+    REQUIRE(model.capacitance.size() == 3);
+    CHECK(model.capacitance[0].pin == "IN");
+    CHECK(model.capacitance[0].held == "!EN & !OUT");
+    CHECK(model.capacitance[0].levels == std::map<std::string, int>{{"EN", 0}, {"OUT", 0}});
+    CHECK(model.capacitance[1].pin == "OUT");
+    CHECK(model.capacitance[1].levels == std::map<std::string, int>{{"EN", 0}, {"IN", 1}});
+    CHECK(model.capacitance[2].pin == "EN");
+    CHECK_FALSE(ed::read_cell_model(kSource + "/cells/ed_ecrl_buf_x1.toml").is_switch());
+
+    // Read the library's own switch
+    const ed::CellModel slice = ed::read_cell_model(kSource + "/cells/ed_pcg_tg.toml");
+    CHECK(slice.is_switch());
+    CHECK(slice.capacitance.size() == slice.pins.size());
+
+    // Fail on a stray pin, an unset pin, a missing state, a state of the pin itself, and an arc
+    CHECK_THAT(char_error([] { ed::read_cell_model(char_case("switch_stray_pin.toml")); }),
+               ContainsSubstring("the capacitance state of EN names OUTPUT, which is no signal pin"));
+    CHECK_THAT(char_error([] { ed::read_cell_model(char_case("switch_unset_pin.toml")); }),
+               ContainsSubstring("the capacitance state of IN does not set OUT"));
+    CHECK_THAT(char_error([] { ed::read_cell_model(char_case("switch_no_state.toml")); }),
+               ContainsSubstring("capacitance gives no state for OUT"));
+    CHECK_THAT(char_error([] { ed::read_cell_model(char_case("switch_self.toml")); }),
+               ContainsSubstring("the capacitance state of EN sets EN itself"));
+    CHECK_THAT(char_error([] { ed::read_cell_model(char_case("switch_with_arcs.toml")); }),
+               ContainsSubstring("so it is a switch and has no arcs"));
+}
+
+namespace {
+
+std::string pdk_root() {
+    const char* root = std::getenv("PDK_ROOT");
+    return root && *root ? root : "/opt/pdk";
+}
+
+// A job at the typical corner on the netlist of tests/cases/char, with no [[cell]] entry
+ed::CharJob switch_job(const ed::CellModel& model, const std::string& label) {
+    const ed::LibertySetup setup = ed::read_liberty_setup(kSource + "/cells/template.toml");
+    const std::filesystem::path work = ed::test::scratch("char") / label;
+    std::filesystem::remove_all(work);
+    ed::SignoffCell absent;
+    absent.name = model.name;
+    return {model, absent, setup, {"typ_1p20V_25C", "tt", 1.2, 25}, char_case("switch.spice"), pdk_root(), work.string(), 2,
+            [](const std::string& text) { std::cout << "char: " << text << std::endl; }};
+}
+
+}  // namespace
+
+TEST_CASE("a switch is characterised by held ramps and leakage, and written with no arc", "[char]") {
+    std::cout << "char: switch of capacitors and resistors in ngspice" << std::endl;
+    const ed::CellModel model = ed::read_cell_model(char_case("switch.toml"));
+    std::vector<std::string> report;
+    const ed::liberty::Cell cell = ed::characterise(switch_job(model, "switch"), report);
+
+    // Compare each pin with its capacitors, and each state with its resistors
+    const std::map<std::string, std::pair<std::string, double>> expected{
+        {"IN", {"input", 0.0045}}, {"OUT", {"output", 0.005}}, {"EN", {"input", 0.0025}}};
+    REQUIRE(cell.pins.size() == 3);
+    for (const ed::liberty::Pin& pin : cell.pins) {
+        INFO(pin.name);
+        REQUIRE(expected.count(pin.name));
+        const auto& [direction, picofarads] = expected.at(pin.name);
+        CHECK(pin.direction == direction);
+        REQUIRE(pin.capacitance);
+        CHECK_THAT(*pin.capacitance, WithinAbs(picofarads, 0.001 * picofarads));
+        CHECK(pin.function.empty());
+        CHECK(pin.state_function.empty());
+        CHECK_FALSE(pin.max_capacitance);
+        CHECK_FALSE(pin.clock);
+        CHECK(pin.timing.empty());
+        CHECK(pin.power.empty());
+    }
+    // The last state holds OUT low against IN, which would pull a floating OUT high
+    REQUIRE(cell.leakage_states.size() == 3);
+    CHECK(cell.leakage_states[0].when == "!EN & !IN & !OUT");
+    CHECK_THAT(cell.leakage_states[0].value, WithinAbs(1200, 1.2));
+    CHECK_THAT(cell.leakage_states[1].value, WithinAbs(1800, 1.8));
+    CHECK_THAT(cell.leakage_states[2].value, WithinAbs(3240, 3.2));
+    REQUIRE(cell.leakage);
+    CHECK_THAT(*cell.leakage, WithinAbs(2080, 2.1));
+    CHECK(cell.statetables.empty());
+
+    // Write the cell, and read back pins with a direction and a capacitance and nothing more
+    ed::liberty::Library library;
+    library.name = "ed_case";
+    library.cells.push_back(cell);
+    std::ostringstream written;
+    ed::liberty::write_library(written, library);
+    const std::string text = written.str();
+    std::cout << "char: the written cell\n" << text.substr(text.find("  cell (")) << std::flush;
+    for (const char* absent : {"function", "timing", "clock", "max_capacitance", "internal_power", "statetable"}) {
+        INFO(absent);
+        CHECK(text.find(absent) == std::string::npos);
+    }
+    const ed::liberty::Group read = ed::liberty::read_text(text, "switch.lib");
+    const ed::liberty::Group* read_cell = read.find("cell", "ed_case_switch");
+    REQUIRE(read_cell);
+    CHECK(read_cell->all("leakage_power").size() == 3);
+    CHECK_THAT(std::stod(read_cell->attribute("cell_leakage_power")), WithinAbs(2080, 2.1));
+    for (const ed::liberty::Group* pin : read_cell->all("pin")) {
+        const auto& [direction, picofarads] = expected.at(pin->names.front());
+        INFO(pin->names.front());
+        CHECK(pin->attributes.size() == 2);
+        CHECK(pin->attribute("direction") == direction);
+        CHECK_THAT(std::stod(pin->attribute("capacitance")), WithinAbs(picofarads, 0.001 * picofarads));
+        CHECK(pin->groups.empty());
+    }
+}
+
+TEST_CASE("a switch pin that draws no charge or an unset output fails, and a cell with logic still needs its step", "[char]") {
+    std::cout << "char: switch with an open pin or an unset output, and a stage without step_ns" << std::endl;
+    ed::CellModel open = ed::read_cell_model(char_case("switch.toml"));
+    open.name = "ed_case_switch_open";
+    std::vector<std::string> report;
+    CHECK_THAT(char_error([&] { ed::characterise(switch_job(open, "switch-open"), report); }),
+               ContainsSubstring("the ramp on EN draws no charge from its source"));
+
+    // A leakage state of a switch must set its output, which it holds
+    ed::CellModel unset = ed::read_cell_model(char_case("switch.toml"));
+    unset.leakage = {"!EN & !IN"};
+    CHECK_THAT(char_error([&] { ed::characterise(switch_job(unset, "switch-unset"), report); }),
+               ContainsSubstring("the leakage state '!EN & !IN' does not set OUT"));
+
+    // A stage without its [[cell]] entry stops before any run
+    const ed::CellModel stage = ed::read_cell_model(kSource + "/cells/ed_ecrl_buf_x1.toml");
+    CHECK_THAT(char_error([&] { ed::characterise(switch_job(stage, "stage"), report); }), ContainsSubstring("has no step_ns"));
 }

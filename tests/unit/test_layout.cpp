@@ -88,6 +88,9 @@ TEST_CASE("cell source: faults stop the reader with file, line and reason", "[sy
         {"bad_width.toml", "bad_width.toml:21: gate Y_N has a bad width 'wide'"},
         {"unclosed_gate.toml", "unclosed_gate.toml:25: gate opened at column 4 is not closed"},
         {"missing.toml", "missing.toml:0: no such cell source"},
+        {"strap_on_side.toml", "strap PC_IN on column 0 is not clear of the cell sides"},
+        {"strap_shared.toml", "strap PC_OUT shares column 5 with another strap"},
+        {"strap_not_pin.toml", "strap PC_MID is not a pin"},
     };
     for (const auto& [file, message] : expected) {
         std::cout << "symbolic: " << file << " must fail\n";
@@ -222,7 +225,7 @@ TEST_CASE("layout: the eight cross-half nets of ed_ecrl_reg4 route as copies of 
 }
 
 TEST_CASE("layout: every piece of metal of a pin's net lies in that pin (U1)", "[layout]") {
-    for (const char* name : {"ed_ecrl_buf_x1", "ed_ecrl_reg4", "ed_cmos2ecrl"}) {
+    for (const char* name : {"ed_ecrl_buf_x1", "ed_ecrl_reg4", "ed_cmos2ecrl", "ed_pcg_tg"}) {
         std::cout << "layout: pins of " << name << " hold all of their nets' metal\n";
 
         // Finish the cell, or its stage and then its copies
@@ -315,4 +318,45 @@ TEST_CASE("ed-layout: a faulty source stops the program and writes nothing", "[l
         CHECK(std::system(command.c_str()) != 0);
         CHECK_FALSE(std::filesystem::exists(out / "gds"));
     }
+}
+
+TEST_CASE("layout: a switch's straps are its phase pins, clear of the cell sides", "[layout]") {
+    std::cout << "layout: drawing cells/ed_pcg_tg.toml\n";
+    Built built = build(kSource + "/cells/ed_pcg_tg.toml");
+    REQUIRE(built.routes.complete);
+    ed::finish_cell(built.cell, built.routes);
+    const ed::DrawnCell& cell = built.cell;
+    REQUIRE(cell.straps.size() == 2);
+    for (const auto& [net, strap] : cell.straps) {
+        INFO(net);
+        CHECK(strap.x0 > 0);
+        CHECK(strap.x1 < cell.width);
+        const auto pin = std::find_if(cell.layout.pins.begin(), cell.layout.pins.end(), [&](const ed::Pin& p) { return p.name == net; });
+        REQUIRE(pin != cell.layout.pins.end());
+        const bool held = std::any_of(pin->shapes.begin(), pin->shapes.end(),
+                                      [&](const ed::PinShape& p) { return p.layer == "Metal2" && p.rect.contains(strap); });
+        CHECK(held);
+    }
+}
+
+TEST_CASE("layout: no PMOS strip of a switch ends inside a grid row", "[layout]") {
+    // A wire that met a drifted strip inside the row would leave a notch narrower than Metal1
+    std::cout << "layout: strip ends of cells/ed_pcg_tg.toml\n";
+    const ed::CellSource source = ed::read_cell_source(kSource + "/cells/ed_pcg_tg.toml");
+    const ed::Coord height = ed::read_template(source.template_path).height;
+    const Built built = build(source.path);
+    const ed::DrawRules& r = built.cell.rules;
+    int strips = 0;
+    for (const ed::Terminal& t : built.cell.terminals) {
+        if (!t.diffusion || t.name.find("pmos") == std::string::npos) continue;
+        ++strips;
+        for (int row = 0; row * r.row_pitch <= height; ++row) {
+            const ed::Coord low = row * r.row_pitch - r.metal1_width / 2, high = row * r.row_pitch + r.metal1_width / 2;
+            // Check the end toward the gate row, the lower end in the lower half and the upper one turned
+            INFO(t.name << " from " << t.metal1.y0 << " to " << t.metal1.y1 << ", row " << row);
+            if (t.metal1.y1 < height / 2) CHECK_FALSE((t.metal1.y0 > low && t.metal1.y0 < high));
+            else CHECK_FALSE((t.metal1.y1 > low && t.metal1.y1 < high));
+        }
+    }
+    CHECK(strips > 0);
 }

@@ -1,0 +1,111 @@
+ed_pipe16
+=========
+
+ed_pipe16 is the library's routed block. It is a 16-bit ECRL pipeline of 128 stages in two gated
+domains, and it uses every release 1 cell. A static CMOS word enters on phase 0 of domain A, passes
+through three more stages of domain A and four of domain B, and leaves as dual-rail pairs at the
+ports, one period and three quarters after it entered. OpenROAD places and routes it in ordinary
+sg13g2_stdcell rows, and signoff's routed check reads the result.
+
+Parts
+-----
+
+==============  ==========================================================================
+Part            Contents
+==============  ==========================================================================
+entry           16 ed_cmos2ecrl on line a0
+domain A        four ed_ecrl_reg4 on line a1, four on line a2, and on line a3 four
+                ed_ecrl_buf_x1 for bits 0 to 3 beside three ed_ecrl_reg4 for bits 4 to 15
+domain B        four ed_ecrl_reg4 on each of the lines b0, b1, b2 and b3
+switches        six slices of ed_pcg_tg in front of each of the eight domain lines,
+                13.4 um of NMOS and 26.9 um of PMOS a line
+exit            the outputs of line b3 at the ports y and y_n
+==============  ==========================================================================
+
+Each phase k of the power clock enters the block ungated at the port pc\ *k*. It feeds line a\ *k*
+of domain A and line b\ *k* of domain B, each through slices of its own, whose EN is the port
+en_a\ *k* or en_b\ *k*. The entry and domain A hold 64 stages, and domain B another 64.
+
+``flow/ed_pipe16/ed_pipe16.v`` is the structural netlist that the flow places from. It is written
+by ``flow/ed_pipe16/netlist.tcl``, which holds the number of slices a line, and a unit test holds
+the two to each other. ``flow/ed_pipe16/ed_pipe16.sdc`` makes each domain line a clock at the
+outputs of its slices, in the waveform of ``doc/template.rst``.
+
+Ports
+-----
+
+============  =========  =================================================================
+Port          Direction  Use
+============  =========  =================================================================
+pc0 to pc3    input      the four phases of the power clock, ungated
+en_a0 to      input      the enable of each line of domain A, high to pass the phase
+en_a3
+en_b0 to      input      the enable of each line of domain B
+en_b3
+d[15:0]       input      static CMOS data, taken by the entry as phase 0 rises
+y[15:0]       output     true rails of the exit
+y_n[15:0]     output     complement rails of the exit
+============  =========  =================================================================
+
+Each enable obeys the switch's rule: it changes only in the wait interval of its own phase, the
+quarter period while that phase is low before it rises. d obeys rule S1 of ed_cmos2ecrl. While a
+line's enable is low, its stages see no phase, and both rails of every stage after them stay low.
+
+Flow
+----
+
+``make block`` runs ``flow/run.sh flow/ed_pipe16 build/blocks/ed_pipe16``. The steps are those of
+``flow/block.tcl`` that ``doc/template.rst`` describes, and then these.
+
+- Before it reads the block, the flow stops with a message where the LEF of the site or of any ed
+  cell of the netlist is missing, or where the site LEF defines no ed_site.
+- The check phase_nets fails where a phase net reaches any pin other than an ed cell's phase pin,
+  such as a buffer.
+- The routed DEF is streamed to ``ed_pipe16.gds`` with the KLayout merge script of the flow
+  scripts, from the kit's GDS and the ed cells' GDS. signoff's routed check reads this GDS and
+  ``ed_pipe16.odb``.
+- Magic reads the DEF over the same GDS, so that the nets keep their names, flattens the block and
+  extracts it with resistance and capacitance, into ``ed_pipe16.rc.spice``.
+- ``benches/pipe16_taps.sh`` writes the probes of the phase skew bench from that netlist.
+
+Phase skew
+----------
+
+The ``pipe16_skew`` bench runs the extracted block at each corner with every enable high and each
+bit of d running 0 0 1 1, shifted one cycle from bit to bit. On each domain line it takes the
+latest 50% crossing of any tap of the line, which is its farthest load, and measures it from the
+50% crossing of the line's ungated phase. Since the ungated phases lie a quarter period apart, the
+deviation of a line from a quarter period after the line before it is the difference of their
+delays. phase_skew_ps is the largest deviation on either edge in either domain, for the row
+phase_skew of the specification. The bench also prints the phase capacitance of each ungated line,
+the charge that it draws on its rising ramp over vdd, which the oscillator study reads.
+
+A unit test runs the bench on a stand-in block of RC lines whose lags are known by hand, and a
+check of the built block compares the delay of line a1 behind its switch input with a second
+simulation of a1 alone: its six extracted slices and its four extracted ed_ecrl_reg4, with the
+rest of the line's extracted capacitance lumped on PC_OUT.
+
+Magic leaves out coupling capacitors under 0.1 fF, which keeps a run of the bench to about a
+minute on one thread. It gives the resistance of the twelve phase nets only.
+
+Figures
+-------
+
+These figures come from ``make block`` and ``signoff sim signoff/ed.toml pipe16_skew`` at each
+corner, run on this tree on 2026-12-23, the block flow with six threads.
+
+=====================================  ===========================
+Figure                                 Value
+=====================================  ===========================
+die                                    134.40 um by 90.72 um
+core                                   124.80 um by 75.60 um
+instances                              95 cells and 528 fillers
+cell area and utilisation of the core  5,167 um2, 55%
+OpenROAD, from reading to writing      63 s, 55 s of it in detailed_route
+phase_skew at typ_1p20V_25C            26.4 ps, on the rise of b1 after b0
+phase_skew at slow_1p08V_125C          36.0 ps, on the fall of b3 after b2
+line delays, typ_1p20V_25C             173 ps to 200 ps rising, 106 ps to 129 ps falling
+ungated phase capacitance, typical     890 fF to 957 fF
+=====================================  ===========================
+
+The limit of phase_skew is 50 ps. signoff's run prints the same figures and judges them.

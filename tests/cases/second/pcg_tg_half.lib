@@ -1,0 +1,16 @@
+/*
+ EN at 1.25 fF, half the stand-in's 2.5 fF
+*/
+library (pcg_tg_case) {
+  capacitive_load_unit (1,pf);
+  cell (ed_pcg_tg) {
+    pin (PC_IN) {
+      direction : input;
+      capacitance : 0.0035;
+    }
+    pin (EN) {
+      direction : input;
+      capacitance : 0.00125;
+    }
+  }
+}

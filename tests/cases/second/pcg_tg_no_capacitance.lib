@@ -1,0 +1,15 @@
+/*
+ EN without a capacitance
+*/
+library (pcg_tg_case) {
+  capacitive_load_unit (1,pf);
+  cell (ed_pcg_tg) {
+    pin (PC_IN) {
+      direction : input;
+      capacitance : 0.0035;
+    }
+    pin (EN) {
+      direction : input;
+    }
+  }
+}

@@ -10,7 +10,7 @@ On a fresh machine, these two commands do all the set-up.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Debian packages that are missing, builds the tools, draws and routes every cell, netlists the schematics, extracts and characterises the cells, and writes their Verilog models and datasheets |
+| `make` | installs the Debian packages that are missing, builds the tools, draws and routes every cell, netlists the schematics, extracts and characterises the cells, writes their Verilog models and datasheets, and places, routes and extracts the block ed_pipe16 |
 | `make test` | runs the unit tests, rebuilds every cell and view, runs the project's checks of the views, and runs `signoff run signoff/ed.toml` |
 
 The views land in `build/`: `build/gds`, `build/lef` and `build/svg` for each cell, `build/schematics` for the netlists, `build/extracted` for the netlists that sign-off simulates, `build/lib` for one Liberty file a corner, and `build/verilog` and `build/datasheets`. The committed LEF, Liberty, Verilog and datasheet files in `lef/`, `lib/`, `verilog/` and `doc/cells/` are generated. After a change to a cell, to the template or to the characterisation, run `make views` and commit what it copies. Sign-off checks that the committed views equal the ones just built.
@@ -30,8 +30,9 @@ The specification part of the configuration, `signoff/ed.limits.toml`, is a lock
 | ed_ecrl_buf_x1 | one dual-rail ECRL pipeline stage | A, A_N, PC, Y, Y_N, VDD, VSS | 2.40 um by 7.56 um, 5 sites | GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_ecrl_buf_x1.rst) |
 | ed_ecrl_reg4 | four stages on one shared phase, copies of ed_ecrl_buf_x1 | A0..A3, A0_N..A3_N, PC, Y0..Y3, Y0_N..Y3_N, VDD, VSS | 9.60 um by 7.56 um, 20 sites | GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_ecrl_reg4.rst) |
 | ed_cmos2ecrl | entry from a static CMOS bit D to a dual-rail stage, with its inverter inside | D, PC, Y, Y_N, VDD, VSS | 4.32 um by 7.56 um, 9 sites | GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_cmos2ecrl.rst) |
+| ed_pcg_tg | one slice of a transmission-gate gating switch, Wp = 2 Wn, with its enable inverter inside | PC_IN, PC_OUT, EN, VDD, VSS | 7.20 um by 7.56 um, 15 sites | GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_pcg_tg.rst) |
 
-Each cell has one phase pin, joined inside the cell, and the two rails of each output pair are wired as images of each other. `doc/template.rst` explains both.
+Each ECRL cell has one phase pin, joined inside the cell, and the two rails of each output pair are wired as images of each other. `doc/template.rst` explains both.
 
 The Liberty files use their own delay and slew thresholds, 70% for delays and 55% to 85% for slews, because an ECRL output never falls below its residual. `doc/template.rst` states them with the study behind them.
 
@@ -41,7 +42,7 @@ The other cells of the plan are on the list of open items.
 
 ## Use in a block
 
-You place the cells with OpenROAD in ordinary sg13g2_stdcell rows. `flow/block.tcl` places and routes the project's test block `flow/ed_mix`, which holds every ed row cell beside kit flops, buffers and inverters, and you can follow it for a block of your own. `doc/template.rst` explains its rules, which are these.
+You place the cells with OpenROAD in ordinary sg13g2_stdcell rows. `flow/block.tcl` places and routes the library's block `ed_pipe16` and the test block `flow/ed_mix`, which holds every ed row cell beside kit buffers and inverters, and you can follow it for a block of your own. `doc/template.rst` explains its rules, which are these.
 
 - Read `lef/ed_site.lef` and add the site with `initialize_floorplan -additional_sites ed_site`.
 - Keep every cell out from under the via stacks that your power grid drops onto the Metal1 rails, and fill the rows with the kit's fillers afterwards. The cells cross the middle VDD rail on Metal2, where a grid via would short VDD to them.
@@ -51,6 +52,20 @@ You place the cells with OpenROAD in ordinary sg13g2_stdcell rows. `flow/block.t
 OpenSTA's `report_power` does not model the power clock. It counts the Liberty energy of each output edge and the charge of each net as if a supply gave it and the ground took it, so it shows no charge recovery. Each datasheet gives the energy that a stage draws through its phase per cycle, in its phase row. For a block, add up the phase rows of its stages, or simulate its phase lines.
 
 The Verilog models read with no warning in `yosys` with `read_slang` and in Icarus Verilog with its default flags. With `-gspecify`, Icarus warns that it does not support timing checks, once for every check.
+
+## Gating switches
+
+ed_pcg_tg is a slice of a transmission-gate switch between an ungated phase and a domain's phase line, with Wn = 2.24 um and Wp = 4.48 um. Its Liberty gives the capacitance of each pin and the leakage, and no timing arcs, since a switch has no logic. The `pcg_tg_switch` bench stands in for its logic check: one slice with EN high and one with EN low, each behind 50 fF. Each phase of a domain has its own enable, which changes only in the wait interval of that phase. `doc/template.rst` describes the slice, and its datasheet gives its figures.
+
+The `pcg_tg` bench shows what the switch costs the domain that it feeds. It puts 128 ed_ecrl_buf_x1 stages on phase 1 behind 86 slices of ed_pcg_tg in parallel with EN high, and the same 128 stages on a phase source of their own, in one transient at T = 20 ns. Each stage takes the sequence 0 0 1 1 delayed by as many cycles as its place modulo 4, so that half of the stages toggle in every cycle, and drives a next stage on phase 2. The bench prints E_on and E_0, the energies that the two phase sources deliver over one period after two cycles of start-up, and E_OH,rel by equation 4 of "Power-Clock Gating in Adiabatic Logic Circuits", section 3, for the row tg_overhead. It also prints the swing at PC_OUT, the number of slices and their total NMOS and PMOS width, by which that paper plots a transmission gate.
+
+`benches/pcg_tg_load.sh` writes every stage and slice into `benches/pcg_tg_load.inc` and sets the number of slices. After a change to the script, run it again and commit both files. A unit test holds the two to each other, and `tests/pcg_tg_widths.sh` holds the slice widths that the bench states to the extracted ed_pcg_tg. `tests/pcg_tg_hand_check.sh` runs the bench's energy measure on two series RC loads, one behind a resistor in place of the switch, and compares it with the closed form. `benches/pcg_tg_run.sh CORNER` runs the bench outside signoff, for other slice counts.
+
+`signoff run signoff/ed.toml` prints the figures of both benches at both corners, and `signoff/pending` lists those that miss.
+
+## The block ed_pipe16
+
+ed_pipe16 is the library's routed block, a 16-bit pipeline of 128 stages in two domains behind ed_pcg_tg slices, which uses every cell of the library. `make block` places and routes it, streams its GDS and extracts it, and signoff's routed check and the `pipe16_skew` bench read the result. `doc/ed_pipe16.rst` describes its parts, ports, flow and phase skew bench.
 
 ## What it needs
 
@@ -66,8 +81,8 @@ The machine image provides the kit under `$PDK_ROOT` (default `/opt/pdk`), the O
 | `schematics/` | xschem schematics and symbols, and `netlist.sh` |
 | `src/` | the C++ library: kit reader, symbolic reader, drawer, router, GDS, LEF and SVG writers, ngspice runner, characteriser, Liberty reader and writer, Verilog and datasheet writers |
 | `tools/` | the programs `ed-layout`, `ed-char` and `ed-views` |
-| `flow/` | the OpenROAD block flow, its power grid and checks, the constraints of ed_cmos2ecrl, and the test block `ed_mix` |
-| `benches/` | ngspice benches: the `ecrl_chain` and `reg4_skew` benches of the specification, the `cmos2ecrl_hold` bench of the entry's hold rule, the residual study, the entry's inverter sizing, the script that takes the benches' figures for the datasheets, and `kit.sh`, which the ngspice scripts share |
+| `flow/` | the OpenROAD block flow, its power grid and checks, its Magic extraction, the constraints of ed_cmos2ecrl, the block `ed_pipe16` with the generator of its netlist, and the test block `ed_mix` |
+| `benches/` | ngspice benches: the `ecrl_chain`, `reg4_skew`, `pcg_tg` and `pipe16_skew` benches of the specification, the `pcg_tg_switch` bench of the switch, the `cmos2ecrl_hold` bench of the entry's hold rule, the residual study, the entry's inverter sizing, the script that takes the benches' figures for the datasheets, and `kit.sh`, which the ngspice scripts share |
 | `signoff/` | `ed.toml`, the locked `ed.limits.toml` and `pending` |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, generated |
 | `doc/` | the template, the design review, and the cell datasheets in `doc/cells/`, generated |
@@ -79,13 +94,14 @@ The machine image provides the kit under `$PDK_ROOT` (default `/opt/pdk`), the O
 |---|---|
 | `make views` | copies the views just built into `lef/`, `lib/`, `verilog/` and `doc/cells/` |
 | `make lib` | extracts the cells and characterises them at every corner |
-| `make checks` | runs the project's checks of the built views: simulations written apart from ed-char of one delay, one setup and one hold of ed_ecrl_buf_x1, swept setup and hold of D of ed_cmos2ecrl, and the entry's sizing run as drawn, against the typical Liberty, the `reg4_skew` bench against a second simulation of bit 0, the matching of each output pair's extracted capacitances and of each stage's delays with ed_ecrl_buf_x1's, the chain from ed_cmos2ecrl through three ed_ecrl_buf_x1 in Verilog and ngspice, the block flow on `flow/ed_mix` with its planted faults, rule S1 of ed_cmos2ecrl in OpenSTA at both corners and in its Verilog model, and the Verilog models in slang and Icarus |
+| `make checks` | runs the project's checks of the built views: simulations written apart from ed-char of one delay, one setup and one hold of ed_ecrl_buf_x1, swept setup and hold of D of ed_cmos2ecrl, and the entry's sizing run as drawn, against the typical Liberty, the `reg4_skew` bench against a second simulation of bit 0, the matching of each output pair's extracted capacitances and of each stage's delays with ed_ecrl_buf_x1's, the chain from ed_cmos2ecrl through three ed_ecrl_buf_x1 in Verilog and ngspice, the capacitance of EN of ed_pcg_tg against a second simulation, the delay of line a1 of ed_pipe16 against a second simulation of it alone, the block flow on `flow/ed_mix` with its planted faults, rule S1 of ed_cmos2ecrl in OpenSTA at both corners and in its Verilog model, and the Verilog models in slang and Icarus |
 | `make residuals` | prints the residual study behind the library's thresholds |
 | `make entry-sizing` | prints the delays of ed_cmos2ecrl for several widths of its input inverter |
 | `make bench` | prints how long `ed-layout` takes for each cell, and how long `ed-char` takes for each cell at both corners |
 | `make bench-layout` | prints how long `ed-layout` takes for each cell, which is all that CI times, since `make lib` prints the characterisation's own time |
 | `make router-tests` | builds and runs the router's unit tests alone, as the planted router fault does |
 | `make review` | extracts ed_ecrl_buf_x1 with `signoff extract` and runs the decks of the second review's cases on it |
-| `make block` | places and routes `flow/ed_mix` with OpenROAD and runs its checks, in `build/blocks/ed_mix` |
+| `make block` | places and routes `ed_pipe16` with OpenROAD, runs its checks, streams its GDS, extracts it with Magic and writes the probes of the `pipe16_skew` bench, in `build/blocks/ed_pipe16`, when its inputs have changed since the last run |
+| `make block-netlist` | writes `flow/ed_pipe16/ed_pipe16.v` again from its generator |
 | `make unit` | runs the unit tests alone |
 | `make clean` | removes `build/` |
