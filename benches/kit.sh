@@ -20,3 +20,18 @@ kit_folder() {
     } > "$1/.spiceinit"
     ln -s "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib" "$1/cornerMOSlv.lib"
 }
+
+# Runs deck.sp of a run folder into run.out, and gives status 1 on a failed run or on a line of
+# run.out that matches the third argument, by default an error or a failed measure
+run_deck() {
+    local failure=${3:-'^\s*error|failed'}
+    echo "$2: running ngspice in $1"
+    if ! (cd "$1" && ngspice -b deck.sp > run.out 2>&1); then
+        echo "$2: ngspice failed, see $1/run.out: $(grep -m1 -iE '^\s*error' "$1/run.out" || true)" >&2
+        return 1
+    fi
+    if grep -qiE "$failure" "$1/run.out"; then
+        echo "$2: a line or a measure failed, see $1/run.out: $(grep -m1 -iE "$failure" "$1/run.out")" >&2
+        return 1
+    fi
+}

@@ -6,6 +6,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+source benches/kit.sh
 
 bench=${ENERGY_BENCH:-benches/ecrl_chain.sp}
 deck=${ENERGY_DECK:-tests/cases/energy/rc.sp}
@@ -70,13 +71,7 @@ cp "$deck" "$folder/deck.sp"
 echo "set num_threads=1" > "$folder/.spiceinit"
 
 # Run and read the measure
-echo "energy: running ngspice in $folder"
-if ! (cd "$folder" && ngspice -b deck.sp > run.out 2>&1); then
-    fail "ngspice failed, see $folder/run.out"
-fi
-if grep -qiE "^\s*error|failed" "$folder/run.out"; then
-    fail "a measure or a line failed, see $folder/run.out"
-fi
+run_deck "$folder" energy || exit 1
 measured=$(awk '$1 == "energy_fj" && $2 == "=" { print $3 }' "$folder/run.out")
 [[ $measured =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "no energy_fj in $folder/run.out"
 

@@ -67,13 +67,7 @@ kit_folder "$folder"
 } > "$folder/deck.sp"
 
 # Run and read the measure
-echo "pcg_tg_capacitance: running ngspice in $folder at $corner"
-if ! (cd "$folder" && ngspice -b deck.sp > run.out 2>&1); then
-    fail "ngspice failed, see $folder/run.out"
-fi
-if grep -qiE "^\s*error|failed" "$folder/run.out"; then
-    fail "a measure or a line failed, see $folder/run.out"
-fi
+run_deck "$folder" "pcg_tg_capacitance at $corner" || exit 1
 simulated=$(awk '$1 == "en_capacitance_ff" && $2 == "=" { print $3 }' "$folder/run.out")
 [[ $simulated =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "no en_capacitance_ff in $folder/run.out"
 

@@ -7,6 +7,7 @@
 # missing input, a deck that parts from the bench, or a failed run.
 set -euo pipefail
 cd "$(dirname "$0")/.."
+source benches/kit.sh
 
 bench=${PCG_BENCH:-benches/pcg_tg.sp}
 measure=${PCG_MEASURE:-benches/pcg_tg_energy.inc}
@@ -60,13 +61,7 @@ cp "$measure" "$folder/pcg_tg_energy.inc"
 echo "set num_threads=1" > "$folder/.spiceinit"
 
 # Run and read the figures
-echo "pcg_tg: running ngspice in $folder"
-if ! (cd "$folder" && ngspice -b deck.sp > run.out 2>&1); then
-    fail "ngspice failed, see $folder/run.out: $(grep -m1 -iE '^\s*error' "$folder/run.out" || true)"
-fi
-if grep -qiE '^\s*(error|warning)|failed' "$folder/run.out"; then
-    fail "a line drew an error or a warning, or a measure failed, see $folder/run.out: $(grep -m1 -iE '^\s*(error|warning)|failed' "$folder/run.out")"
-fi
+run_deck "$folder" pcg_tg '^\s*(error|warning)|failed' || exit 1
 figures=$(awk '
     $2 == "=" && $3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { value[$1] = $3 }
     END { print value["e_on_fj"], value["e_0_fj"], value["eoh_rel_pct"], value["swing_v"] }' "$folder/run.out")

@@ -27,21 +27,8 @@ case $part in
         ;;
 esac
 
-passed=0
-failed=0
-pass() {
-    echo "pipe16_skew: PASS $*"
-    passed=$((passed + 1))
-}
-miss() {
-    echo "pipe16_skew: FAIL $*"
-    failed=$((failed + 1))
-}
-
-# Prints the value that a run printed under a name, or nothing
-printed() {
-    awk -v name="$2" '$1 == name && $2 == "=" && $3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { print $3; exit }' "$1"
-}
+tally_name=pipe16_skew
+source tests/tally.sh
 
 # Writes the typical corner's models as signoff's header gives them
 header() {
@@ -300,5 +287,4 @@ line_part() {
 
 [ "$part" = line ] || hand_part
 [ "$part" = hand ] || line_part
-echo "pipe16_skew: $passed passed, $failed failed"
-[ $failed -eq 0 ]
+tally

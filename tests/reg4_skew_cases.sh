@@ -35,21 +35,8 @@ case $part in
         ;;
 esac
 
-passed=0
-failed=0
-pass() {
-    echo "reg4_skew: PASS $*"
-    passed=$((passed + 1))
-}
-miss() {
-    echo "reg4_skew: FAIL $*"
-    failed=$((failed + 1))
-}
-
-# Prints the last value that a run printed under a name, or nothing
-printed() {
-    awk -v name="$2" '$1 == name && $2 == "=" && $3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { value = $3 } END { if (value != "") print value }' "$1"
-}
+tally_name=reg4_skew
+source tests/tally.sh
 
 # Prints the max of a row of the locked limits
 limit_of() {
@@ -240,5 +227,4 @@ if [ "$part" != spread ]; then
     run_bench_part
 fi
 
-echo "reg4_skew: $passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+tally
