@@ -73,6 +73,24 @@ The build uses these Debian packages, and `make` installs any that are missing: 
 
 The machine image provides the kit under `$PDK_ROOT` (default `/opt/pdk`), the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), whose IHP platform gives the block flow its RC values, xschem, Magic, netgen, KLayout, ngspice, OpenROAD, OpenSTA, Yosys, Icarus Verilog and `signoff`. The tools read the kit's layer map, DRC rule table and LEF files from there, and no rule value is written into the sources.
 
+## Run times
+
+`.ci/run` prints the time of each step. These times come from two runs of `.ci/run` on clean clones with an empty HOME on 2026-12-23, one on all eight cores and one under `taskset -c 0,1`, beside the plan's budgets. The plan gives no budget of their own to the views, the checks of the views, the layout benchmark and the review decks.
+
+| Step | 8 cores | 2 cores | Budget on 2 cores |
+|---|---|---|---|
+| packages and build | 33 s | 83 s | 5 min |
+| unit tests | 7 s | 8 s | 1 min |
+| layout, schematics, extraction | 2 s | 2 s | 2 min |
+| characterisation | 154 s | 570 s | 8 min |
+| views | 60 s | 62 s | |
+| place and route of ed_pipe16 | 77 s | 79 s | 6 min |
+| checks of the views, layout benchmark, review decks | 95 s | 150 s | |
+| make test, with the signoff run | 302 s | 617 s | 30 min |
+| whole run | 730 s | 1571 s | 52 min |
+
+Characterisation runs 90 s past its budget on two cores, and `signoff/pending` keeps it open.
+
 ## Folders
 
 | Folder | Contents |
