@@ -1,10 +1,9 @@
 #!/usr/bin/env bash
 # pcg_tg run outside signoff
-# Runs benches/pcg_tg.sp with ngspice at one corner, on the extracted ed_ecrl_buf_x1 and on an
-# ed_pcg_tg netlist of your choice, the stand-in slice of tests/cases/pcg_tg by default. It lays out
-# the run as signoff does, with the corner's models and temperature and vdd set after the deck, and
-# prints the bench's figures and the run's time. Use it while ed_pcg_tg is not a cell of the library,
-# and for slice counts other than the bench's.
+# Runs benches/pcg_tg.sp with ngspice at one corner, on the extracted ed_ecrl_buf_x1 and ed_pcg_tg
+# or on an ed_pcg_tg netlist of your choice. It lays out the run as signoff does, with the corner's
+# models and temperature and vdd set after the deck, and prints the bench's figures and the run's
+# time. Use it for slice counts other than the bench's, with a load that benches/pcg_tg_load.sh wrote.
 #   benches/pcg_tg_run.sh [CORNER]    typ_1p20V_25C without an argument
 #   PCG_SWITCH=netlist PCG_LOAD=include PCG_RUNS=folder benches/pcg_tg_run.sh slow_1p08V_125C
 set -euo pipefail
@@ -13,7 +12,7 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 source benches/kit.sh
 
 corner=${1:-typ_1p20V_25C}
-switch=${PCG_SWITCH:-tests/cases/pcg_tg/standin.spice}
+switch=${PCG_SWITCH:-build/extracted/ed_pcg_tg.spice}
 load=${PCG_LOAD:-benches/pcg_tg_load.inc}
 stage=${PCG_STAGE:-build/extracted/ed_ecrl_buf_x1.spice}
 folder=${PCG_RUNS:-build/pcg_tg_run}/$corner
@@ -63,11 +62,7 @@ cat "$stage" "$switch" > "$folder/cells.spice"
 # Run and print the figures
 echo "pcg_tg_run: $corner ($process, $vdd V, $temp C) with $switch, in $folder"
 start=$(date +%s)
-status=0
-(cd "$folder" && ngspice -b deck.sp > run.out 2>&1) || status=$?
+run_deck "$folder" pcg_tg_run '^\s*(error|warning)|failed' || exit 1
 seconds=$(($(date +%s) - start))
-if [ "$status" != 0 ] || grep -qiE '^\s*(error|warning)|failed' "$folder/run.out"; then
-    fail "the run failed with status $status, see $folder/run.out: $(grep -m1 -iE '^\s*(error|warning)|failed' "$folder/run.out" || true)"
-fi
 grep -E '^(e_on_fj|e_0_fj|eoh_rel_pct|swing_v|switch_slices|width_um) = ' "$folder/run.out" || true
 echo "pcg_tg_run: $corner took $seconds s"

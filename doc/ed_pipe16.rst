@@ -80,8 +80,8 @@ delays. phase_skew_ps is the largest deviation on either edge in either domain, 
 phase_skew of the specification. The bench also prints the phase capacitance of each ungated line,
 the charge that it draws on its rising ramp over vdd, which the oscillator study reads.
 
-A unit test runs the bench on a stand-in block of RC lines whose lags are known by hand, and a
-check of the built block compares the delay of line a1 behind its switch input with a second
+A unit test runs the bench on a stand-in block of RC lines, whose lags are their Elmore delays, and
+a check of the built block compares the delay of line a1 behind its switch input with a second
 simulation of a1 alone: its six extracted slices and its four extracted ed_ecrl_reg4, with the
 rest of the line's extracted capacitance lumped on PC_OUT.
 

@@ -30,15 +30,19 @@ proc ed_netlist_cells {text} {
     return [lsort -unique $cells]
 }
 
-# Returns a failure for each pin on a phase net that is no ed cell's phase pin. PINS holds one
-# {instance master pin use} a pin, and a net is a phase net where any ed cell's CLOCK pin is on it.
-proc ed_phase_net_failures {net pins} {
-    set phase 0
+# Tells whether a net is a phase net, one where any ed cell's CLOCK pin is. PINS holds one
+# {instance master pin use} a pin.
+proc ed_is_phase_net {pins} {
     foreach pin $pins {
         lassign $pin instance master name use
-        if {[string match ed_* $master] && $use eq "CLOCK"} { set phase 1 }
+        if {[string match ed_* $master] && $use eq "CLOCK"} { return 1 }
     }
-    if {!$phase} { return {} }
+    return 0
+}
+
+# Returns a failure for each pin on a phase net that is no ed cell's phase pin
+proc ed_phase_net_failures {net pins} {
+    if {![ed_is_phase_net $pins]} { return {} }
     set failures {}
     foreach pin $pins {
         lassign $pin instance master name use
@@ -277,11 +281,9 @@ proc ed_check_phase_nets {} {
             set master [[$iterm getInst] getMaster]
             lappend pins [list [[$iterm getInst] getName] [$master getName] [[$iterm getMTerm] getName] [$iterm getSigType]]
         }
-        set found [ed_phase_net_failures [$net getName] $pins]
-        if {[llength $found] > 0} { set failures [concat $failures $found] }
-        foreach pin $pins {
-            if {[string match ed_* [lindex $pin 1]] && [lindex $pin 3] eq "CLOCK"} { incr phase_nets; break }
-        }
+        if {![ed_is_phase_net $pins]} { continue }
+        incr phase_nets
+        set failures [concat $failures [ed_phase_net_failures [$net getName] $pins]]
     }
     if {$phase_nets == 0} { lappend failures "the block has no phase net" }
     ed_report phase_nets $failures "$phase_nets phase nets, each joining only phase pins and ports"

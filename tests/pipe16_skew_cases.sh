@@ -1,13 +1,15 @@
 #!/usr/bin/env bash
 # pipe16_skew cases
-# Part hand runs benches/pipe16_skew.sh on tests/cases/pipe16/tiny, a stand-in block of RC lines
-# whose lags are known by hand, and compares every figure with the hand values. Copies of the bench
-# or of its probe writer with a planted bug, a missing netlist and a garbled one must fail.
+# Part elmore runs benches/pipe16_skew.sh on tests/cases/pipe16/tiny, a stand-in block of RC lines,
+# and compares every figure with its closed form from the lines' R and C: each lag with its Elmore
+# delay, and each line's capacitance with the charge of its taps. Copies of the bench or of its probe
+# writer with a planted bug, a missing netlist and a garbled one must fail.
 # Part line runs the bench on the routed ed_pipe16 at the typical corner, and a second simulation
 # of line a1 alone, its extracted slices and its four extracted ed_ecrl_reg4 with the rest of its
-# capacitance lumped, and compares the delay of a1 behind its switch input in the two. Every ngspice run has one thread and its own folder, and any failed case makes
-# the script exit with status 1.
-#   tests/pipe16_skew_cases.sh [hand|line]    both parts without an argument
+# capacitance lumped, and compares the delay of a1 behind its switch input in the two. Every
+# ngspice run has one thread and its own folder, and any failed case makes the script exit with
+# status 1.
+#   tests/pipe16_skew_cases.sh [elmore|line]    both parts without an argument
 set -uo pipefail
 cd "$(dirname "$0")/.."
 root=$(pwd)
@@ -20,9 +22,9 @@ cases=$root/tests/cases/pipe16
 corner=typ_1p20V_25C
 
 case $part in
-    all | hand | line) ;;
+    all | elmore | line) ;;
     *)
-        echo "usage: tests/pipe16_skew_cases.sh [hand|line]" >&2
+        echo "usage: tests/pipe16_skew_cases.sh [elmore|line]" >&2
         exit 2
         ;;
 esac
@@ -57,7 +59,7 @@ bench() {
 
 # Checks that a run printed VALUE under NAME within TOLERANCE, a share of VALUE, which SOURCE gave
 near() {
-    local out=$1 name=$2 want=$3 tolerance=$4 source=${5:-by hand}
+    local out=$1 name=$2 want=$3 tolerance=$4 source=${5:-closed form}
     local got
     got=$(printed "$out" "$name")
     if [ -z "$got" ]; then
@@ -69,14 +71,14 @@ near() {
     fi
 }
 
-hand_part() {
-    echo "pipe16_skew: part hand"
+elmore_part() {
+    echo "pipe16_skew: part elmore"
 
     # Each line lags its port by its Elmore delay, and its phase's tap by that less the tap's own; a
     # line's capacitance on the rising ramp is the charge of each tap, its capacitance times the
     # share of vdd that it has reached when the ramp ends
-    bench hand "$cases/tiny"
-    local out=$runs/hand.out
+    bench elmore "$cases/tiny"
+    local out=$runs/elmore.out
     local lag through
     for line in a0 a1 a2 a3 b0 b1 b2 b3; do
         case $line in a1) lag=450.5 through=300 ;; b1) lag=250.5 through=100 ;; b2) lag=400 through=400 ;; *) lag=100 through=100 ;; esac
@@ -93,7 +95,7 @@ hand_part() {
     near "$out" pc2_line_ff 287 0.02
     near "$out" pc3_line_ff 197 0.02
 
-    # Planted bugs in copies of the bench and its probe writer must not agree with the hand values
+    # Planted bugs in copies of the bench and its probe writer must not agree with the Elmore delays
     local bug copy
     for bug in double_delay swapped_edge least_skew; do
         copy=$runs/$bug.copy
@@ -109,9 +111,9 @@ hand_part() {
             miss "the planted bug $bug stopped the bench: $(grep '^pipe16_skew: FAIL' "$runs/$bug.out")"
         elif awk -v a1="$(printed "$runs/$bug.out" a1_rise_delay_ps)" -v skew="$(printed "$runs/$bug.out" phase_skew_ps)" \
             'BEGIN { exit !((a1 - 450.5) ^ 2 <= 81 && (skew - 350.5) ^ 2 <= 49) }'; then
-            miss "the planted bug $bug agrees with the hand values"
+            miss "the planted bug $bug agrees with the Elmore delays"
         else
-            pass "the planted bug $bug disagrees with the hand values"
+            pass "the planted bug $bug disagrees with the Elmore delays"
         fi
     done
     copy=$runs/earliest_tap.copy
@@ -123,9 +125,9 @@ hand_part() {
         local a1
         a1=$(printed "$runs/earliest_tap.out" a1_rise_delay_ps)
         if awk -v a1="$a1" 'BEGIN { exit !((a1 - 450.5) ^ 2 <= 81) }'; then
-            miss "the planted bug earliest_tap agrees with the hand values"
+            miss "the planted bug earliest_tap agrees with the Elmore delays"
         else
-            pass "the planted bug earliest_tap disagrees with the hand values: a1 ${a1:-none}"
+            pass "the planted bug earliest_tap disagrees with the Elmore delays: a1 ${a1:-none}"
         fi
     else
         miss "earliest_tap.patch does not apply"
@@ -285,6 +287,6 @@ line_part() {
     done
 }
 
-[ "$part" = line ] || hand_part
-[ "$part" = hand ] || line_part
+[ "$part" = line ] || elmore_part
+[ "$part" = elmore ] || line_part
 tally
