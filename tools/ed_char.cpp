@@ -17,9 +17,19 @@
 
 namespace {
 
-void usage() {
-    std::cerr << "usage: ed-char [--config FILE] [--template FILE] [--extracted DIR] [--out DIR] [--work DIR] [--jobs N]\n"
-                 "               [--pdk-root DIR] CELL.toml ...\n";
+void usage(std::ostream& out) {
+    out << "usage: ed-char [OPTION ...] CELL.toml ...\n"
+           "Simulates each cell at every sign-off corner and writes one Liberty file a corner.\n"
+           "Defaults are in parentheses.\n"
+           "\n"
+           "  --config FILE    sign-off configuration of the corners and vectors (signoff/ed.toml)\n"
+           "  --template FILE  template whose [liberty] table gives thresholds and grids (cells/template.toml)\n"
+           "  --extracted DIR  folder of the extracted netlists (build/extracted)\n"
+           "  --out DIR        folder of the Liberty files (build/lib)\n"
+           "  --work DIR       folder of the ngspice runs and reports (build/char)\n"
+           "  --jobs N         ngspice runs at once (one a core)\n"
+           "  --pdk-root DIR   folder that holds the kit (PDK_ROOT, else /opt/pdk)\n"
+           "  -h, --help       print this usage and exit\n";
 }
 
 }  // namespace
@@ -40,12 +50,15 @@ int main(int argc, char** argv) {
         const std::string arg = argv[i];
         const auto value = [&]() -> std::string {
             if (i + 1 >= argc) {
-                usage();
+                usage(std::cerr);
                 std::exit(2);
             }
             return argv[++i];
         };
-        if (arg == "--config") config = value();
+        if (arg == "--help" || arg == "-h") {
+            usage(std::cout);
+            return 0;
+        } else if (arg == "--config") config = value();
         else if (arg == "--template") template_path = value();
         else if (arg == "--extracted") extracted = value();
         else if (arg == "--out") out = value();
@@ -53,12 +66,12 @@ int main(int argc, char** argv) {
         else if (arg == "--pdk-root") pdk_root = value();
         else if (arg == "--jobs") jobs = std::atoi(value().c_str());
         else if (arg.size() > 1 && arg[0] == '-') {
-            usage();
+            usage(std::cerr);
             return 2;
         } else sources.push_back(arg);
     }
     if (sources.empty() || jobs < 1) {
-        usage();
+        usage(std::cerr);
         return 2;
     }
 
@@ -69,13 +82,34 @@ int main(int argc, char** argv) {
     };
 
     try {
-        const ed::LibertySetup setup = ed::read_liberty_setup(template_path);
-        const ed::SignoffSetup signoff = ed::read_signoff_setup(config);
+        // Read every cell source and check its logic before the first run
         std::vector<ed::CellModel> models;
         for (const std::string& source : sources) models.push_back(ed::read_cell_model(source));
+        const ed::LibertySetup setup = ed::read_liberty_setup(template_path);
+        const ed::SignoffSetup signoff = ed::read_signoff_setup(config);
 
         // Clear the old libraries, so that a failed run leaves none behind
         for (const ed::spice::Corner& corner : signoff.corners) std::filesystem::remove(out + "/ed_" + corner.name + ".lib");
+
+        // Check each cell's entry, vectors and netlist before the first run
+        std::vector<ed::SignoffCell> entries;
+        for (const ed::CellModel& model : models) {
+            // Take a switch's missing [[cell]] as one with no vectors, since a switch reads none
+            const auto found = signoff.cells.find(model.name);
+            if (found == signoff.cells.end() && !model.is_switch()) throw ed::CharError(config + ": no [[cell]] entry for " + model.name);
+            ed::SignoffCell entry;
+            entry.name = model.name;
+            if (found != signoff.cells.end()) entry = found->second;
+            if (!model.is_switch()) {
+                std::vector<std::string> inputs;
+                for (const auto& [pin, direction] : model.pins)
+                    if (direction == "input") inputs.push_back(pin);
+                ed::parse_vectors(entry.rows, inputs, entry.place);
+            }
+            const std::string netlist = extracted + "/" + model.name + ".spice";
+            if (!std::filesystem::exists(netlist)) throw ed::CharError(netlist + ": no extracted netlist; run signoff extract first");
+            entries.push_back(entry);
+        }
 
         std::vector<ed::liberty::Library> libraries;
         for (const ed::spice::Corner& corner : signoff.corners) {
@@ -96,18 +130,12 @@ int main(int argc, char** argv) {
             std::ofstream report_file;
             std::filesystem::create_directories(work);
             report_file.open(work + "/" + corner.name + ".txt");
-            for (const ed::CellModel& model : models) {
-                // Take a switch's missing [[cell]] as one with no vectors, since a switch reads none
-                const auto found = signoff.cells.find(model.name);
-                if (found == signoff.cells.end() && !model.is_switch()) throw ed::CharError(config + ": no [[cell]] entry for " + model.name);
-                ed::SignoffCell entry;
-                entry.name = model.name;
-                if (found != signoff.cells.end()) entry = found->second;
+            for (std::size_t k = 0; k < models.size(); ++k) {
+                const ed::CellModel& model = models[k];
 
                 // Characterise in a fresh folder of runs
-                ed::CharJob job{model, entry, setup, corner, extracted + "/" + model.name + ".spice", pdk_root,
+                ed::CharJob job{model, entries[k], setup, corner, extracted + "/" + model.name + ".spice", pdk_root,
                                 work + "/" + model.name + "/" + corner.name, jobs, progress};
-                if (!std::filesystem::exists(job.netlist)) throw ed::CharError(job.netlist + ": no extracted netlist; run signoff extract first");
                 job.netlist = std::filesystem::absolute(job.netlist).string();
                 std::filesystem::remove_all(job.work);
                 std::vector<std::string> report;

@@ -17,8 +17,15 @@
 
 namespace {
 
-void usage() {
-    std::cerr << "usage: ed-layout [--kit NAME] [--pdk-root DIR] [--out DIR] [--site-lef FILE] CELL.toml ...\n";
+void usage(std::ostream& out) {
+    out << "usage: ed-layout [OPTION ...] CELL.toml ...\n"
+           "Draws and routes each cell source and writes its GDS, LEF and SVG. Defaults are in parentheses.\n"
+           "\n"
+           "  --kit NAME       kit to draw in (ihp-sg13g2)\n"
+           "  --pdk-root DIR   folder that holds the kit (PDK_ROOT, else /opt/pdk)\n"
+           "  --out DIR        folder that gets gds/, lef/ and svg/ (build)\n"
+           "  --site-lef FILE  also write the site's LEF, from the first cell's template\n"
+           "  -h, --help       print this usage and exit\n";
 }
 
 }  // namespace
@@ -36,22 +43,25 @@ int main(int argc, char** argv) {
         const std::string arg = argv[i];
         const auto value = [&]() -> std::string {
             if (i + 1 >= argc) {
-                usage();
+                usage(std::cerr);
                 std::exit(2);
             }
             return argv[++i];
         };
-        if (arg == "--kit") kit_name = value();
+        if (arg == "--help" || arg == "-h") {
+            usage(std::cout);
+            return 0;
+        } else if (arg == "--kit") kit_name = value();
         else if (arg == "--pdk-root") pdk_root = value();
         else if (arg == "--out") out = value();
         else if (arg == "--site-lef") site_lef = value();
         else if (arg.size() > 1 && arg[0] == '-') {
-            usage();
+            usage(std::cerr);
             return 2;
         } else sources.push_back(arg);
     }
     if (sources.empty()) {
-        usage();
+        usage(std::cerr);
         return 2;
     }
 

@@ -17,9 +17,20 @@
 
 namespace {
 
-void usage() {
-    std::cerr << "usage: ed-views --typical CORNER [--lib-dir DIR] [--template FILE] [--layout-dir DIR]\n"
-                 "                [--verilog-out DIR] [--datasheet-out DIR] [--figures FILE] [--config FILE] CELL.toml ...\n";
+void usage(std::ostream& out) {
+    out << "usage: ed-views --typical CORNER [OPTION ...] CELL.toml ...\n"
+           "Writes each cell's Verilog model and datasheet from the Liberty files of ed-char. Give\n"
+           "--verilog-out, --datasheet-out or both. Defaults are in parentheses.\n"
+           "\n"
+           "  --typical CORNER     corner whose library the Verilog delays and the datasheet quote first\n"
+           "  --lib-dir DIR        folder of the libraries, one ed_CORNER.lib a corner (build/lib)\n"
+           "  --template FILE      template whose [liberty] table gives the nominal point (cells/template.toml)\n"
+           "  --layout-dir DIR     folder whose lef/ and svg/ hold the cells' views (build)\n"
+           "  --verilog-out DIR    write the Verilog models here\n"
+           "  --datasheet-out DIR  write the datasheets and their drawings here\n"
+           "  --figures FILE       bench figures that the datasheets quote\n"
+           "  --config FILE        sign-off configuration that names a switch's bench (signoff/ed.toml)\n"
+           "  -h, --help           print this usage and exit\n";
 }
 
 void write_text(const std::string& path, const std::string& text) {
@@ -48,12 +59,15 @@ int main(int argc, char** argv) {
         const std::string arg = argv[i];
         const auto value = [&]() -> std::string {
             if (i + 1 >= argc) {
-                usage();
+                usage(std::cerr);
                 std::exit(2);
             }
             return argv[++i];
         };
-        if (arg == "--typical") typical = value();
+        if (arg == "--help" || arg == "-h") {
+            usage(std::cout);
+            return 0;
+        } else if (arg == "--typical") typical = value();
         else if (arg == "--lib-dir") lib_dir = value();
         else if (arg == "--template") template_path = value();
         else if (arg == "--layout-dir") layout_dir = value();
@@ -62,12 +76,12 @@ int main(int argc, char** argv) {
         else if (arg == "--figures") figures_path = value();
         else if (arg == "--config") config = value();
         else if (arg.size() > 1 && arg[0] == '-') {
-            usage();
+            usage(std::cerr);
             return 2;
         } else sources.push_back(arg);
     }
     if (sources.empty() || typical.empty() || (verilog_out.empty() && datasheet_out.empty())) {
-        usage();
+        usage(std::cerr);
         return 2;
     }
 
@@ -75,18 +89,29 @@ int main(int argc, char** argv) {
         const ed::LibertySetup setup = ed::read_liberty_setup(template_path);
         const ed::views::Nominal nominal{setup.nominal_slew, setup.nominal_load};
 
+        // Read every cell source and check its logic before reading any library
+        std::vector<ed::CellModel> models;
+        for (const std::string& source : sources) models.push_back(ed::read_cell_model(source));
+
         // Find the corners, one library each, the typical one first
-        std::vector<std::string> names{typical};
+        std::vector<std::string> found;
         std::error_code error;
-        if (std::filesystem::is_directory(lib_dir, error)) {
-            for (const auto& entry : std::filesystem::directory_iterator(lib_dir)) {
-                const std::string file = entry.path().filename().string();
-                if (file.size() <= 7 || file.compare(0, 3, "ed_") != 0 || file.compare(file.size() - 4, 4, ".lib") != 0) continue;
-                const std::string name = file.substr(3, file.size() - 7);
-                if (name != typical) names.push_back(name);
-            }
+        if (!std::filesystem::is_directory(lib_dir, error)) throw ed::views::ViewError("--lib-dir " + lib_dir + " is not a folder");
+        for (const auto& entry : std::filesystem::directory_iterator(lib_dir)) {
+            const std::string file = entry.path().filename().string();
+            if (file.size() <= 7 || file.compare(0, 3, "ed_") != 0 || file.compare(file.size() - 4, 4, ".lib") != 0) continue;
+            found.push_back(file.substr(3, file.size() - 7));
         }
-        std::sort(names.begin() + 1, names.end());
+        std::sort(found.begin(), found.end());
+        if (std::find(found.begin(), found.end(), typical) == found.end()) {
+            std::string valid;
+            for (const std::string& name : found) valid += (valid.empty() ? "" : ", ") + name;
+            throw ed::views::ViewError("--typical " + typical + ": " + lib_dir + " has no ed_" + typical + ".lib; " +
+                                       (found.empty() ? "it holds no corner's library" : "its corners are " + valid));
+        }
+        std::vector<std::string> names{typical};
+        for (const std::string& name : found)
+            if (name != typical) names.push_back(name);
         std::vector<ed::views::CornerLibrary> corners;
         for (const std::string& name : names) {
             const std::string path = lib_dir + "/ed_" + name + ".lib";
@@ -97,8 +122,7 @@ int main(int argc, char** argv) {
         if (!figures_path.empty()) figures = ed::views::read_figures(figures_path, names);
         std::optional<ed::SignoffSetup> signoff;
 
-        for (const std::string& source : sources) {
-            const ed::CellModel model = ed::read_cell_model(source);
+        for (const ed::CellModel& model : models) {
             const std::string verilog_path = verilog_out + "/" + model.name + ".v";
             const std::string datasheet_path = datasheet_out + "/" + model.name + ".rst";
             const std::string svg_path = layout_dir + "/svg/" + model.name + ".svg";

@@ -10,6 +10,8 @@
 
 #include <toml++/toml.hpp>
 
+#include "liberty/logic.hpp"
+
 namespace ed {
 
 namespace {
@@ -81,10 +83,80 @@ std::vector<std::string> strings_at(const toml::table& table, const std::string&
     return found;
 }
 
+// The array at a key, or an empty one. This hands back the parsed array itself, since toml++ leaves
+// the source lines out of a copy.
+const toml::array& array_at(const toml::table& table, const std::string& key) {
+    static const toml::array none;
+    const toml::node* node = table.get(key);
+    const toml::array* found = node ? node->as_array() : nullptr;
+    return found ? *found : none;
+}
+
 bool edge_of(const std::string& word, const std::string& place) {
     if (word == "rise") return true;
     if (word == "fall") return false;
     fail(place, "edge is rise or fall, not '" + word + "'");
+}
+
+bool is_pin(const CellModel& model, const std::string& name) {
+    return std::any_of(model.pins.begin(), model.pins.end(), [&](const auto& pin) { return pin.first == name; });
+}
+
+bool is_input(const CellModel& model, const std::string& name) {
+    return std::any_of(model.pins.begin(), model.pins.end(), [&](const auto& pin) { return pin.first == name && pin.second == "input"; });
+}
+
+std::vector<std::string> words_of(const std::string& text) {
+    std::istringstream in(text);
+    std::vector<std::string> found;
+    for (std::string word; in >> word;) found.push_back(word);
+    return found;
+}
+
+// Checks each leakage state as the characteriser reads it, a product of signal pins that sets every
+// input, and every output too in a switch
+void check_leakage(const CellModel& model, const toml::table& table, const std::string& path) {
+    const toml::array& states = array_at(table, "leakage");
+    for (std::size_t k = 0; k < states.size(); ++k) {
+        const std::string place = place_of(path, states.get(k));
+        const std::string& when = model.leakage[k];
+        const std::map<std::string, int> levels = product_levels(when, place, "the leakage state");
+        for (const auto& [pin, level] : levels)
+            if (!is_pin(model, pin)) fail(place, "the leakage state '" + when + "' names " + pin + ", which is no pin");
+        for (const auto& [pin, direction] : model.pins)
+            if ((direction == "input" || model.is_switch()) && !levels.count(pin))
+                fail(place, "the leakage state '" + when + "' does not set " + pin);
+    }
+}
+
+// Checks a statetable as the characteriser steps it, each part against its own line: inputs that
+// are input pins, nodes that are no pins and that no other statetable stores, and rows that fit
+void check_statetable(const liberty::Statetable& statetable, const toml::table& entry, const std::string& path,
+                      const CellModel& model, std::set<std::string>& nodes) {
+    const std::string inputs_place = place_of(path, entry.get("inputs"));
+    const std::string inputs_text = "statetable inputs \"" + statetable.inputs + "\"";
+    const std::vector<std::string> inputs = words_of(statetable.inputs);
+    if (inputs.empty()) fail(inputs_place, inputs_text + " name no pin");
+    for (const std::string& name : inputs)
+        if (!is_input(model, name)) fail(inputs_place, inputs_text + ": " + name + " is no input pin");
+
+    const std::string nodes_place = place_of(path, entry.get("nodes"));
+    const std::string nodes_text = "statetable nodes \"" + statetable.nodes + "\"";
+    const std::vector<std::string> names = words_of(statetable.nodes);
+    if (names.empty()) fail(nodes_place, nodes_text + " name no node");
+    for (const std::string& name : names) {
+        if (is_pin(model, name)) fail(nodes_place, nodes_text + ": " + name + " is a pin");
+        if (!nodes.insert(name).second) fail(nodes_place, nodes_text + ": " + name + " is stored by another statetable");
+    }
+
+    // Check each row on its own line
+    for (const toml::node& row : *entry.get("rows")->as_array()) {
+        try {
+            liberty::check_row(statetable, *row.value<std::string>());
+        } catch (const liberty::LibertyError& error) {
+            fail(place_of(path, &row), error.what());
+        }
+    }
 }
 
 // Reads a switch's [model]: a held state for each signal pin's capacitance, the leakage states and
@@ -124,6 +196,7 @@ void read_switch(CellModel& model, const toml::table& table, const std::string& 
     }
 
     model.leakage = strings_at(table, "leakage", source_path);
+    check_leakage(model, table, source_path);
     if (table.get("verilog")) model.verilog = string_at(table, "verilog", source_path);
 }
 
@@ -251,7 +324,7 @@ LibertySetup read_liberty_setup(const std::string& template_path) {
 
 SignoffSetup read_signoff_setup(const std::string& config_path) {
     SignoffSetup setup;
-    const toml::table root = parse(config_path);
+    toml::table root = parse(config_path);
 
     // Follow the include for the corners of the specification
     std::vector<std::pair<std::string, toml::table>> files;
@@ -262,11 +335,10 @@ SignoffSetup read_signoff_setup(const std::string& config_path) {
         const std::string included = (root_folder / *name).string();
         files.emplace_back(included, parse(included));
     }
-    files.emplace_back(config_path, root);
+    files.emplace_back(config_path, std::move(root));
 
     for (const auto& [path, table] : files) {
-        const toml::array* corners = table.get("corner") ? table.get("corner")->as_array() : nullptr;
-        for (const toml::node& node : corners ? *corners : toml::array{}) {
+        for (const toml::node& node : array_at(table, "corner")) {
             const toml::table* entry = node.as_table();
             if (!entry) fail(place_of(path, &node), "[[corner]] is not a table");
             const std::string name = string_at(*entry, "name", path, &node);
@@ -278,8 +350,7 @@ SignoffSetup read_signoff_setup(const std::string& config_path) {
             setup.corners.push_back(corner);
         }
 
-        const toml::array* cells = table.get("cell") ? table.get("cell")->as_array() : nullptr;
-        for (const toml::node& node : cells ? *cells : toml::array{}) {
+        for (const toml::node& node : array_at(table, "cell")) {
             const toml::table* entry = node.as_table();
             if (!entry) fail(place_of(path, &node), "[[cell]] is not a table");
             SignoffCell cell;
@@ -303,13 +374,13 @@ SignoffSetup read_signoff_setup(const std::string& config_path) {
                 }
             }
             cell.rows = strings_at(*entry, "vectors", path);
+            cell.place = place_of(path, entry->get("vectors") ? entry->get("vectors") : &node);
             if (entry->get("bench")) cell.bench = string_at(*entry, "bench", path, &node);
             setup.cells[cell.name] = cell;
         }
 
         // Keep the deck of each bench, for a switch's datasheet
-        const toml::array* benches = table.get("bench") ? table.get("bench")->as_array() : nullptr;
-        for (const toml::node& node : benches ? *benches : toml::array{}) {
+        for (const toml::node& node : array_at(table, "bench")) {
             const toml::table* entry = node.as_table();
             if (!entry) fail(place_of(path, &node), "[[bench]] is not a table");
             if (entry->get("deck")) setup.benches[string_at(*entry, "name", path, &node)] = string_at(*entry, "deck", path, &node);
@@ -359,6 +430,7 @@ CellModel read_cell_model(const std::string& source_path) {
     model.name = string_at(cell, "name", source_path);
     const std::string template_name = string_at(cell, "template", source_path);
     const std::string template_path = (std::filesystem::path(source_path).parent_path() / template_name).string();
+    if (!std::filesystem::exists(template_path)) fail(place_of(source_path, cell.get("template")), "no such template " + template_path);
     const toml::table template_root = parse(template_path);
     const toml::table& frame = table_at(template_root, "template", template_path);
     model.area = number_at(cell, "sites", source_path) * number_at(frame, "site_width", template_path) *
@@ -396,37 +468,58 @@ CellModel read_cell_model(const std::string& source_path) {
     if (state && state->is_array())
         for (const toml::node& each : *state->as_array()) states.push_back(&each);
     if (states.empty()) fail(place_of(source_path, &table), "[model] has no statetable");
+    std::set<std::string> nodes;
     for (const toml::node* each : states) {
         if (!each->is_table()) fail(place_of(source_path, each), "each statetable is a table { inputs, nodes, rows }");
+        const toml::table& entry = *each->as_table();
         liberty::Statetable statetable;
-        statetable.inputs = string_at(*each->as_table(), "inputs", source_path, each);
-        statetable.nodes = string_at(*each->as_table(), "nodes", source_path, each);
-        statetable.rows = strings_at(*each->as_table(), "rows", source_path);
+        statetable.inputs = string_at(entry, "inputs", source_path, each);
+        statetable.nodes = string_at(entry, "nodes", source_path, each);
+        statetable.rows = strings_at(entry, "rows", source_path);
         if (statetable.rows.empty()) fail(place_of(source_path, each), "the statetable has no rows");
+        check_statetable(statetable, entry, source_path, model, nodes);
         model.statetables.push_back(statetable);
     }
-    const toml::table* functions = table.get("functions") ? table.get("functions")->as_table() : nullptr;
+
+    // Read each output's function, of input pins and statetable nodes
+    const toml::node* function_node = table.get("functions");
+    const toml::table* functions = function_node ? function_node->as_table() : nullptr;
     if (!functions) fail(place_of(source_path, &table), "[model] has no functions");
-    for (const auto& [pin, text] : *functions) {
+    for (const auto& [key, text] : *functions) {
+        const std::string pin(key.str());
+        const std::string place = place_of(source_path, &text);
         const auto expression = text.value<std::string>();
-        if (!expression) fail(place_of(source_path, &text), "a function is not a string");
-        model.functions[std::string(pin.str())] = *expression;
+        if (!expression) fail(place, "a function is not a string");
+        if (!is_pin(model, pin)) fail(place, "a function names an unknown pin " + pin);
+        if (is_input(model, pin)) fail(place, "a function gives the input pin " + pin);
+        std::vector<std::string> names;
+        try {
+            names = liberty::names_in(*expression);
+        } catch (const liberty::LibertyError& error) {
+            fail(place, "function " + pin + ": " + error.what());
+        }
+        for (const std::string& name : names)
+            if (!is_input(model, name) && !nodes.count(name))
+                fail(place, "function " + pin + ": expression \"" + *expression + "\": " + name + " is no input pin nor statetable node");
+        model.functions[pin] = *expression;
     }
+    for (const auto& [pin, direction] : model.pins)
+        if (direction != "input" && !model.functions.count(pin)) fail(place_of(source_path, function_node), "no function gives the output " + pin);
 
     // Read the arcs and constraints
     const std::set<std::string> arc_types{"rising_edge", "falling_edge", "combinational"};
-    const toml::array* arcs = table.get("arcs") ? table.get("arcs")->as_array() : nullptr;
-    for (const toml::node& node : arcs ? *arcs : toml::array{}) {
+    for (const toml::node& node : array_at(table, "arcs")) {
         const toml::table* entry = node.as_table();
         if (!entry) fail(place_of(source_path, &node), "an arc is not a table");
         ArcSpec arc{string_at(*entry, "pin", source_path, &node), string_at(*entry, "related", source_path, &node),
                     string_at(*entry, "type", source_path, &node), string_at(*entry, "sense", source_path, &node),
                     edge_of(string_at(*entry, "edge", source_path, &node), place_of(source_path, &node))};
         if (!arc_types.count(arc.type)) fail(place_of(source_path, &node), "unknown arc type " + arc.type);
+        for (const std::string& pin : {arc.pin, arc.related})
+            if (!is_pin(model, pin)) fail(place_of(source_path, &node), "an arc names an unknown pin " + pin);
         model.arcs.push_back(arc);
     }
-    const toml::array* constraints = table.get("constraints") ? table.get("constraints")->as_array() : nullptr;
-    for (const toml::node& node : constraints ? *constraints : toml::array{}) {
+    for (const toml::node& node : array_at(table, "constraints")) {
         const toml::table* entry = node.as_table();
         if (!entry) fail(place_of(source_path, &node), "a constraint is not a table");
         ConstraintSpec constraint{string_at(*entry, "pin", source_path, &node), string_at(*entry, "related", source_path, &node),
@@ -434,24 +527,13 @@ CellModel read_cell_model(const std::string& source_path) {
                                   edge_of(string_at(*entry, "edge", source_path, &node), place_of(source_path, &node))};
         if (constraint.type != "setup_rising" && constraint.type != "hold_rising" && constraint.type != "hold_falling")
             fail(place_of(source_path, &node), "unknown constraint type " + constraint.type);
+        for (const std::string& pin : {constraint.pin, constraint.related})
+            if (!is_pin(model, pin)) fail(place_of(source_path, &node), "a constraint names an unknown pin " + pin);
         model.constraints.push_back(constraint);
     }
     model.leakage = strings_at(table, "leakage", source_path);
+    check_leakage(model, table, source_path);
     if (table.get("verilog")) model.verilog = string_at(table, "verilog", source_path);
-
-    // Check that every named pin exists
-    const auto known = [&](const std::string& name) {
-        for (const auto& pin : model.pins)
-            if (pin.first == name) return true;
-        return false;
-    };
-    for (const ArcSpec& arc : model.arcs)
-        if (!known(arc.pin) || !known(arc.related)) fail(place_of(source_path, &table), "an arc names an unknown pin");
-    for (const ConstraintSpec& constraint : model.constraints)
-        if (!known(constraint.pin) || !known(constraint.related))
-            fail(place_of(source_path, &table), "a constraint names an unknown pin");
-    for (const auto& [pin, text] : model.functions)
-        if (!known(pin)) fail(place_of(source_path, &table), "a function names an unknown pin " + pin);
     return model;
 }
 

@@ -42,6 +42,7 @@ struct Vector {
 struct SignoffCell {
     std::string name;
     std::vector<std::string> rows;  // the vectors as written, parsed once the inputs are known
+    std::string place;              // file and line of the vectors, for messages
     double step_ns = 0;
     std::string bench;              // the [[bench]] that stands in for logic and arcs, if any
     std::map<std::string, std::pair<std::string, std::string>> levels;  // output: highest 0, least 1, as arithmetic on vdd

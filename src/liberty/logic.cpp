@@ -220,8 +220,9 @@ struct Row {
     std::vector<std::string> next;
 };
 
-Row parse_row(const std::string& row, std::size_t number, std::size_t inputs, std::size_t nodes) {
-    const std::string place = "statetable row " + std::to_string(number) + " " + in_quotes(row) + ": ";
+// Splits and checks a row; what names the row in a message, as "statetable row 3 "R H L : - : H""
+Row parse_row(const std::string& row, const std::string& what, std::size_t inputs, std::size_t nodes) {
+    const std::string place = what + ": ";
     std::vector<std::string> parts(1);
     for (char c : row) {
         if (c == ':') parts.emplace_back();
@@ -281,7 +282,8 @@ Levels next_state(const Statetable& table, const Levels& before, const Levels& a
 
     std::vector<Row> rows;
     for (std::size_t k = 0; k < table.rows.size(); ++k)
-        rows.push_back(parse_row(table.rows[k], k + 1, inputs.size(), node_names.size()));
+        rows.push_back(parse_row(table.rows[k], "statetable row " + std::to_string(k + 1) + " " + in_quotes(table.rows[k]),
+                                 inputs.size(), node_names.size()));
 
     std::vector<Level> was;
     std::vector<Level> now;
@@ -306,6 +308,10 @@ Levels next_state(const Statetable& table, const Levels& before, const Levels& a
     }
     for (const std::string& name : node_names) next[name] = Level::Unknown;
     return next;
+}
+
+void check_row(const Statetable& table, const std::string& row) {
+    parse_row(row, "statetable row " + in_quotes(row), words(table.inputs).size(), words(table.nodes).size());
 }
 
 }  // namespace ed::liberty

@@ -93,6 +93,7 @@ void read_copies(CellSource& cell, const toml::table& table, const std::string& 
     auto copies = std::make_shared<Copies>();
     const std::string stage_name = string_at(table, "stage", path, &table);
     copies->stage_path = (std::filesystem::path(path).parent_path() / stage_name).string();
+    if (!std::filesystem::exists(copies->stage_path)) fail(place_of(path, table.get("stage")), "no such stage " + copies->stage_path);
     const toml::node* count = table.get("count");
     if (!count || !count->is_integer() || count->value<int64_t>().value() < 2)
         fail(place_of(path, count ? count : &table), "'count' must be an integer of at least 2");
@@ -245,6 +246,7 @@ CellSource read_cell_source(const std::string& path) {
     cell.sites = static_cast<int>(sites->value<int64_t>().value());
     const std::string template_name = string_at(header, "template", path, &header);
     cell.template_path = (std::filesystem::path(path).parent_path() / template_name).string();
+    if (!std::filesystem::exists(cell.template_path)) fail(place_of(path, header.get("template")), "no such template " + cell.template_path);
     if (header.get("phase")) cell.phase = string_at(header, "phase", path, &header);
     if (const toml::node* straps = header.get("straps")) read_straps(cell, *straps, path);
     if (cell.phase.empty() && cell.straps.empty()) fail(place_of(path, &header), "the cell needs a phase or straps");

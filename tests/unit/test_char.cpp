@@ -8,6 +8,7 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <functional>
 #include <iostream>
 #include <map>
@@ -114,6 +115,12 @@ TEST_CASE("the sign-off levels sit at the thresholds less and plus the margin", 
             }
     }
     CHECK_THAT(char_error([] { ed::read_signoff_setup(char_case("none.toml")); }), ContainsSubstring("no such file"));
+
+    // Name the line of a cell's vectors, which ed-char quotes for a garbled row
+    const std::string& place = signoff.cells.at("ed_ecrl_buf_x1").place;
+    INFO(place);
+    CHECK(place.rfind(kSource + "/signoff/ed.toml:", 0) == 0);
+    CHECK(place.substr(place.rfind(':')) != ":0");
 }
 
 TEST_CASE("a cell's model reads, and one naming a missing pin fails", "[char]") {
@@ -126,10 +133,11 @@ TEST_CASE("a cell's model reads, and one naming a missing pin fails", "[char]") 
     CHECK(model.arcs.size() == 4);
     CHECK(model.constraints.size() == 4);
     CHECK(model.functions.at("Y") == "IQ & PC");
-    CHECK_THAT(char_error([] { ed::read_cell_model(char_case("unknown_arc_pin.toml")); }), ContainsSubstring("unknown pin"));
+    CHECK_THAT(char_error([] { ed::read_cell_model(char_case("unknown_arc_pin.toml")); }),
+               ContainsSubstring("unknown_arc_pin.toml:20: an arc names an unknown pin Z"));
     CHECK_THAT(char_error([] { ed::read_cell_model(char_case("no_statetable.toml")); }), ContainsSubstring("no statetable"));
     CHECK_THAT(char_error([] { ed::read_cell_model(char_case("unknown_constraint_type.toml")); }),
-               ContainsSubstring("unknown constraint type hold_sideways"));
+               ContainsSubstring("unknown_constraint_type.toml:20: unknown constraint type hold_sideways"));
 
     // Read a hold against the fall of the clock
     const ed::CellModel entry = ed::read_cell_model(kSource + "/cells/ed_cmos2ecrl.toml");
@@ -137,6 +145,67 @@ TEST_CASE("a cell's model reads, and one naming a missing pin fails", "[char]") 
     CHECK(entry.constraints[2].type == "hold_falling");
     CHECK(entry.constraints[2].rising);
     CHECK_FALSE(entry.constraints[3].rising);
+}
+
+namespace {
+
+// The error of reading tests/cases/errors/function_typo.toml with its typo mended and one more line
+// changed, written to a scratch file with the template's path made whole; empty when it reads
+std::string stage_error(const std::string& from, const std::string& to) {
+    std::ifstream in(kSource + "/tests/cases/errors/function_typo.toml");
+    std::stringstream whole;
+    whole << in.rdbuf();
+    std::string text = whole.str();
+    const auto change = [&](const std::string& old_text, const std::string& new_text) {
+        const std::size_t at = text.find(old_text);
+        REQUIRE(at != std::string::npos);
+        text.replace(at, old_text.size(), new_text);
+    };
+    change("../../../cells/template.toml", kSource + "/cells/template.toml");
+    change("\"!IQ & PCC\"", "\"!IQ & PC\"");
+    if (!from.empty()) change(from, to);
+    const std::filesystem::path path = ed::test::scratch("char") / "stage.toml";
+    std::ofstream(path) << text;
+    try {
+        ed::read_cell_model(path.string());
+    } catch (const ed::CharError& e) {
+        return e.what();
+    }
+    return "";
+}
+
+}  // namespace
+
+TEST_CASE("a typo in a cell's logic fails at its line as the source is read", "[char]") {
+    std::cout << "char: typos in statetables, functions and leakage states" << std::endl;
+    const std::string cases = kSource + "/tests/cases/errors/";
+    CHECK_THAT(char_error([&] { ed::read_cell_model(cases + "statetable_typo.toml"); }),
+               ContainsSubstring("statetable_typo.toml:24: statetable row \"R H Q : - : X\": unknown input entry \"Q\""));
+    CHECK_THAT(char_error([&] { ed::read_cell_model(cases + "function_typo.toml"); }),
+               ContainsSubstring("function_typo.toml:26: function Y_N: expression \"!IQ & PCC\": PCC is no input pin nor statetable node"));
+    CHECK_THAT(char_error([&] { ed::read_cell_model(cases + "missing_template.toml"); }),
+               ContainsSubstring("missing_template.toml:5: no such template"));
+
+    // Change one line at a time of a stage that reads
+    CHECK(stage_error("", "") == "");
+    const std::vector<std::pair<std::vector<std::string>, std::string>> typos{
+        {{"\"PC A A_N\"", "\"PC A A_M\""}, "stage.toml:21: statetable inputs \"PC A A_M\": A_M is no input pin"},
+        {{"\"PC A A_N\"", "\"PC A Y\""}, "stage.toml:21: statetable inputs \"PC A Y\": Y is no input pin"},
+        {{"\"IQ\"", "\"Y\""}, "stage.toml:21: statetable nodes \"Y\": Y is a pin"},
+        {{"\"R L H : - : L\"", "\"R L H : L\""}, "stage.toml:23: statetable row \"R L H : L\": needs inputs, nodes and next levels"},
+        {{"\"R L H : - : L\"", "\"R L : - : L\""}, "stage.toml:23: statetable row \"R L : - : L\": has 2 : 1 : 1 entries"},
+        {{"Y = \"IQ & PC\"", "Y = \"IQ & & PC\""}, "stage.toml:26: function Y: expression \"IQ & & PC\": an operand is missing"},
+        {{"Y_N = \"!IQ & PC\"", "Y_N = \"!Y & PC\""}, "stage.toml:26: function Y_N: expression \"!Y & PC\": Y is no input pin"},
+        {{"Y = \"IQ & PC\", ", ""}, "stage.toml:26: no function gives the output Y"},
+        {{"Y = \"IQ & PC\"", "A = \"IQ & PC\""}, "stage.toml:26: a function gives the input pin A"},
+        {{"!A_N & ", ""}, "stage.toml:27: the leakage state '!PC & !A & !Y & !Y_N' does not set A_N"},
+        {{"!A_N", "!A_M"}, "stage.toml:27: the leakage state '!PC & !A & !A_M & !Y & !Y_N' names A_M, which is no pin"},
+        {{"!A_N", "!A"}, "stage.toml:27: the leakage state '!PC & !A & !A & !Y & !Y_N' sets A twice"},
+    };
+    for (const auto& [change, message] : typos) {
+        INFO(change[0] << " made " << change[1]);
+        CHECK_THAT(stage_error(change[0], change[1]), ContainsSubstring(message));
+    }
 }
 
 TEST_CASE("start states are the first judged showing of each change", "[char]") {

@@ -98,6 +98,15 @@ TEST_CASE("cell source: faults stop the reader with file, line and reason", "[sy
     }
 }
 
+TEST_CASE("cell source: a missing template or stage fails at the line that names it", "[symbolic]") {
+    const std::string cases = kSource + "/tests/cases/errors/";
+    std::cout << "symbolic: missing_template.toml and missing_stage.toml must fail\n";
+    CHECK_THAT(source_error(cases + "missing_template.toml"),
+               ContainsSubstring("missing_template.toml:5: no such template") && ContainsSubstring("errors/no_template.toml"));
+    CHECK_THAT(source_error(cases + "missing_stage.toml"),
+               ContainsSubstring("missing_stage.toml:24: no such stage") && ContainsSubstring("errors/no_stage.toml"));
+}
+
 TEST_CASE("template: a missing key fails naming the file", "[symbolic]") {
     std::cout << "symbolic: template without a key\n";
     const std::filesystem::path folder = std::filesystem::temp_directory_path() / "ed-unit-template";

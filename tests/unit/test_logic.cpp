@@ -216,6 +216,14 @@ TEST_CASE("statetable entries: edges, node levels and next levels", "[logic]") {
     CHECK(lib::next_state(two, {{"C", H}}, {{"C", H}}, {{"P", H}, {"Q", H}}) == lib::Levels{{"P", L}, {"Q", X}});
 }
 
+TEST_CASE("check_row names the row by its text, as a cell source's reader quotes it", "[logic]") {
+    std::cout << "logic: check_row\n";
+    for (const std::string& row : ecrl().rows) CHECK_NOTHROW(lib::check_row(ecrl(), row));
+    CHECK(liberty_error([] { lib::check_row(ecrl(), "R H Q : - : H"); }) == "statetable row \"R H Q : - : H\": unknown input entry \"Q\"");
+    CHECK_THAT(liberty_error([] { lib::check_row(ecrl(), "R H : - : H"); }), ContainsSubstring("has 2 : 1 : 1 entries"));
+    CHECK_THAT(liberty_error([] { lib::check_row(ecrl(), "R H L : - H"); }), ContainsSubstring("two ':'"));
+}
+
 TEST_CASE("a statetable with a garbled row, or no fitting row", "[logic]") {
     std::cout << "logic: statetable failures\n";
     const lib::Levels before = inputs(L, H, L);

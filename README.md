@@ -17,6 +17,10 @@ The views land in `build/`: `build/gds`, `build/lef` and `build/svg` for each ce
 
 Characterisation skips its work when its inputs are unchanged since the last run, and so do the benches that give the datasheets their phase energy. `make lib` prints the time of each corner.
 
+## Running a tool alone
+
+Each of `ed-layout`, `ed-char` and `ed-views` prints its options and their defaults with `--help`. When a cell source is at fault, the tool stops and names the file and line, as in `tests/cases/errors/statetable_typo.toml:24: statetable row "R H Q : - : X": unknown input entry "Q"`. `ed-char` reads every source on its command line and checks the statetables, functions and leakage states, and each cell's sign-off vectors and netlist, before its first ngspice run, so that a typo costs no simulation. `ed-views` reads the sources before the libraries, and when `--typical` names a corner with no library in `--lib-dir`, it lists the corners that it found there.
+
 ## Sign-off
 
 The project needs the machine's `signoff` command, which judges the cells with the kit's own DRC and LVS decks, Magic, netgen, OpenSTA and ngspice. Its last line decides. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items, `signoff/pending`, with its reason. That list holds a row for every part of the plan that is not built or not met yet, and CI prints it.
