@@ -488,21 +488,35 @@ CellWords read_cell_words(const CellModel& model) {
     for (const auto& pin : model.pins)
         if (!words.pins.count(pin.first)) fail(pins_place, "pins has no description of " + pin.first);
 
-    // Read the bench figure of the phase energy, which a switch has none of
+    // Read the bench figure of the phase energy on each data pattern, which a switch has none of
     const toml::node* energy_node = table->get("phase_energy");
     if (model.is_switch()) {
         if (energy_node) fail(path + ":" + std::to_string(line_of(*energy_node)), "phase_energy is given for a switch, which draws no phase of its own");
         return words;
     }
-    const toml::table* energy = energy_node ? energy_node->as_table() : nullptr;
-    if (!energy) fail(model_place, "[model] has no phase_energy, a table { figure, about }");
-    const std::string energy_place = path + ":" + std::to_string(line_of(*energy_node));
-    const auto figure = energy->get("figure") ? energy->get("figure")->value<std::string>() : std::nullopt;
-    const auto about = energy->get("about") ? energy->get("about")->value<std::string>() : std::nullopt;
-    if (!figure || figure->find('.') == std::string::npos) fail(energy_place, "phase_energy.figure is not a BENCH.NAME");
-    if (!about || trim(*about).empty()) fail(energy_place, "phase_energy.about is not text");
-    words.phase_energy = *figure;
-    words.phase_energy_about = trim(*about);
+    const std::string form = "a list of { pattern, figure, about }, one a data pattern";
+    if (!energy_node) fail(model_place, "[model] has no phase_energy, " + form);
+    const toml::array* patterns = energy_node->as_array();
+    if (!patterns || patterns->empty()) fail(path + ":" + std::to_string(line_of(*energy_node)), "phase_energy is not " + form);
+    for (const toml::node& node : *patterns) {
+        const std::string place = path + ":" + std::to_string(line_of(node));
+        const toml::table* entry = node.as_table();
+        if (!entry) fail(place, "an entry of phase_energy is not a table { pattern, figure, about }");
+        const auto text_of = [&](const char* key) {
+            const toml::node* value = entry->get(key);
+            return value && value->value<std::string>() ? trim(*value->value<std::string>()) : std::string();
+        };
+        PhaseEnergy energy{text_of("pattern"), text_of("figure"), text_of("about")};
+
+        // The pattern names its row, so keep it one word of small letters
+        if (energy.pattern.empty() || !std::all_of(energy.pattern.begin(), energy.pattern.end(), [](char c) { return c >= 'a' && c <= 'z'; }))
+            fail(place, "phase_energy.pattern is not one word of small letters");
+        for (const PhaseEnergy& other : words.phase_energy)
+            if (other.pattern == energy.pattern) fail(place, "phase_energy gives the pattern " + energy.pattern + " twice");
+        if (energy.figure.find('.') == std::string::npos) fail(place, "phase_energy.figure is not a BENCH.NAME");
+        if (energy.about.empty()) fail(place, "phase_energy.about is not text");
+        words.phase_energy.push_back(energy);
+    }
     return words;
 }
 
@@ -600,8 +614,11 @@ std::string cell_datasheet(const DatasheetInput& input) {
     const Nominal& nominal = input.nominal;
     if (input.corners.empty()) fail(model.source, "no corner to write a datasheet for");
     const CellWords words = read_cell_words(model);
-    if (!input.figures && !model.is_switch())
-        fail(model.source, "the datasheet needs a figures file with " + words.phase_energy + " for each corner");
+    if (!input.figures && !model.is_switch()) {
+        std::string needed;
+        for (const PhaseEnergy& energy : words.phase_energy) needed += (needed.empty() ? "" : ", ") + energy.figure;
+        fail(model.source, "the datasheet needs a figures file with " + needed + " for each corner");
+    }
     const auto [width, height] = lef_size(input.lef_path, model.name);
 
     // Find the cell at every corner, the typical one first
@@ -727,28 +744,37 @@ std::string cell_datasheet(const DatasheetInput& input) {
         rows.push_back({input.corners[k].name, three_digits(number_attribute(*cells[k], "cell_leakage_power"))});
     out << simple_table({"Corner", "Leakage (pW)"}, rows) << "\n";
 
-    // Energy
+    // Energy, the Liberty row and one phase row a data pattern at each corner
     out << heading("Energy", '-') << "\n";
     out << wrapped("The Liberty row of each corner is the rise_power plus the fall_power of each output at " + point +
                    ", summed over the outputs. It is the energy drawn from VDD and VSS, which is what the arcs check of "
                    "signoff compares, and ``ed-char`` made it on the netlist of ``signoff extract``. It is small and may be "
                    "negative, since the supplies only trade charge with the outputs through their capacitance to the "
-                   "rails, taking it back as an output rises and giving it as the output falls. The phase row is the "
-                   "energy drawn through " + phase + " per cycle by " + words.phase_energy_about + ". It comes from "
-                   "``signoff sim signoff/ed.toml " + words.phase_energy.substr(0, words.phase_energy.find('.')) +
-                   "`` at each corner.")
+                   "rails, taking it back as an output rises and giving it as the output falls.")
         << "\n";
+    out << wrapped("Each phase row is the energy drawn through " + phase + " per cycle on one pattern of data, which the "
+                   "table below describes, and ``signoff sim signoff/ed.toml BENCH`` prints it at each corner with the "
+                   "bench of its pattern. The energy depends on the data. A rail that repeats its 1 rises again from the "
+                   "residual that its last recover left, while a rail that toggles rises from 0 and its partner's residual "
+                   "goes to ground.")
+        << "\n";
+    rows.clear();
+    for (const PhaseEnergy& energy : words.phase_energy)
+        rows.push_back({energy.pattern, "``" + energy.figure.substr(0, energy.figure.find('.')) + "``", escaped(energy.about)});
+    out << simple_table({"Pattern", "Bench", "Drawn by"}, rows) << "\n";
     rows.clear();
     for (std::size_t k = 0; k < cells.size(); ++k) {
         const CornerLibrary& corner = input.corners[k];
         rows.push_back({corner.name, "Liberty, from VDD and VSS", three_digits(liberty_energy(corner.library, *cells[k], model, nominal))});
-        rows.push_back({corner.name, "phase, through " + phase + " per cycle", three_digits(input.figures->at(corner.name, words.phase_energy))});
+        for (const PhaseEnergy& energy : words.phase_energy)
+            rows.push_back({corner.name, "phase, " + energy.pattern + " data, through " + phase + " per cycle",
+                            three_digits(input.figures->at(corner.name, energy.figure))});
     }
     out << simple_table({"Corner", "Energy", "fJ"}, rows) << "\n";
     out << wrapped("OpenSTA's report_power does not model the power clock. It counts the Liberty energy of each output "
                    "edge and the charge of each net as if a supply gave it and the ground took it, and it recovers "
-                   "nothing. Take the energy of a stage from the phase row, per cycle, and that of a block by adding "
-                   "up the phase rows of its stages or by simulating its phase lines.")
+                   "nothing. Take the energy of a stage per cycle from the phase row whose pattern comes nearest to your "
+                   "data, and that of a block by adding up those rows of its stages or by simulating its phase lines.")
         << "\n";
 
     // Start states

@@ -12,8 +12,6 @@
 
 namespace ed::views {
 
-// The figure of the phase energy that a datasheet quotes for each corner
-
 // Figures of other runs, read from lines "CORNER NAME VALUE"
 struct Figures {
     std::string path;
@@ -35,13 +33,19 @@ struct CornerLibrary {
     liberty::Group library;
 };
 
+// The bench figure of the energy drawn through the phase on one data pattern
+struct PhaseEnergy {
+    std::string pattern;  // mixed, alternating or repeated, which the row names
+    std::string figure;   // BENCH.NAME
+    std::string about;    // what draws that energy, on which data, and where
+};
+
 // The datasheet's own words, from [model] of the cell source
 struct CellWords {
     std::string summary;
     std::map<std::string, std::string> pins;  // signal pin, what it does
     std::string unknown;                      // where the model is unknown and the circuit is not, if anywhere
-    std::string phase_energy;                 // the bench figure of the energy drawn through the phase, BENCH.NAME
-    std::string phase_energy_about;           // what draws that energy, and where
+    std::vector<PhaseEnergy> phase_energy;    // one a data pattern, in the order of the source
     std::string sdc_path;                     // constraints that a timer needs beyond the Liberty, if any
     std::string sdc_about;                    // why, and where they go
     std::string sdc_text;                     // the lines of that file
@@ -50,7 +54,8 @@ struct CellWords {
 // Reads [model] summary, pins, phase_energy and the optional unknown and sdc, with the file that sdc
 // names. Throws ViewError naming the file and line when either is missing or not text, when a signal
 // pin has no description, when a description names no signal pin, and when the sdc file is missing
-// or empty. A switch has no phase_energy, and one that gives it fails.
+// or empty. phase_energy is a list of { pattern, figure, about }, and a pattern given twice fails. A
+// switch has no phase_energy, and one that gives it fails.
 CellWords read_cell_words(const CellModel& model);
 
 // The bench that stands in for a switch's logic and arcs, from the sign-off configuration

@@ -290,6 +290,7 @@ TEST_CASE("the figures reader on a good file", "[views]") {
     const views::Figures figures = views::read_figures(views_case("figures.txt"), kCorners);
     CHECK(figures.at("typ_1p20V_25C", "ecrl_chain.energy_fj") == 2.93);
     CHECK(figures.at("slow_1p08V_125C", "ecrl_chain.energy_fj") == 3.41);
+    CHECK(figures.at("slow_1p08V_125C", "ecrl_chain.alternating_energy_fj") == 4.56);
     CHECK(figures.at("slow_1p08V_125C", "ecrl_chain.residual_v") == 0.388);
     CHECK_THAT(error_of([&] { figures.at("typ_1p20V_25C", "ecrl_chain.residual_v"); }),
                ContainsSubstring("figures.txt: no ecrl_chain.residual_v for corner typ_1p20V_25C"));
@@ -369,10 +370,20 @@ TEST_CASE("the datasheet of the small case", "[views]") {
     CHECK_THAT(rows, ContainsSubstring("\nA_N setup before PC falls rise 300 300\n"));
     CHECK_THAT(rows, ContainsSubstring("\ntyp_1p20V_25C 12.5\n"));
     CHECK_THAT(rows, ContainsSubstring("\ntyp_1p20V_25C Liberty, from VDD and VSS 1.10\n"));
-    CHECK_THAT(rows, ContainsSubstring("\nslow_1p08V_125C phase, through PC per cycle 3.41\n"));
+    CHECK_THAT(rows, ContainsSubstring("\ntyp_1p20V_25C Liberty, from VDD and VSS 1.10\ntyp_1p20V_25C phase, mixed data, through PC per cycle 2.93\n"
+                                       "typ_1p20V_25C phase, alternating data, through PC per cycle 4.12\nslow_1p08V_125C Liberty"));
+    CHECK_THAT(rows, ContainsSubstring("\nslow_1p08V_125C phase, mixed data, through PC per cycle 3.41\n"
+                                       "slow_1p08V_125C phase, alternating data, through PC per cycle 4.56\n"));
     CHECK_THAT(sheet, ContainsSubstring("The cell is 1.92 um by 7.56 um"));
     CHECK_THAT(sheet, ContainsSubstring("   statetable (\"PC A A_N\", \"IQ\")\n     R H L : - : H\n"));
     CHECK_THAT(sheet, ContainsSubstring("- PC to Y fall: from vector 6 (A=0 A_N=0 PC=1, Y=1 Y_N=0), slowest at 4 of 4 points\n"));
+
+    // The energy section names each pattern with its bench before the rows
+    CHECK_THAT(rows, ContainsSubstring("\nPattern Bench Drawn by\n"));
+    CHECK_THAT(rows, ContainsSubstring("\nmixed ``ecrl_chain`` one stage of the test chain\n"
+                                       "alternating ``ecrl_chain`` one stage of the test chain on the bits 1 0 1 0\n"));
+    CHECK(sheet.find("\nPattern ") > sheet.find("\nEnergy\n"));
+    CHECK(sheet.find("\nPattern ") < sheet.find("Liberty, from VDD and VSS"));
 
     // The energy section says what OpenSTA's power report leaves out
     CHECK(sheet.find("\nOpenSTA's report_power does not model the power clock.") > sheet.find("\nEnergy\n"));
@@ -399,7 +410,7 @@ TEST_CASE("a datasheet quotes the constraints file that its source names", "[vie
                ContainsSubstring("sdc_no_about.toml:47: sdc.about is not text"));
 }
 
-TEST_CASE("a datasheet without a summary, a pin description or a phase energy fails", "[views]") {
+TEST_CASE("a datasheet without a summary, a pin description or a list of phase energies fails", "[views]") {
     std::cout << "views: datasheet inputs that are missing\n";
     const views::Figures figures = views::read_figures(views_case("figures.txt"), kCorners);
     CHECK_THAT(error_of([&] { views::cell_datasheet(small_datasheet("no_summary.toml", &figures)); }),
@@ -412,6 +423,14 @@ TEST_CASE("a datasheet without a summary, a pin description or a phase energy fa
                ContainsSubstring("unknown is not text"));
     CHECK_THAT(error_of([&] { views::cell_datasheet(small_datasheet("no_phase_energy.toml", &figures)); }),
                ContainsSubstring("no_phase_energy.toml") && ContainsSubstring("[model] has no phase_energy"));
+
+    // A phase energy in the single-table form of before, a pattern given twice, and one of two words
+    CHECK_THAT(error_of([&] { views::cell_datasheet(small_datasheet("phase_energy_table.toml", &figures)); }),
+               ContainsSubstring("phase_energy_table.toml:41: phase_energy is not a list of { pattern, figure, about }"));
+    CHECK_THAT(error_of([&] { views::cell_datasheet(small_datasheet("pattern_twice.toml", &figures)); }),
+               ContainsSubstring("pattern_twice.toml:43: phase_energy gives the pattern mixed twice"));
+    CHECK_THAT(error_of([&] { views::cell_datasheet(small_datasheet("pattern_words.toml", &figures)); }),
+               ContainsSubstring("pattern_words.toml:43: phase_energy.pattern is not one word of small letters"));
 
     // A corner without its phase energy, and no figures at all
     const views::Figures typical_only = views::read_figures(views_case("typical_only.txt"), kCorners);

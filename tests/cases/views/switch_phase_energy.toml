@@ -26,4 +26,4 @@ summary = "vw_switch is a switch slice for the tests. It passes PC_IN to PC_OUT 
 pins.PC_IN = "the ungated phase"
 pins.PC_OUT = "the gated phase"
 pins.EN = "enable, high to pass"
-phase_energy = { figure = "ecrl_chain.energy_fj", about = "one slice" }
+phase_energy = [{ pattern = "mixed", figure = "ecrl_chain.energy_fj", about = "one slice" }]

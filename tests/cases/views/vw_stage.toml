@@ -39,7 +39,10 @@ verilog = '''
   assign Y_N = ~stored & PC;
 '''
 summary = "vw_stage is a small dual-rail stage for the tests. Its outputs are low while PC is low."
-phase_energy = { figure = "ecrl_chain.energy_fj", about = "one stage of the test chain" }
+phase_energy = [
+  { pattern = "mixed", figure = "ecrl_chain.energy_fj", about = "one stage of the test chain" },
+  { pattern = "alternating", figure = "ecrl_chain.alternating_energy_fj", about = "one stage of the test chain on the bits 1 0 1 0" },
+]
 pins.A = "true rail of the input"
 pins.A_N = "complement rail of the input"
 pins.PC = "the phase"

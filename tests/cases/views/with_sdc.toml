@@ -38,7 +38,7 @@ verilog = '''
   assign Y_N = ~stored & PC;
 '''
 summary = "vw_stage is a small dual-rail stage for the tests. Its outputs are low while PC is low."
-phase_energy = { figure = "ecrl_chain.energy_fj", about = "one stage of the test chain" }
+phase_energy = [{ pattern = "mixed", figure = "ecrl_chain.energy_fj", about = "one stage of the test chain" }]
 pins.A = "true rail of the input"
 pins.A_N = "complement rail of the input"
 pins.PC = "the phase"

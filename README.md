@@ -49,7 +49,7 @@ You place the cells with OpenROAD in ordinary sg13g2_stdcell rows. `flow/block.t
 - Define each phase as a clock with the waveform of `doc/template.rst`, and insert no buffer on the phase lines.
 - Read `flow/ed_cmos2ecrl.sdc` after the phase clocks, if your block holds ed_cmos2ecrl, so that OpenSTA flags a change of D while its phase is high.
 
-OpenSTA's `report_power` does not model the power clock. It counts the Liberty energy of each output edge and the charge of each net as if a supply gave it and the ground took it, so it shows no charge recovery. Each datasheet gives the energy that a stage draws through its phase per cycle, in its phase row. For a block, add up the phase rows of its stages, or simulate its phase lines.
+OpenSTA's `report_power` does not model the power clock. It counts the Liberty energy of each output edge and the charge of each net as if a supply gave it and the ground took it, so it shows no charge recovery. Each datasheet gives the energy that a stage draws through its phase per cycle, in one phase row for each of the three data patterns mixed, alternating and repeated. A stage draws several times as much with alternating data as with repeated data, so take the row that comes nearest to your data. For a block, add up those rows of its stages, or simulate its phase lines.
 
 The Verilog models read with no warning in `yosys` with `read_slang` and in Icarus Verilog with its default flags. With `-gspecify`, Icarus warns that it does not support timing checks, once for every check.
 
@@ -112,7 +112,7 @@ Characterisation runs 90 s past its budget on two cores, and `signoff/pending` k
 |---|---|
 | `make views` | copies the views just built into `lef/`, `lib/`, `verilog/` and `doc/cells/` |
 | `make lib` | extracts the cells and characterises them at every corner |
-| `make checks` | runs the project's checks of the built views: simulations written apart from ed-char of one delay, one setup and one hold of ed_ecrl_buf_x1, swept setup and hold of D of ed_cmos2ecrl, and the entry's sizing run as drawn, against the typical Liberty, the `reg4_skew` bench against a second simulation of bit 0, the matching of each output pair's extracted capacitances and of each stage's delays with ed_ecrl_buf_x1's, the chain from ed_cmos2ecrl through three ed_ecrl_buf_x1 in Verilog and ngspice, the capacitance of EN of ed_pcg_tg against a second simulation, the delay of line a1 of ed_pipe16 against a second simulation of it alone, the block flow on `flow/ed_mix` with its planted faults, rule S1 of ed_cmos2ecrl in OpenSTA at both corners and in its Verilog model, and the Verilog models in slang and Icarus |
+| `make checks` | runs the project's checks of the built views: simulations written apart from ed-char of one delay, one setup and one hold of ed_ecrl_buf_x1, swept setup and hold of D of ed_cmos2ecrl, and the entry's sizing run as drawn, against the typical Liberty, the `reg4_skew` bench against a second simulation of bit 0, the alternating-data energy of the `ecrl_chain` bench against a second simulation, the matching of each output pair's extracted capacitances and of each stage's delays with ed_ecrl_buf_x1's, the chain from ed_cmos2ecrl through three ed_ecrl_buf_x1 in Verilog and ngspice, the capacitance of EN of ed_pcg_tg against a second simulation, the delay of line a1 of ed_pipe16 against a second simulation of it alone, the block flow on `flow/ed_mix` with its planted faults, rule S1 of ed_cmos2ecrl in OpenSTA at both corners and in its Verilog model, and the Verilog models in slang and Icarus |
 | `make residuals` | prints the residual study behind the library's thresholds |
 | `make entry-sizing` | prints the delays of ed_cmos2ecrl for several widths of its input inverter |
 | `make bench` | prints how long `ed-layout` takes for each cell, and how long `ed-char` takes for each cell at both corners |
