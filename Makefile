@@ -5,6 +5,7 @@ TYPICAL := typ_1p20V_25C
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 JOBS ?= $(shell nproc)
+export JOBS
 PACKAGES := cmake g++ make pkg-config rsync bc patch libboost-graph-dev libtomlplusplus-dev nlohmann-json3-dev catch2
 
 BUILD := build
@@ -13,7 +14,7 @@ LAYOUT := $(TOOLS)/ed-layout
 CHAR := $(TOOLS)/ed-char
 VIEWS := $(TOOLS)/ed-views
 
-.PHONY: all packages tools layout-tool router-tests cells schematics extract lib figures views-built views unit checks signoff test bench bench-layout residuals entry-sizing review block block-netlist clean
+.PHONY: all packages tools layout-tool router-tests cells schematics extract lib figures views-built views unit checks signoff test bench bench-layout residuals entry-sizing review block doc-figures block-netlist clean
 
 all: cells schematics lib views-built block
 
@@ -85,6 +86,7 @@ views-built: lib figures
 
 # Refresh the committed views from the build; signoff's rebuilt check compares the two
 views: all
+	cp $(CELLS:%=$(BUILD)/schematics/%.spice) spice/
 	cp $(BUILD)/lef/ed_site.lef $(CELLS:%=$(BUILD)/lef/%.lef) lef/
 	cp $(CORNERS:%=$(BUILD)/lib/ed_%.lib) lib/
 	cp $(CELLS:%=$(BUILD)/verilog/%.v) verilog/
@@ -93,13 +95,14 @@ views: all
 unit: tools
 	cd $(TOOLS) && ctest --output-on-failure -j $(JOBS) -L unit
 
-# Run the project's own checks on the built cells and views
-checks: all
+# Run the project's own checks on the built cells and views, after the runs whose figures the
+# documents quote
+checks: all residuals entry-sizing review doc-figures
 	cd $(TOOLS) && ctest --output-on-failure -j $(JOBS) -L built
 
 # The signoff run's last line decides: only SIGNOFF PASS is signed off
 signoff: all
-	signoff run signoff/ed.toml
+	signoff run -j $(JOBS) signoff/ed.toml
 
 test: unit checks signoff
 
@@ -127,6 +130,15 @@ block: cells lib
 	@if $(call unchanged,$(BLOCK)/inputs.sha256,$(BLOCK_INPUTS)); then echo "block: inputs unchanged since the last run"; \
 	else flow/run.sh flow/ed_pipe16 $(BLOCK) && benches/pipe16_taps.sh $(BLOCK)/ed_pipe16.rc.spice $(BLOCK)/pipe16_taps.inc && \
 	  $(call record,$(BLOCK)/inputs.sha256,$(BLOCK_INPUTS)); fi
+
+# Take the figures of the benches that the documents quote beyond the datasheets: the phase skew
+# of the routed block and the switch's on and off states
+DOC_FIGURE_INPUTS := benches/pipe16_skew.sh benches/pipe16_skew.sp benches/pcg_tg_switch.sp benches/figures.sh signoff/ed.toml \
+  signoff/ed.limits.toml $(BUILD)/extracted/ed_pcg_tg.spice $(BLOCK)/ed_pipe16.rc.spice $(BLOCK)/pipe16_taps.inc
+doc-figures: block
+	@if $(call unchanged,$(BUILD)/doc-figures.sha256,$(DOC_FIGURE_INPUTS)); then echo "doc-figures: inputs unchanged since the last run"; \
+	else rm -f $(BUILD)/doc-figures.sha256 && FIGURE_BENCHES="pipe16_skew pcg_tg_switch" benches/figures.sh $(BUILD)/doc-figures.txt $(CORNERS) && \
+	  $(call record,$(BUILD)/doc-figures.sha256,$(DOC_FIGURE_INPUTS)); fi
 
 # Write the netlist of ed_pipe16 from its generator
 block-netlist:

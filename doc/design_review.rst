@@ -135,7 +135,8 @@ Second review
 -------------
 
 The decks of S1 and S3 are in ``tests/cases/review`` and run on the extracted ed_ecrl_buf_x1 at
-the typical corner with ``make review``. The figures below are from that run.
+the typical corner with ``make review``. The figures below are from that run on this tree, and
+``tests/doc_figures.sh`` holds them to it.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +150,7 @@ the typical corner with ``make review``. The figures below are from that run.
      - ed_cmos2ecrl's inputs come from static logic. If D changes during hold, the inputs go from
        1 and 0 to 0 and 1, never to 0 and 0, and the stage flips while its model keeps the data.
      - The case holds for the ECRL stage. With A falling and A_N rising at 6 ns, Y went from
-       1.20 V to 0 V before the end of hold, and Y_N rose to 1.20 V.
+       1.20 V to 0.00 V before the end of hold, and Y_N rose to 1.20 V.
      - Fixed in ed_cmos2ecrl. Its Liberty holds D from a setup before the rise of PC to a hold
        after its fall, and its Verilog model has a $setup and a $hold check for each edge of D, a
        $nochange check over the high level of PC, and gives x while D differs from the bit that it
@@ -170,8 +171,8 @@ the typical corner with ``make review``. The figures below are from that run.
    * - S3
      - When PC rises with both inputs low, the stage repeats its old bit, while a model that
        loads A gives 0.
-     - The case holds. After a cycle that held Y at 1.20 V, Y rested at 0.20 V and Y_N at
-       -0.27 V. In the next cycle, with both inputs low, Y rose to 1.20 V again.
+     - The case holds. After a cycle that held Y at 1.20 V, Y rested at 0.18 V and Y_N at
+       -0.28 V. In the next cycle, with both inputs low, Y rose to 1.20 V again.
      - Fixed in ed_ecrl_buf_x1. Its statetable and its Verilog model store x when PC rises with A
        equal to A_N, the last of its sign-off vectors shows that edge, and its datasheet says that
        the data behind a gated domain is invalid until the domain has evaluated again.
@@ -232,6 +233,11 @@ of its checks has a planted case in ``tests/cases/block`` that must fail it.
    * - U5
      - An ECRL stage draws much more through its phase with alternating data than with repeated
        data, and the datasheets give one figure.
-     - Not repaired yet.
-     - Open, planned with the datasheets' energy by data pattern.
+     - The ``ecrl_chain``, ``reg4_skew`` and ``cmos2ecrl_hold`` benches print the phase energy with
+       alternating and with repeated data beside their mixed data, and each datasheet gives all
+       three, one row a pattern and corner. The row ``ecrl_phase_energy`` keeps the mixed figure.
+     - The ctest ``alternating energy: the bench agrees with a second simulation``, which builds
+       its own deck of five extracted ed_ecrl_buf_x1 and integrates the phase power written by
+       ``wrdata``, with copies of the comparison just past its tolerance both ways and off by a
+       factor of 2 that must fail.
 

@@ -91,21 +91,29 @@ minute on one thread. It gives the resistance of the twelve phase nets only.
 Figures
 -------
 
-These figures come from ``make block`` and ``signoff sim signoff/ed.toml pipe16_skew`` at each
-corner, run on this tree on 2026-12-23, the block flow with six threads.
+The figures of the layout come from the OpenROAD log of ``make block``, and those of the phase
+skew from ``signoff sim signoff/ed.toml pipe16_skew`` at each corner, which ``make doc-figures``
+runs after the block. ``tests/doc_figures.sh`` holds each of them to its run. The README's table of
+run times gives how long the block flow takes.
 
-=====================================  ===========================
-Figure                                 Value
-=====================================  ===========================
-die                                    134.40 um by 90.72 um
-core                                   124.80 um by 75.60 um
-instances                              95 cells and 528 fillers
-cell area and utilisation of the core  5,167 um2, 55%
-OpenROAD, from reading to writing      63 s, 55 s of it in detailed_route
-phase_skew at typ_1p20V_25C            26.4 ps, on the rise of b1 after b0
-phase_skew at slow_1p08V_125C          36.0 ps, on the fall of b3 after b2
-line delays, typ_1p20V_25C             173 ps to 200 ps rising, 106 ps to 129 ps falling
-ungated phase capacitance, typical     890 fF to 957 fF
-=====================================  ===========================
+============================================  =====================
+Figure                                        Value
+============================================  =====================
+die                                           134.40 um by 90.72 um
+core area                                     9434.88 um2
+instances                                     95 cells and 528 fillers
+cell area                                     5167 um2
+effective utilisation of the core             0.548
+phase_skew at typ_1p20V_25C                   26.4 ps
+phase_skew at slow_1p08V_125C                 36.0 ps
+phase capacitance of pc0 at typ_1p20V_25C     935 fF
+phase capacitance of pc1 at typ_1p20V_25C     890 fF
+phase capacitance of pc2 at typ_1p20V_25C     917 fF
+phase capacitance of pc3 at typ_1p20V_25C     957 fF
+phase capacitance of pc0 at slow_1p08V_125C   918 fF
+phase capacitance of pc1 at slow_1p08V_125C   874 fF
+phase capacitance of pc2 at slow_1p08V_125C   899 fF
+phase capacitance of pc3 at slow_1p08V_125C   936 fF
+============================================  =====================
 
 The limit of phase_skew is 50 ps. signoff's run prints the same figures and judges them.

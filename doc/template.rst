@@ -11,6 +11,40 @@ see the same devices and the same wiring, each on its own columns.
 test compares this table with that file, so the two cannot drift apart. Rule values are not
 template numbers: the drawer reads them from the kit's DRC rule table and technology LEF.
 
+Power clock
+-----------
+
+Every ECRL cell draws its power from one phase of a four-phase power clock, the trapezoid that
+its PC pin receives. A period T holds four intervals of T/4 each. In evaluate the phase ramps
+from 0 V to vdd and the stage takes its dual-rail input. In hold the phase stays at vdd and the
+stage's outputs hold their bit. In recover the phase ramps back to 0 V and takes the outputs'
+charge back. In wait the phase stays at 0 V and both outputs are low. At the nominal T = 20 ns
+each interval lasts 5 ns, and the ramps are those of the Liberty's nominal slew.
+
+Phase k is phase 0 delayed by k quarters of T. The table gives each interval within a period of
+20 ns.
+
+=====  =============  ==========  =============  ==========
+Phase  Evaluate (ns)  Hold (ns)   Recover (ns)   Wait (ns)
+=====  =============  ==========  =============  ==========
+0      0 to 5         5 to 10     10 to 15       15 to 20
+1      5 to 10        10 to 15    15 to 20       0 to 5
+2      10 to 15       15 to 20    0 to 5         5 to 10
+3      15 to 20       0 to 5      5 to 10        10 to 15
+=====  =============  ==========  =============  ==========
+
+Stage n of a pipeline runs on phase n modulo 4. It evaluates while the stage before it, on the
+phase before, holds its bit, so each bit moves on by one stage every quarter period. ed_pipe16 puts
+its entry on phase 0 and the lines that follow on phases 1, 2, 3 and 0 again. The entry
+ed_cmos2ecrl takes a static bit D on its phase, and D may change only while that phase is low, as
+its datasheet states.
+
+A static cell that captures a stage's output, such as one of the kit's flip-flops with Y on its D,
+takes the bit while the stage holds it. Its CLK may rise inside the hold interval of the stage's
+phase, no earlier than the capture cell's setup after the interval starts and no later than its
+hold before the interval ends. For a stage on phase 2 at T = 20 ns, that is between 15 ns and
+20 ns of each period, and the middle of the interval leaves the most margin on both sides.
+
 Rows and rails
 --------------
 
@@ -102,9 +136,9 @@ most 0.56 um wide, since the kit asks 0.3 um of pSD around a PMOS gate and the P
 
 The inverter of ed_cmos2ecrl has an NMOS of 0.6 um and a PMOS of 0.5 um. Its size barely moves the
 stage. ``make entry-sizing`` simulates the extracted entry at the typical corner with the
-inverter's widths changed, and its run on this netlist gave a rise of Y from 64.9 ps with an NMOS
-of 0.15 um to 66.6 ps with 0.6 um, against 67.1 ps for Y_N at every size, with 2 fF on each output
-and 5 ns ramps. The widest NMOS brings Y closest to Y_N.
+inverter's widths changed, with 2 fF on each output and 5 ns ramps. With the PMOS at 0.5 um, its
+run on the extracted netlist of this tree gave a rise of Y of 64.8 ps with an NMOS of 0.15 um and
+66.7 ps with 0.6 um, against 67.2 ps for Y_N. The widest NMOS brings Y closest to Y_N.
 
 Gating switches
 ---------------
@@ -232,18 +266,25 @@ header of its Liberty files.
 
 The points come from a study of the residual on the extracted ed_ecrl_buf_x1. ``make residuals``
 simulates one stage at both corners with full phase ramps of 0.05 ns to 5 ns, 0.5 fF to 8 fF on
-each output, and a repeated and a toggled bit. Its run on this netlist found the worst residual
-at 0.367 V (30.6% of vdd) at the typical corner and 0.368 V (34.1%) at the slow corner, both with
-8 fF, and the deepest undershoot at -0.441 V. The residual grows with the load, so the last load
-of the tables bounds it. In the four-phase chain of the ``ecrl_chain`` bench, where each stage
-drives a real neighbour, ``signoff sim`` printed a residual of 0.418 V at the typical corner.
+each output, and a repeated and a toggled bit. Its run on the extracted netlist of this tree found
+the worst residual at 0.326 V (27.1% of vdd) at the typical corner and at 0.332 V (30.8% of vdd)
+at the slow corner, both with a ramp of 0.5 ns and a load of 8 fF, and the deepest undershoot at
+-0.542 V at the typical corner. The residual grows with the load, so the last load of the tables
+bounds it. In the four-phase chain of the ``ecrl_chain`` bench, where each stage drives a real
+neighbour, ``signoff sim signoff/ed.toml ecrl_chain`` printed a residual of 0.330 V at the typical
+corner.
 
 Every characterised edge must clear both slew points by a margin of 10% of vdd. A rising output
 starts at 45% of vdd or lower and ends at 95% or higher, and a falling output does the reverse.
-``ed-char`` checks each run of its tables and stops at the first edge that misses; ``make lib``
-printed a least clearance of 15% of vdd at both corners. The same 45% and 95% are the levels that
-signoff's logic check reads as 0 and 1, set as ``levels`` in ``signoff/ed.toml``, and a unit test
-holds that file to this one.
+``ed-char`` checks each run of its tables and stops at the first edge that misses. In its run
+behind the committed Liberty files, ``make lib`` found a least clearance of 15% of vdd for
+ed_ecrl_buf_x1 and ed_ecrl_reg4 at both corners, and for ed_cmos2ecrl 14.7% at the typical corner
+and 11.5% at the slow corner, so every cell holds the margin. The same 45% and 95% are the levels
+that signoff's logic check reads as 0 and 1, set as ``levels`` in ``signoff/ed.toml``, and a unit
+test holds that file to this one.
+
+``tests/doc_figures.sh`` holds every figure of this paragraph and the two before it to the output
+of the run that it names, as ``doc/figures.list`` lists them.
 
 The tables index the phase's slew from 0.03 ns to 1.5 ns, which is a whole ramp of 0.1 ns to 5 ns,
 and the load from 0.5 fF to 8 fF, five points each. The setup and hold tables take the first and

@@ -12,6 +12,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 source benches/kit.sh
+source tests/compare.sh
 
 netlist=${ALTERNATING_NETLIST:-build/extracted/ed_ecrl_buf_x1.spice}
 bench=${ALTERNATING_BENCH:-benches/ecrl_chain.sp}
@@ -150,16 +151,6 @@ if [ -z "$bench_out" ]; then
 fi
 
 # Compare the two
-awk -v bench="$from_bench" -v second="$second_fj" -v tolerance="$tolerance_pct" 'BEGIN {
-    if (second <= 0) {
-        printf "alternating_energy: FAIL, the second simulation drew %g fJ, no energy from its phase\n", second
-        exit 1
-    }
-    deviation = 100 * (bench - second) / second
-    printf "alternating_energy: bench %.4f fJ, second simulation %.4f fJ, off by %+.2f%%\n", bench, second, deviation
-    if (deviation > tolerance || deviation < -tolerance) {
-        printf "alternating_energy: FAIL, more than %g%% apart\n", tolerance
-        exit 1
-    }
-    printf "alternating_energy: PASS, within %g%%\n", tolerance
-}'
+within alternating_energy "$tolerance_pct" "$second_fj" "$from_bench" \
+    "$(printf 'bench %.4f fJ, second simulation %.4f fJ' "$from_bench" "$second_fj")" \
+    "$(printf 'the second simulation drew %g fJ, no energy from its phase' "$second_fj")"

@@ -8,6 +8,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 . benches/kit.sh
+. tests/compare.sh
 
 netlist=${PCG_CAP_NETLIST:-build/extracted/ed_pcg_tg.spice}
 library=${PCG_CAP_LIBRARY:-build/lib/ed_typ_1p20V_25C.lib}
@@ -72,16 +73,6 @@ simulated=$(awk '$1 == "en_capacitance_ff" && $2 == "=" { print $3 }' "$folder/r
 [[ $simulated =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "no en_capacitance_ff in $folder/run.out"
 
 # Compare the two
-awk -v simulated="$simulated" -v stated="$stated" -v tolerance="$tolerance_pct" 'BEGIN {
-    if (simulated <= 0) {
-        printf "pcg_tg_capacitance: FAIL, the ramp drew %g fF, no charge from its source\n", simulated
-        exit 1
-    }
-    deviation = 100 * (stated - simulated) / simulated
-    printf "pcg_tg_capacitance: EN %.4f fF simulated, %.4f fF in the Liberty, off by %+.2f%%\n", simulated, stated, deviation
-    if (deviation > tolerance || deviation < -tolerance) {
-        printf "pcg_tg_capacitance: FAIL, more than %g%% apart\n", tolerance
-        exit 1
-    }
-    printf "pcg_tg_capacitance: PASS, within %g%%\n", tolerance
-}'
+within pcg_tg_capacitance "$tolerance_pct" "$simulated" "$stated" \
+    "$(printf 'EN %.4f fF simulated, %.4f fF in the Liberty' "$simulated" "$stated")" \
+    "$(printf 'the ramp drew %g fF, no charge from its source' "$simulated")"

@@ -30,6 +30,7 @@ void usage(std::ostream& out) {
            "  --datasheet-out DIR  write the datasheets and their drawings here\n"
            "  --figures FILE       bench figures that the datasheets quote\n"
            "  --config FILE        sign-off configuration that names a switch's bench (signoff/ed.toml)\n"
+           "  --pending FILE       list of open items, whose rows the datasheets quote (signoff/pending)\n"
            "  -h, --help           print this usage and exit\n";
 }
 
@@ -52,6 +53,7 @@ int main(int argc, char** argv) {
     std::string datasheet_out;
     std::string figures_path;
     std::string config = "signoff/ed.toml";
+    std::string pending = "signoff/pending";
     std::vector<std::string> sources;
 
     // Read the command line
@@ -75,6 +77,7 @@ int main(int argc, char** argv) {
         else if (arg == "--datasheet-out") datasheet_out = value();
         else if (arg == "--figures") figures_path = value();
         else if (arg == "--config") config = value();
+        else if (arg == "--pending") pending = value();
         else if (arg.size() > 1 && arg[0] == '-') {
             usage(std::cerr);
             return 2;
@@ -121,6 +124,8 @@ int main(int argc, char** argv) {
         std::optional<ed::views::Figures> figures;
         if (!figures_path.empty()) figures = ed::views::read_figures(figures_path, names);
         std::optional<ed::SignoffSetup> signoff;
+        std::optional<ed::views::OpenItems> open_items;
+        if (!datasheet_out.empty()) open_items = ed::views::read_open_items(pending);
 
         for (const ed::CellModel& model : models) {
             const std::string verilog_path = verilog_out + "/" + model.name + ".v";
@@ -141,7 +146,8 @@ int main(int argc, char** argv) {
                         bench = ed::views::switch_bench(*signoff, config, model.name);
                     }
                     datasheet = ed::views::cell_datasheet({model, corners, nominal, template_path,
-                                                           layout_dir + "/lef/" + model.name + ".lef", figures ? &*figures : nullptr, bench});
+                                                           layout_dir + "/lef/" + model.name + ".lef", figures ? &*figures : nullptr, bench,
+                                                           &*open_items});
                     if (!std::filesystem::is_regular_file(svg_path, error)) throw ed::views::ViewError(svg_path + ": cannot open: no such file");
                 }
             } catch (const std::exception&) {

@@ -57,13 +57,18 @@ run_pair() {
         $1 == "rise_y" { a = $3 } $1 == "rise_y_n" { b = $3 } $1 == "fall_y" { c = $3 }
         END { if (a == "" || b == "" || c == "") exit 1; printf "%.1f %.1f %.1f\n", a * 1e12, b * 1e12, c * 1e12 }' "$folder/run.out") ||
         fail "a delay is missing, see $folder/run.out"
-    printf '%-8s %-8s %12s %12s %12s\n' "$wn" "$wp" "$rise_y" "$rise_y_n" "$fall_y"
+    printf '%-8s %-8s %12s %12s %12s\n' "$wn" "$wp" "$rise_y" "$rise_y_n" "$fall_y" | tee -a "$summary.partial"
 }
 
-printf '%-8s %-8s %12s %12s %12s\n' "Wn (um)" "Wp (um)" "Y rise (ps)" "Y_N rise (ps)" "Y fall (ps)"
+# Print the table, and keep it in the run folder once every pair has run
+mkdir -p "$runs"
+summary=$runs/summary.txt
+rm -f "$summary"
+printf '%-8s %-8s %12s %12s %12s\n' "Wn (um)" "Wp (um)" "Y rise (ps)" "Y_N rise (ps)" "Y fall (ps)" | tee "$summary.partial"
 run_pair drawn drawn
 for wn in "${nmos_um[@]}"; do
     for wp in "${pmos_um[@]}"; do
         run_pair "$wn" "$wp"
     done
 done
+mv "$summary.partial" "$summary"

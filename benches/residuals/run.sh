@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
 # ECRL residual study
 # Simulates one ed_ecrl_buf_x1 with both outputs loaded alike over every combination of corner,
-# phase ramp time, load and data history, at most nproc ngspice runs at a time, one thread and one
-# folder each. It prints a row for each combination and the worst residual of each corner, and
-# fails on any ngspice error or failed measure.
+# phase ramp time, load and data history, at most JOBS ngspice runs at a time (all cores when JOBS
+# is not set), one thread and one folder each. It prints a row for each combination and the worst
+# residual of each corner, keeps them in summary.txt of its run folder, and fails on any ngspice
+# error or failed measure.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
@@ -11,11 +12,8 @@ source benches/kit.sh
 
 netlist=${RESIDUAL_NETLIST:-build/extracted/ed_ecrl_buf_x1.spice}
 runs=${RESIDUAL_RUNS:-build/residuals}
-jobs=$(nproc)
-if [ -n "${RESIDUAL_JOBS:-}" ]; then
-    [[ $RESIDUAL_JOBS =~ ^[1-9][0-9]*$ ]] || { echo "residuals: RESIDUAL_JOBS must be a count" >&2; exit 1; }
-    [ "$RESIDUAL_JOBS" -lt "$jobs" ] && jobs=$RESIDUAL_JOBS
-fi
+jobs=${JOBS:-$(nproc)}
+[[ $jobs =~ ^[1-9][0-9]*$ ]] || { echo "residuals: JOBS must be a count" >&2; exit 1; }
 corners=(typ_1p20V_25C slow_1p08V_125C)
 ramps_ns=(0.05 0.1 0.5 1.5 3 5)
 loads_ff=(0.5 1 2 4 8)
@@ -109,6 +107,7 @@ vdds=""
 for corner in "${corners[@]}"; do
     vdds="$vdds $corner=${vdd[$corner]}"
 done
+summary=$runs/summary.txt
 printf '%s\n' "${table[@]}" | awk -v vdds="$vdds" '
     BEGIN {
         split(vdds, pair, " ")
@@ -140,4 +139,6 @@ printf '%s\n' "${table[@]}" | awk -v vdds="$vdds" '
             printf "residuals: %s worst residual %.3f V, %.1f%% of %s V, at %s\n", c, worst[c], 100 * worst[c] / vdd[c], vdd[c], where[c]
             printf "residuals: %s deepest undershoot %.3f V, at %s\n", c, lowest[c], under[c]
         }
-    }'
+    }' > "$summary.partial"
+mv "$summary.partial" "$summary"
+cat "$summary"

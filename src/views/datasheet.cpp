@@ -271,7 +271,32 @@ std::string opening(const DatasheetInput& input, const CellWords& words, const s
     out << heading(model.name, '=') << "\n";
     out << wrapped(note, ".. ", "   ") << "\n";
     out << wrapped(escaped(words.summary)) << "\n";
+    out << wrapped("The phases of the power clock, their four intervals and the stage that each phase feeds are in `the "
+                   "power clock section of the cell template <../template.rst#power-clock>`_.")
+        << "\n";
     out << ".. image:: " << model.name << ".svg\n\n";
+    return out.str();
+}
+
+// The rows of the list of open items that concern the cell, each with its reason
+std::string open_items_section(const DatasheetInput& input, const CellWords& words) {
+    if (!input.open_items) fail(input.model.source, "the datasheet needs the list of open items");
+    const OpenItems& list = *input.open_items;
+    std::ostringstream out;
+    out << heading("Open items", '-') << "\n";
+    if (words.open_items.empty()) {
+        out << wrapped("``" + list.path + "`` holds no row that concerns " + input.model.name + ".");
+        return out.str();
+    }
+    out << wrapped("These rows of ``" + list.path + "``, the project's list of what is not met yet, concern " +
+                   input.model.name + ". Each gives its figures against the specification's limit or says what is not "
+                   "built yet.")
+        << "\n";
+    for (const auto& [key, place] : words.open_items) {
+        const auto row = list.reasons.find(key);
+        if (row == list.reasons.end()) fail(place, "open_items names " + key + ", which " + list.path + " does not hold");
+        out << wrapped(escaped(row->second), "- ``" + key + "``: ", "  ");
+    }
     return out.str();
 }
 
@@ -389,7 +414,8 @@ std::string switch_datasheet(const DatasheetInput& input, const CellWords& words
     }
     header = {"State"};
     for (const CornerLibrary& corner : input.corners) header.push_back(corner.name + " (pW)");
-    out << simple_table(header, merged(states, input.corners, model.name, "leakage state"));
+    out << simple_table(header, merged(states, input.corners, model.name, "leakage state")) << "\n";
+    out << open_items_section(input, words);
     return out.str();
 }
 
@@ -429,6 +455,31 @@ Figures read_figures(const std::string& path, const std::vector<std::string>& co
         figures.values[words[0]][words[1]] = value;
     }
     return figures;
+}
+
+OpenItems read_open_items(const std::string& path) {
+    std::istringstream in(file_text(path));
+    OpenItems list;
+    list.path = path;
+    std::map<std::string, int> first_line;
+
+    int number = 0;
+    for (std::string line; std::getline(in, line);) {
+        ++number;
+        const std::string text = trim(line);
+        if (text.empty() || text[0] == '#') continue;
+
+        // Split the key from its reason
+        const std::string place = path + ":" + std::to_string(number);
+        const std::size_t end = text.find_first_of(" \t");
+        const std::string key = text.substr(0, end);
+        const std::string reason = end == std::string::npos ? std::string() : trim(text.substr(end));
+        if (reason.empty()) fail(place, "the row " + key + " gives no reason");
+        const auto [previous, fresh] = first_line.emplace(key, number);
+        if (!fresh) fail(place, key + " is given again after line " + std::to_string(previous->second));
+        list.reasons[key] = reason;
+    }
+    return list;
 }
 
 CellWords read_cell_words(const CellModel& model) {
@@ -487,6 +538,24 @@ CellWords read_cell_words(const CellModel& model) {
     }
     for (const auto& pin : model.pins)
         if (!words.pins.count(pin.first)) fail(pins_place, "pins has no description of " + pin.first);
+
+    // Read how the figures come about, where the source says
+    if (const toml::node* measurement = table->get("measurement")) {
+        const auto text = measurement->value<std::string>();
+        if (!text || trim(*text).empty()) fail(path + ":" + std::to_string(line_of(*measurement)), "measurement is not text");
+        words.measurement = trim(*text);
+    }
+
+    // Read the keys of the open items that concern the cell
+    const toml::node* open_node = table->get("open_items");
+    const toml::array* open = open_node ? open_node->as_array() : nullptr;
+    if (!open) fail(model_place, "[model] has no open_items, the keys of the rows of the list of open items that concern the cell");
+    for (const toml::node& item : *open) {
+        const std::string place = path + ":" + std::to_string(line_of(item));
+        const auto key = item.value<std::string>();
+        if (!key || trim(*key).empty() || words_of(*key).size() != 1) fail(place, "an entry of open_items is not one key");
+        words.open_items.push_back({trim(*key), place});
+    }
 
     // Read the bench figure of the phase energy on each data pattern, which a switch has none of
     const toml::node* energy_node = table->get("phase_energy");
@@ -733,6 +802,7 @@ std::string cell_datasheet(const DatasheetInput& input) {
         for (auto& row : rows) row[0] = escaped(row[0]);
         out << simple_table(header, rows) << "\n";
     }
+    if (!words.measurement.empty()) out << wrapped(escaped(words.measurement)) << "\n";
 
     // Leakage
     out << heading("Leakage", '-') << "\n";
@@ -783,6 +853,7 @@ std::string cell_datasheet(const DatasheetInput& input) {
                    ", and where two histories give one arc, the tables hold the slower.")
         << "\n";
     for (const std::string& note : notes) out << wrapped(escaped(note), "- ", "  ");
+    out << "\n" << open_items_section(input, words);
     return out.str();
 }
 

@@ -26,6 +26,17 @@ struct Figures {
 // `corners`, and for a figure given twice; and naming the file when it cannot be read.
 Figures read_figures(const std::string& path, const std::vector<std::string>& corners);
 
+// Rows of the list of open items, "KEY reason" a line
+struct OpenItems {
+    std::string path;
+    std::map<std::string, std::string> reasons;  // key, reason
+};
+
+// Reads the list of open items, skipping blank lines and lines that start with #. Throws ViewError
+// naming the file and line for a row with no reason and for a key given twice, and naming the file
+// when it cannot be read.
+OpenItems read_open_items(const std::string& path);
+
 // One corner's library as read
 struct CornerLibrary {
     std::string name;  // typ_1p20V_25C
@@ -49,10 +60,12 @@ struct CellWords {
     std::string sdc_path;                     // constraints that a timer needs beyond the Liberty, if any
     std::string sdc_about;                    // why, and where they go
     std::string sdc_text;                     // the lines of that file
+    std::string measurement;                  // how the measured figures come about, where a reader would ask
+    std::vector<std::pair<std::string, std::string>> open_items;  // key of each open item, and where the source names it
 };
 
-// Reads [model] summary, pins, phase_energy and the optional unknown and sdc, with the file that sdc
-// names. Throws ViewError naming the file and line when either is missing or not text, when a signal
+// Reads [model] summary, pins, phase_energy, open_items and the optional unknown, measurement and
+// sdc, with the file that sdc names. Throws ViewError naming the file and line when either is missing or not text, when a signal
 // pin has no description, when a description names no signal pin, and when the sdc file is missing
 // or empty. phase_energy is a list of { pattern, figure, about }, and a pattern given twice fails. A
 // switch has no phase_energy, and one that gives it fails.
@@ -87,10 +100,12 @@ struct DatasheetInput {
     std::string lef_path;
     const Figures* figures = nullptr;    // none is an error, except for a switch
     SwitchBench bench;                   // a switch's, which it needs
+    const OpenItems* open_items = nullptr;  // none is an error
 };
 
 // The reStructuredText datasheet of a cell. Throws ViewError, or the Liberty reader's error, for a
-// missing source key, pin, table or figure, and for a nominal point outside a table. A switch's
+// missing source key, pin, table or figure, for an open item that the list does not hold, and for
+// a nominal point outside a table. A switch's
 // datasheet gives its pins, area and leakage states, and its bench in place of timing and energy.
 std::string cell_datasheet(const DatasheetInput& input);
 

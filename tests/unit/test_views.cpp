@@ -56,6 +56,12 @@ std::string squeezed(const std::string& text) {
 
 const lib::Group& stage_cell(const lib::Group& library) { return views::find_cell(library, "vw_stage"); }
 
+// The list of open items of the views tests
+const views::OpenItems& case_open_items() {
+    static const views::OpenItems list = views::read_open_items(views_case("pending"));
+    return list;
+}
+
 // A case's datasheet input with its typical and slow library and its LEF
 views::DatasheetInput case_datasheet(const std::string& source, const std::string& typical, const std::string& slow,
                                      const std::string& lef) {
@@ -66,6 +72,7 @@ views::DatasheetInput case_datasheet(const std::string& source, const std::strin
     input.nominal = kNominal;
     input.template_path = views_case("template.toml");
     input.lef_path = views_case(lef);
+    input.open_items = &case_open_items();
     return input;
 }
 
@@ -522,4 +529,52 @@ TEST_CASE("a switch's datasheet without its bench, or with a phase energy, fails
     setup.cells["vw_switch"].bench.clear();
     CHECK_THAT(error_of([&] { views::switch_bench(setup, "cases.toml", "vw_switch"); }),
                ContainsSubstring("the [[cell]] of vw_switch names no bench"));
+}
+
+TEST_CASE("a datasheet links the power clock and ends with the open items of its cell", "[views]") {
+    std::cout << "views: open items of vw_stage and vw_switch\n";
+    const views::Figures figures = views::read_figures(views_case("figures.txt"), kCorners);
+    const std::string sheet = views::cell_datasheet(small_datasheet("vw_stage.toml", &figures));
+
+    // Link the power clock right after the summary
+    CHECK_THAT(sheet, ContainsSubstring("power clock section of the cell template <../template.rst#power-clock>`_."));
+    CHECK(sheet.find("#power-clock") < sheet.find(".. image:: vw_stage.svg"));
+
+    // List the cell's rows in the source's order, each with its reason, and no other row
+    const std::size_t open = sheet.find("\nOpen items\n");
+    REQUIRE(open != std::string::npos);
+    CHECK(open > sheet.find("\nStart states\n"));
+    const std::size_t spread = sheet.find("- ``todo:case:stage_spread``: the spread of the test stage is 310 ps against 100 ps\n");
+    const std::size_t energy = sheet.find("- ``todo:case:stage_energy``: the test stage has no second simulation of its energy\n");
+    CHECK(spread != std::string::npos);
+    CHECK(energy != std::string::npos);
+    CHECK(spread < energy);
+    CHECK(sheet.find("todo:case:other") == std::string::npos);
+    CHECK(sheet.find("switch_off") == std::string::npos);
+
+    // Give the switch its own row
+    const std::string switch_sheet = views::cell_datasheet(switch_datasheet("vw_switch.toml"));
+    CHECK_THAT(switch_sheet, ContainsSubstring("\nOpen items\n"));
+    CHECK_THAT(switch_sheet, ContainsSubstring("- ``ed:spec:switch_off``: the test switch lifts its line to 57% against 10%\n"));
+    CHECK(switch_sheet.find("stage_spread") == std::string::npos);
+}
+
+TEST_CASE("an open item that the list lacks, and a list without a reason or with a key twice, fail", "[views]") {
+    std::cout << "views: open items that fail\n";
+    const views::Figures figures = views::read_figures(views_case("figures.txt"), kCorners);
+    CHECK_THAT(error_of([&] { views::cell_datasheet(small_datasheet("open_item_missing.toml", &figures)); }),
+               ContainsSubstring("open_item_missing.toml:50: open_items names todo:case:stage_gone, which"));
+    CHECK_THAT(views::cell_datasheet(small_datasheet("with_sdc.toml", &figures)),
+               ContainsSubstring("\nOpen items\n----------\n\n``" + views_case("pending") + "`` holds no row that concerns vw_stage.\n"));
+    CHECK_THAT(error_of([] { views::read_open_items(views_case("pending_no_reason")); }),
+               ContainsSubstring("pending_no_reason:3: the row todo:case:stage_energy gives no reason"));
+    CHECK_THAT(error_of([] { views::read_open_items(views_case("pending_twice")); }),
+               ContainsSubstring("pending_twice:4: todo:case:stage_spread is given again after line 2"));
+    const std::string missing = views_case("no_such_pending");
+    CHECK_THAT(error_of([&] { views::read_open_items(missing); }), ContainsSubstring(missing + ": cannot open"));
+
+    // Fail without a list at all
+    views::DatasheetInput input = small_datasheet("vw_stage.toml", &figures);
+    input.open_items = nullptr;
+    CHECK_THAT(error_of([&] { views::cell_datasheet(input); }), ContainsSubstring("needs the list of open items"));
 }

@@ -43,3 +43,4 @@ pins.A = "true rail of the input"
 pins.A_N = "complement rail of the input"
 pins.PC = "the phase"
 pins.Y = "true rail of the output"
+open_items = []

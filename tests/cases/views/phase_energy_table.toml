@@ -44,3 +44,4 @@ pins.A_N = "complement rail of the input"
 pins.PC = "the phase"
 pins.Y = "true rail of the output"
 pins.Y_N = "complement rail of the output"
+open_items = []

@@ -27,3 +27,4 @@ pins.PC_IN = "the ungated phase"
 pins.PC_OUT = "the gated phase"
 pins.EN = "enable, high to pass"
 phase_energy = [{ pattern = "mixed", figure = "ecrl_chain.energy_fj", about = "one slice" }]
+open_items = []

@@ -45,3 +45,4 @@ pins.PC = "the phase"
 pins.Y = "true rail of the output"
 pins.Y_N = "complement rail of the output"
 unknown = 3
+open_items = []

@@ -27,3 +27,4 @@ summary = "vw_switch is a switch slice for the tests. It passes PC_IN to PC_OUT 
 pins.PC_IN = "the ungated phase"
 pins.PC_OUT = "the gated phase"
 pins.EN = "enable, high to pass"
+open_items = ["ed:spec:switch_off"]

@@ -45,3 +45,4 @@ pins.PC = "the phase"
 pins.Y = "true rail of the output"
 pins.Y_N = "complement rail of the output"
 sdc = { file = "tests/cases/views/rule.sdc", about = "The timer needs one more check." }
+open_items = []

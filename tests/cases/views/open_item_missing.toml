@@ -1,0 +1,50 @@
+# vw_stage with an open item that the case list does not hold
+
+[cell]
+name = "vw_stage"
+sites = 4
+template = "template.toml"
+phase = "PC"
+
+[nets]
+pins = [
+  { name = "A", direction = "INPUT" },
+  { name = "A_N", direction = "INPUT" },
+  { name = "PC", direction = "INPUT", use = "CLOCK" },
+  { name = "Y", direction = "OUTPUT" },
+  { name = "Y_N", direction = "OUTPUT" },
+  { name = "VDD", direction = "INOUT", use = "POWER" },
+  { name = "VSS", direction = "INOUT", use = "GROUND" },
+]
+internal = []
+
+[model]
+statetable = { inputs = "PC A A_N", nodes = "IQ", rows = [
+  "R H L : - : H",
+  "R L H : - : L",
+  "R L L : - : X",
+  "R H H : - : X",
+  "~R - - : - : N",
+] }
+functions = { Y = "IQ & PC", Y_N = "!IQ & PC" }
+verilog = '''
+  reg stored;
+
+  // Take the dual rail as PC rises
+  always @(posedge PC)
+    stored <= (A === 1'b1 && A_N === 1'b0) ? 1'b1 : (A === 1'b0 && A_N === 1'b1) ? 1'b0 : 1'bx;
+
+  assign Y = stored & PC;
+  assign Y_N = ~stored & PC;
+'''
+summary = "vw_stage is a small dual-rail stage for the tests. Its outputs are low while PC is low."
+phase_energy = [
+  { pattern = "mixed", figure = "ecrl_chain.energy_fj", about = "one stage of the test chain" },
+  { pattern = "alternating", figure = "ecrl_chain.alternating_energy_fj", about = "one stage of the test chain on the bits 1 0 1 0" },
+]
+pins.A = "true rail of the input"
+pins.A_N = "complement rail of the input"
+pins.PC = "the phase"
+pins.Y = "true rail of the output"
+pins.Y_N = "complement rail of the output"
+open_items = ["todo:case:stage_spread", "todo:case:stage_gone"]

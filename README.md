@@ -13,13 +13,40 @@ On a fresh machine, these two commands do all the set-up.
 | `make` | installs the Debian packages that are missing, builds the tools, draws and routes every cell, netlists the schematics, extracts and characterises the cells, writes their Verilog models and datasheets, and places, routes and extracts the block ed_pipe16 |
 | `make test` | runs the unit tests, rebuilds every cell and view, runs the project's checks of the views, and runs `signoff run signoff/ed.toml` |
 
-The views land in `build/`: `build/gds`, `build/lef` and `build/svg` for each cell, `build/schematics` for the netlists, `build/extracted` for the netlists that sign-off simulates, `build/lib` for one Liberty file a corner, and `build/verilog` and `build/datasheets`. The committed LEF, Liberty, Verilog and datasheet files in `lef/`, `lib/`, `verilog/` and `doc/cells/` are generated. After a change to a cell, to the template or to the characterisation, run `make views` and commit what it copies. Sign-off checks that the committed views equal the ones just built.
+The views land in `build/`: `build/gds`, `build/lef` and `build/svg` for each cell, `build/schematics` for the SPICE views, `build/extracted` for the netlists that sign-off simulates, `build/lib` for one Liberty file a corner, and `build/verilog` and `build/datasheets`. The committed SPICE, LEF, Liberty, Verilog and datasheet files in `spice/`, `lef/`, `lib/`, `verilog/` and `doc/cells/` are generated. After a change to a cell, to a schematic, to the template, to the characterisation or to `signoff/pending`, run `make views` and commit what it copies. Sign-off checks that the committed views equal the ones just built.
 
 Characterisation skips its work when its inputs are unchanged since the last run, and so do the benches that give the datasheets their phase energy. `make lib` prints the time of each corner.
 
-## Running a tool alone
+### Parallel runs
 
-Each of `ed-layout`, `ed-char` and `ed-views` prints its options and their defaults with `--help`. When a cell source is at fault, the tool stops and names the file and line, as in `tests/cases/errors/statetable_typo.toml:24: statetable row "R H Q : - : X": unknown input entry "Q"`. `ed-char` reads every source on its command line and checks the statetables, functions and leakage states, and each cell's sign-off vectors and netlist, before its first ngspice run, so that a typo costs no simulation. `ed-views` reads the sources before the libraries, and when `--typical` names a corner with no library in `--lib-dir`, it lists the corners that it found there.
+`make` starts as many ngspice runs at a time as the machine has cores, each on one thread, and gives OpenROAD as many threads. To use fewer, set `JOBS`, as in `make JOBS=2` or `make test JOBS=2`. `make test` passes the same count to the signoff run through its own option, `signoff run -j 2 signoff/ed.toml`, which you can also give when you run signoff by hand.
+
+### Running a tool alone
+
+Each of `ed-layout`, `ed-char` and `ed-views`, in `build/cmake`, and `schematics/netlist.sh` print their options with `--help`. When a cell source is at fault, the tool stops and names the file and line, as in `tests/cases/errors/statetable_typo.toml:24: statetable row "R H Q : - : X": unknown input entry "Q"`. `ed-char` reads every source on its command line and checks the statetables, functions and leakage states, and each cell's sign-off vectors and netlist, before its first ngspice run, so that a typo costs no simulation. `ed-views` reads the sources before the libraries, and when `--typical` names a corner with no library in `--lib-dir`, it lists the corners that it found there. The netlister prints xschem's own words when xschem fails or leaves out a symbol, with the schematic's file and the line of the instance where it can, and it stops when xschem waits for input instead of quitting.
+
+## Simulate a cell
+
+Each cell has a SPICE view in `spice/`, the netlist of its xschem schematic in the kit's device names, written by `schematics/netlist.sh`. It is the schematic, with the devices at their drawn sizes and no wiring, so its delays come out a little shorter than those of the Liberty files, which `ed-char` takes from the extracted layout. For a simulation with the wiring, include the extracted netlist in `build/extracted` instead, which `make` writes. Either way you instantiate the cell with the ports in the order of its `.subckt` line.
+
+ngspice needs the kit's compiled device models. Copy the kit's `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit` into the folder that you run ngspice from, and set `PDK_ROOT` and `PDK=ihp-sg13g2` in your shell. That file loads the OSDI models `psp103.osdi`, `psp103_nqs.osdi`, `r3_cmc.osdi` and `mosvar.osdi` from the kit, and puts the kit's model folder on ngspice's search path. Your deck then picks a corner with these three lines.
+
+| Corner | Models | Temperature | Supply |
+|---|---|---|---|
+| typ_1p20V_25C | `.lib cornerMOSlv.lib mos_tt` | `.temp 25` | `.param vdd=1.2` |
+| slow_1p08V_125C | `.lib cornerMOSlv.lib mos_ss` | `.temp 125` | `.param vdd=1.08` |
+
+Feed PC from one phase of the four-phase power clock, as `doc/template.rst` describes in [its section on the power clock](doc/template.rst#power-clock), and change the inputs of an ECRL stage only while its phase is low.
+
+`examples/two_stages.sp` is a complete deck. An ideal dual-rail source on phase 0 feeds two ed_ecrl_buf_x1 stages on phases 1 and 2 at T = 20 ns, and the deck prints each of eight bits at the end of each stage's hold and counts those that are wrong. Run it from a folder of your own.
+
+```
+mkdir -p build/try
+cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/try/
+cd build/try && PDK=ihp-sg13g2 ngspice -b ../../examples/two_stages.sp
+```
+
+It ends with `two_stages: 0 of 16 bits wrong`. For the slow corner, put the slow row's three lines in place of the typical ones. `tests/example_deck.sh` runs the deck at both corners with the lines of this table, in `make unit`.
 
 ## Sign-off
 
@@ -31,12 +58,12 @@ The specification part of the configuration, `signoff/ed.limits.toml`, is a lock
 
 | Cell | Function | Ports | Size | Views |
 |---|---|---|---|---|
-| ed_ecrl_buf_x1 | one dual-rail ECRL pipeline stage | A, A_N, PC, Y, Y_N, VDD, VSS | 2.40 um by 7.56 um, 5 sites | GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_ecrl_buf_x1.rst) |
-| ed_ecrl_reg4 | four stages on one shared phase, copies of ed_ecrl_buf_x1 | A0..A3, A0_N..A3_N, PC, Y0..Y3, Y0_N..Y3_N, VDD, VSS | 9.60 um by 7.56 um, 20 sites | GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_ecrl_reg4.rst) |
-| ed_cmos2ecrl | entry from a static CMOS bit D to a dual-rail stage, with its inverter inside | D, PC, Y, Y_N, VDD, VSS | 4.32 um by 7.56 um, 9 sites | GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_cmos2ecrl.rst) |
-| ed_pcg_tg | one slice of a transmission-gate gating switch, Wp = 2 Wn, with its enable inverter inside | PC_IN, PC_OUT, EN, VDD, VSS | 7.20 um by 7.56 um, 15 sites | GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_pcg_tg.rst) |
+| ed_ecrl_buf_x1 | one dual-rail ECRL pipeline stage | A, A_N, PC, Y, Y_N, VDD, VSS | 2.40 um by 7.56 um, 5 sites | SPICE, GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_ecrl_buf_x1.rst) |
+| ed_ecrl_reg4 | four stages on one shared phase, copies of ed_ecrl_buf_x1 | A0..A3, A0_N..A3_N, PC, Y0..Y3, Y0_N..Y3_N, VDD, VSS | 9.60 um by 7.56 um, 20 sites | SPICE, GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_ecrl_reg4.rst) |
+| ed_cmos2ecrl | entry from a static CMOS bit D to a dual-rail stage, with its inverter inside | D, PC, Y, Y_N, VDD, VSS | 4.32 um by 7.56 um, 9 sites | SPICE, GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_cmos2ecrl.rst) |
+| ed_pcg_tg | one slice of a transmission-gate gating switch, Wp = 2 Wn, with its enable inverter inside | PC_IN, PC_OUT, EN, VDD, VSS | 7.20 um by 7.56 um, 15 sites | SPICE, GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_pcg_tg.rst) |
 
-Each ECRL cell has one phase pin, joined inside the cell, and the two rails of each output pair are wired as images of each other. `doc/template.rst` explains both.
+Each ECRL cell has one phase pin, joined inside the cell, and the two rails of each output pair are wired as images of each other. `doc/template.rst` explains both, and [its section on the power clock](doc/template.rst#power-clock) gives the four phases, their intervals at T = 20 ns, which phase feeds which stage, and where the CLK of a static cell that captures an output may rise. Each datasheet ends with the rows of `signoff/pending` that concern its cell.
 
 The Liberty files use their own delay and slew thresholds, 70% for delays and 55% to 85% for slews, because an ECRL output never falls below its residual. `doc/template.rst` states them with the study behind them.
 
@@ -93,7 +120,7 @@ The machine image provides the kit under `$PDK_ROOT` (default `/opt/pdk`), the O
 | make test, with the signoff run | 302 s | 617 s | 30 min |
 | whole run | 730 s | 1571 s | 52 min |
 
-Characterisation runs 90 s past its budget on two cores, and `signoff/pending` keeps it open.
+Characterisation runs 90 s past its budget on two cores, and `signoff/pending` keeps it open. The times vary from run to run, so no test holds them, unlike the other figures of the documents.
 
 ## Folders
 
@@ -101,22 +128,24 @@ Characterisation runs 90 s past its budget on two cores, and `signoff/pending` k
 |---|---|
 | `cells/` | symbolic cell sources and the template, `template.toml` |
 | `schematics/` | xschem schematics and symbols, and `netlist.sh` |
+| `spice/` | committed SPICE views, the schematics' netlists, generated |
+| `examples/` | the deck `two_stages.sp` of "Simulate a cell" |
 | `src/` | the C++ library: kit reader, symbolic reader, drawer, router, GDS, LEF and SVG writers, ngspice runner, characteriser, Liberty reader and writer, Verilog and datasheet writers |
 | `tools/` | the programs `ed-layout`, `ed-char` and `ed-views` |
 | `flow/` | the OpenROAD block flow, its power grid and checks, its Magic extraction, the constraints of ed_cmos2ecrl, the block `ed_pipe16` with the generator of its netlist, and the test block `ed_mix` |
 | `benches/` | ngspice benches: the `ecrl_chain`, `reg4_skew`, `pcg_tg` and `pipe16_skew` benches of the specification, the `pcg_tg_switch` bench of the switch, the `cmos2ecrl_hold` bench of the entry's hold rule, the residual study, the entry's inverter sizing, the script that takes the benches' figures for the datasheets, and `kit.sh`, which the ngspice scripts share |
 | `signoff/` | `ed.toml`, the locked `ed.limits.toml` and `pending` |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, generated |
-| `doc/` | the template, the design review, and the cell datasheets in `doc/cells/`, generated |
+| `doc/` | the template, the block ed_pipe16, the design review, the list of the documents' figures `figures.list`, and the cell datasheets in `doc/cells/`, generated |
 | `tests/` | unit tests, checks of the built views in `built/`, the chain from the entry in `chain/`, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted by sign-off |
 
 ## Other targets
 
 | Target | What it does |
 |---|---|
-| `make views` | copies the views just built into `lef/`, `lib/`, `verilog/` and `doc/cells/` |
+| `make views` | copies the views just built into `spice/`, `lef/`, `lib/`, `verilog/` and `doc/cells/` |
 | `make lib` | extracts the cells and characterises them at every corner |
-| `make checks` | runs the project's checks of the built views: simulations written apart from ed-char of one delay, one setup and one hold of ed_ecrl_buf_x1, swept setup and hold of D of ed_cmos2ecrl, and the entry's sizing run as drawn, against the typical Liberty, the `reg4_skew` bench against a second simulation of bit 0, the alternating-data energy of the `ecrl_chain` bench against a second simulation, the matching of each output pair's extracted capacitances and of each stage's delays with ed_ecrl_buf_x1's, the chain from ed_cmos2ecrl through three ed_ecrl_buf_x1 in Verilog and ngspice, the capacitance of EN of ed_pcg_tg against a second simulation, the delay of line a1 of ed_pipe16 against a second simulation of it alone, the block flow on `flow/ed_mix` with its planted faults, rule S1 of ed_cmos2ecrl in OpenSTA at both corners and in its Verilog model, and the Verilog models in slang and Icarus |
+| `make checks` | runs the project's checks of the built views: simulations written apart from ed-char of one delay, one setup and one hold of ed_ecrl_buf_x1, swept setup and hold of D of ed_cmos2ecrl, and the entry's sizing run as drawn, against the typical Liberty, the `reg4_skew` bench against a second simulation of bit 0, the alternating-data energy of the `ecrl_chain` bench against a second simulation, the matching of each output pair's extracted capacitances and of each stage's delays with ed_ecrl_buf_x1's, the chain from ed_cmos2ecrl through three ed_ecrl_buf_x1 in Verilog and ngspice, the capacitance of EN of ed_pcg_tg against a second simulation, the delay of line a1 of ed_pipe16 against a second simulation of it alone, the block flow on `flow/ed_mix` with its planted faults, rule S1 of ed_cmos2ecrl in OpenSTA at both corners and in its Verilog model, the Verilog models in slang and Icarus, and every figure of `doc/figures.list` against the run that made it, after `make residuals`, `make entry-sizing`, `make review` and `make doc-figures` |
 | `make residuals` | prints the residual study behind the library's thresholds |
 | `make entry-sizing` | prints the delays of ed_cmos2ecrl for several widths of its input inverter |
 | `make bench` | prints how long `ed-layout` takes for each cell, and how long `ed-char` takes for each cell at both corners |
@@ -124,6 +153,7 @@ Characterisation runs 90 s past its budget on two cores, and `signoff/pending` k
 | `make router-tests` | builds and runs the router's unit tests alone, as the planted router fault does |
 | `make review` | extracts ed_ecrl_buf_x1 with `signoff extract` and runs the decks of the second review's cases on it |
 | `make block` | places and routes `ed_pipe16` with OpenROAD, runs its checks, streams its GDS, extracts it with Magic and writes the probes of the `pipe16_skew` bench, in `build/blocks/ed_pipe16`, when its inputs have changed since the last run |
+| `make doc-figures` | runs the `pipe16_skew` and `pcg_tg_switch` benches at both corners with `signoff sim` and writes their figures, which the documents quote, into `build/doc-figures.txt` |
 | `make block-netlist` | writes `flow/ed_pipe16/ed_pipe16.v` again from its generator |
-| `make unit` | runs the unit tests alone |
+| `make unit` | runs the unit tests alone, with the example deck at both corners and the netlister's and tools' error cases |
 | `make clean` | removes `build/` |
