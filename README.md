@@ -19,7 +19,7 @@ Characterisation skips its work when its inputs are unchanged since the last run
 
 ### Parallel runs
 
-`make` starts as many ngspice runs at a time as the machine has cores, each on one thread, and gives OpenROAD as many threads. To use fewer, set `JOBS`, as in `make JOBS=2` or `make test JOBS=2`. `make test` passes the same count to the signoff run through its own option, `signoff run -j 2 signoff/ed.toml`, which you can also give when you run signoff by hand.
+`make` starts as many ngspice runs at a time as the machine has cores, each on one thread, and gives OpenROAD as many threads. To use fewer, set `JOBS`, as in `make JOBS=2` or `make test JOBS=2`. `make test` passes the same count to the signoff run through its own option, `signoff run -j 2 signoff/ed.toml`, which you can also give when you run signoff yourself.
 
 ### Running a tool alone
 
