@@ -83,8 +83,8 @@ First review
      - blocks every landing
      - Small grids, one deck for several states, and step times printed by ``.ci/run``.
      - ``.ci/run`` prints its step times, and the README gives one run on eight cores and one
-       limited to two. Characterisation runs past its two-core budget, and the study's sweep is
-       open.
+       limited to two. In the last run on two cores, characterisation kept within its budget by
+       30 s. The study's sweep is open.
    * - R9
      - Contacted gates at 0.51 um drift off the 0.48 um column grid.
      - costly rework

@@ -21,13 +21,9 @@ Characterisation skips its work when its inputs are unchanged since the last run
 
 `make` starts as many ngspice runs at a time as the machine has cores, each on one thread, and gives OpenROAD as many threads. To use fewer, set `JOBS`, as in `make JOBS=2` or `make test JOBS=2`. `make test` passes the same count to the signoff run through its own option, `signoff run -j 2 signoff/ed.toml`, which you can also give when you run signoff yourself.
 
-### Running a tool alone
-
-Each of `ed-layout`, `ed-char` and `ed-views`, in `build/cmake`, and `schematics/netlist.sh` print their options with `--help`. When a cell source is at fault, the tool stops and names the file and line, as in `tests/cases/errors/statetable_typo.toml:24: statetable row "R H Q : - : X": unknown input entry "Q"`. `ed-char` reads every source on its command line and checks the statetables, functions and leakage states, and each cell's sign-off vectors and netlist, before its first ngspice run, so that a typo costs no simulation. `ed-views` reads the sources before the libraries, and when `--typical` names a corner with no library in `--lib-dir`, it lists the corners that it found there. The netlister prints xschem's own words when xschem fails or leaves out a symbol, with the schematic's file and the line of the instance where it can, and it stops when xschem waits for input instead of quitting.
-
 ## Simulate a cell
 
-Each cell has a SPICE view in `spice/`, the netlist of its xschem schematic in the kit's device names, written by `schematics/netlist.sh`. It is the schematic, with the devices at their drawn sizes and no wiring, so its delays come out a little shorter than those of the Liberty files, which `ed-char` takes from the extracted layout. For a simulation with the wiring, include the extracted netlist in `build/extracted` instead, which `make` writes. Either way you instantiate the cell with the ports in the order of its `.subckt` line.
+Each cell has a SPICE view in `spice/`, the netlist of its xschem schematic in the kit's device names, written by `schematics/netlist.sh`. It is the schematic, with the devices at their drawn sizes and no wiring, so it leaves out the wiring's resistance and capacitance that the Liberty files include, since `ed-char` characterises the extracted layout. For a simulation with the wiring, include the extracted netlist in `build/extracted` instead, which `make` writes. Either way you instantiate the cell with the ports in the order of its `.subckt` line.
 
 ngspice needs the kit's compiled device models. Copy the kit's `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit` into the folder that you run ngspice from, and set `PDK_ROOT` and `PDK=ihp-sg13g2` in your shell. That file loads the OSDI models `psp103.osdi`, `psp103_nqs.osdi`, `r3_cmc.osdi` and `mosvar.osdi` from the kit, and puts the kit's model folder on ngspice's search path. Your deck then picks a corner with these three lines.
 
@@ -110,17 +106,17 @@ The machine image provides the kit under `$PDK_ROOT` (default `/opt/pdk`), the O
 
 | Step | 8 cores | 2 cores | Budget on 2 cores |
 |---|---|---|---|
-| packages and build | 33 s | 83 s | 5 min |
-| unit tests | 7 s | 8 s | 1 min |
-| layout, schematics, extraction | 2 s | 2 s | 2 min |
-| characterisation | 154 s | 570 s | 8 min |
-| views | 60 s | 62 s | |
-| place and route of ed_pipe16 | 77 s | 79 s | 6 min |
-| checks of the views, layout benchmark, review decks | 95 s | 150 s | |
-| make test, with the signoff run | 302 s | 617 s | 30 min |
-| whole run | 730 s | 1571 s | 52 min |
+| packages and build | 23 s | 69 s | 5 min |
+| unit tests | 5 s | 12 s | 1 min |
+| layout, schematics, extraction | 2 s | 1 s | 2 min |
+| characterisation | 116 s | 450 s | 8 min |
+| views | 104 s | 107 s | |
+| place and route of ed_pipe16 | 49 s | 67 s | 6 min |
+| checks of the views, layout benchmark, review decks | 249 s | 324 s | |
+| make test, with the signoff run | 276 s | 559 s | 30 min |
+| whole run | 824 s | 1589 s | 52 min |
 
-Characterisation runs 90 s past its budget on two cores, and `signoff/pending` keeps it open. The times vary from run to run, so no test holds them, unlike the other figures of the documents.
+On two cores, characterisation took 227 s at typ_1p20V_25C and 221 s at slow_1p08V_125C, 30 s inside its budget, where the run before this issue's changes took 570 s. The times vary from run to run, so no test holds them, unlike the other figures of the documents.
 
 ## Folders
 
@@ -157,3 +153,7 @@ Characterisation runs 90 s past its budget on two cores, and `signoff/pending` k
 | `make block-netlist` | writes `flow/ed_pipe16/ed_pipe16.v` again from its generator |
 | `make unit` | runs the unit tests alone, with the example deck at both corners and the netlister's and tools' error cases |
 | `make clean` | removes `build/` |
+
+## Running a tool alone
+
+Each of `ed-layout`, `ed-char` and `ed-views`, in `build/cmake`, and `schematics/netlist.sh` print their options with `--help`. When a cell source is at fault, the tool stops and names the file and line, as in `tests/cases/errors/statetable_typo.toml:24: statetable row "R H Q : - : X": unknown input entry "Q"`. `ed-char` reads every source on its command line and checks the statetables, functions and leakage states, and each cell's sign-off vectors and netlist, before its first ngspice run, so that a typo costs no simulation. `ed-views` reads the sources before the libraries, and when `--typical` names a corner with no library in `--lib-dir`, it lists the corners that it found there. The netlister prints xschem's own words when xschem fails or leaves out a symbol, with the schematic's file and the line of the instance where it can, and it stops when xschem waits for input instead of quitting.
