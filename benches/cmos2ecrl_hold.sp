@@ -5,8 +5,9 @@
 * entry's outputs are read at the end of hold and at the start of evaluate. In cycle 7 D falls and
 * in cycle 8 it rises in the middle of hold, and the output that was high is read at the end of
 * hold. Cycle 0 runs in.
-* Two more such chains, each on phase sources of its own, take D alternating, 0 1 0 1 and so on, and
-* D repeated, held at 1 throughout, and change D only as the rule asks. The bench prints
+* Two more such chains take D alternating, 0 1 0 1 and so on, and D repeated, held at 1 throughout,
+* and change D only as the rule asks. The entry of each has a phase source of its own, and the
+* stages behind it share the sources of the first chain. The bench prints
 * alternating_energy_fj and repeated_energy_fj, the energy that the entry of each draws through its
 * phase per cycle over cycles 1 to 6.
 .param vdd=1.2
@@ -27,24 +28,20 @@ x1 d pc0 y1 y1_n vdd 0 ed_cmos2ecrl
 x2 y1 y1_n pc1 y2 y2_n vdd 0 ed_ecrl_buf_x1
 x3 y2 y2_n pc2 y3 y3_n vdd 0 ed_ecrl_buf_x1
 
-* Phases of the chains on D alternating and on D repeated
+* Phase 0 of the entries on D alternating and on D repeated
 vpc_alternating0 pc_alternating0 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0) td=0 r=0
-vpc_alternating1 pc_alternating1 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0) td=5n r=0
-vpc_alternating2 pc_alternating2 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0) td=10n r=0
 vpc_repeated0 pc_repeated0 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0) td=0 r=0
-vpc_repeated1 pc_repeated1 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0) td=5n r=0
-vpc_repeated2 pc_repeated2 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0) td=10n r=0
 
 * D alternating by cycle from a 0 in cycle 0, each edge at 87.5% of a cycle, and D repeated at 1
 vd_alternating d_alternating 0 pulse(0 {vdd} 17.45n 100p 100p 19.9n 40n)
 vd_repeated d_repeated 0 {vdd}
 
 xalternating1 d_alternating pc_alternating0 alternating_y1 alternating_y1_n vdd 0 ed_cmos2ecrl
-xalternating2 alternating_y1 alternating_y1_n pc_alternating1 alternating_y2 alternating_y2_n vdd 0 ed_ecrl_buf_x1
-xalternating3 alternating_y2 alternating_y2_n pc_alternating2 alternating_y3 alternating_y3_n vdd 0 ed_ecrl_buf_x1
+xalternating2 alternating_y1 alternating_y1_n pc1 alternating_y2 alternating_y2_n vdd 0 ed_ecrl_buf_x1
+xalternating3 alternating_y2 alternating_y2_n pc2 alternating_y3 alternating_y3_n vdd 0 ed_ecrl_buf_x1
 xrepeated1 d_repeated pc_repeated0 repeated_y1 repeated_y1_n vdd 0 ed_cmos2ecrl
-xrepeated2 repeated_y1 repeated_y1_n pc_repeated1 repeated_y2 repeated_y2_n vdd 0 ed_ecrl_buf_x1
-xrepeated3 repeated_y2 repeated_y2_n pc_repeated2 repeated_y3 repeated_y3_n vdd 0 ed_ecrl_buf_x1
+xrepeated2 repeated_y1 repeated_y1_n pc1 repeated_y2 repeated_y2_n vdd 0 ed_ecrl_buf_x1
+xrepeated3 repeated_y2 repeated_y2_n pc2 repeated_y3 repeated_y3_n vdd 0 ed_ecrl_buf_x1
 
 .tran 10p 180n
 

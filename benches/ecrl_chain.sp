@@ -1,8 +1,8 @@
 * ECRL four-phase chain
 * Three chains of five ed_ecrl_buf_x1 stages on phases 1, 2, 3, 0 and 1 at T = 20 ns, each interval
 * 5 ns long, one for each data pattern. In each chain an ideal dual-rail source on phase 0 feeds
-* stage 1, and stage 5 loads stage 4 as a neighbour would. Every stage has its own phase source, so
-* that the energy of stage 2 is measured alone.
+* stage 1, and stage 5 loads stage 4 as a neighbour would. Stage 2 of each chain has a phase source
+* of its own, so that its energy is measured alone, and the chains share the sources of the others.
 * The mixed chain takes the bits 1 1 0 0 1 0 1 1 0 0, the alternating chain 1 0 1 0 1 0 1 0 1 0 1,
 * and the repeated chain a 1 in every cycle. Bits 0 and 1 fill each chain. Bits 2 to 9 are judged at
 * stages 1 to 4 of the mixed chain, and their energy is measured at stage 2 of every chain.
@@ -32,12 +32,8 @@ x3 y2 y2_n pc3 y3 y3_n vdd 0 ed_ecrl_buf_x1
 x4 y3 y3_n pc4 y4 y4_n vdd 0 ed_ecrl_buf_x1
 x5 y4 y4_n pc5 y5 y5_n vdd 0 ed_ecrl_buf_x1
 
-* Phases of the alternating chain
-vpc_alternating1 pc_alternating1 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0) td=5n r=0
+* Phase of stage 2 of the alternating chain
 vpc_alternating2 pc_alternating2 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0) td=10n r=0
-vpc_alternating3 pc_alternating3 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0) td=15n r=0
-vpc_alternating4 pc_alternating4 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0) td=0 r=0
-vpc_alternating5 pc_alternating5 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0) td=5n r=0
 
 * Bits 1 0 1 0 1 0 1 0 1 0 1 in four-phase form on phase 0. Bit 10 comes while stage 2 recovers
 * bit 9 and moves its energy, so this pattern and the next run on to it.
@@ -48,18 +44,14 @@ valternating_n alternating0_n 0 pwl(0 0 20n 0 25n {vdd} 30n {vdd} 35n 0 60n 0 65
 + 100n 0 105n {vdd} 110n {vdd} 115n 0 140n 0 145n {vdd} 150n {vdd} 155n 0
 + 180n 0 185n {vdd} 190n {vdd} 195n 0)
 
-xalternating1 alternating0 alternating0_n pc_alternating1 alternating1 alternating1_n vdd 0 ed_ecrl_buf_x1
+xalternating1 alternating0 alternating0_n pc1 alternating1 alternating1_n vdd 0 ed_ecrl_buf_x1
 xalternating2 alternating1 alternating1_n pc_alternating2 alternating2 alternating2_n vdd 0 ed_ecrl_buf_x1
-xalternating3 alternating2 alternating2_n pc_alternating3 alternating3 alternating3_n vdd 0 ed_ecrl_buf_x1
-xalternating4 alternating3 alternating3_n pc_alternating4 alternating4 alternating4_n vdd 0 ed_ecrl_buf_x1
-xalternating5 alternating4 alternating4_n pc_alternating5 alternating5 alternating5_n vdd 0 ed_ecrl_buf_x1
+xalternating3 alternating2 alternating2_n pc3 alternating3 alternating3_n vdd 0 ed_ecrl_buf_x1
+xalternating4 alternating3 alternating3_n pc4 alternating4 alternating4_n vdd 0 ed_ecrl_buf_x1
+xalternating5 alternating4 alternating4_n pc5 alternating5 alternating5_n vdd 0 ed_ecrl_buf_x1
 
-* Phases of the repeated chain
-vpc_repeated1 pc_repeated1 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0) td=5n r=0
+* Phase of stage 2 of the repeated chain
 vpc_repeated2 pc_repeated2 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0) td=10n r=0
-vpc_repeated3 pc_repeated3 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0) td=15n r=0
-vpc_repeated4 pc_repeated4 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0) td=0 r=0
-vpc_repeated5 pc_repeated5 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0) td=5n r=0
 
 * Eleven bits of 1 in four-phase form on phase 0, and the complement rail held low
 vrepeated repeated0 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0 25n {vdd} 30n {vdd} 35n 0
@@ -70,11 +62,11 @@ vrepeated repeated0 0 pwl(0 0 5n {vdd} 10n {vdd} 15n 0 20n 0 25n {vdd} 30n {vdd}
 + 200n 0 205n {vdd} 210n {vdd} 215n 0)
 vrepeated_n repeated0_n 0 0
 
-xrepeated1 repeated0 repeated0_n pc_repeated1 repeated1 repeated1_n vdd 0 ed_ecrl_buf_x1
+xrepeated1 repeated0 repeated0_n pc1 repeated1 repeated1_n vdd 0 ed_ecrl_buf_x1
 xrepeated2 repeated1 repeated1_n pc_repeated2 repeated2 repeated2_n vdd 0 ed_ecrl_buf_x1
-xrepeated3 repeated2 repeated2_n pc_repeated3 repeated3 repeated3_n vdd 0 ed_ecrl_buf_x1
-xrepeated4 repeated3 repeated3_n pc_repeated4 repeated4 repeated4_n vdd 0 ed_ecrl_buf_x1
-xrepeated5 repeated4 repeated4_n pc_repeated5 repeated5 repeated5_n vdd 0 ed_ecrl_buf_x1
+xrepeated3 repeated2 repeated2_n pc3 repeated3 repeated3_n vdd 0 ed_ecrl_buf_x1
+xrepeated4 repeated3 repeated3_n pc4 repeated4 repeated4_n vdd 0 ed_ecrl_buf_x1
+xrepeated5 repeated4 repeated4_n pc5 repeated5 repeated5_n vdd 0 ed_ecrl_buf_x1
 
 .tran 10p 220n
 

@@ -11,8 +11,9 @@
 * Cycles 0 and 1 run in and are not judged. The bench prints the first delay of each output with
 * the same data on every bit, layout_skew_ps and history_spread_ps from reg4_skew_spread.inc, and
 * energy_fj, the energy that the register under test draws through its phase per cycle.
-* Two more sets of three registers, each set on phase sources of its own, take alternating data,
-* 1 0 1 0 and so on, and repeated data, a 1 in every cycle, on all four bits. The bench prints
+* Two more sets of three registers take alternating data, 1 0 1 0 and so on, and repeated data, a
+* 1 in every cycle, on all four bits. The register of each set on phase 1 has a phase source of its
+* own, and the others share the sources of the registers under test. The bench prints
 * alternating_energy_fj and repeated_energy_fj, the energy that the register of each set on phase 1
 * draws per cycle over the same judged cycles.
 .param vdd=1.2
@@ -71,13 +72,9 @@ xdut even odd even odd even_n odd_n even_n odd_n pc1 y0 y1 y2 y3 y0_n y1_n y2_n 
 xnext y0 y1 y2 y3 y0_n y1_n y2_n y3_n pc2 z0 z1 z2 z3 z0_n z1_n z2_n z3_n supply 0 ed_ecrl_reg4
 xlast z0 z1 z2 z3 z0_n z1_n z2_n z3_n pc3 w0 w1 w2 w3 w0_n w1_n w2_n w3_n supply 0 ed_ecrl_reg4
 
-* Phases of the registers on alternating and on repeated data
+* Phase 1 of the registers on alternating and on repeated data
 vpc_alternating1 pc_alternating1 0 pwl(0 0 {ramp} {vdd} {2*ramp} {vdd} {3*ramp} 0 {period} 0) td={ramp} r=0
-vpc_alternating2 pc_alternating2 0 pwl(0 0 {ramp} {vdd} {2*ramp} {vdd} {3*ramp} 0 {period} 0) td={2*ramp} r=0
-vpc_alternating3 pc_alternating3 0 pwl(0 0 {ramp} {vdd} {2*ramp} {vdd} {3*ramp} 0 {period} 0) td={3*ramp} r=0
 vpc_repeated1 pc_repeated1 0 pwl(0 0 {ramp} {vdd} {2*ramp} {vdd} {3*ramp} 0 {period} 0) td={ramp} r=0
-vpc_repeated2 pc_repeated2 0 pwl(0 0 {ramp} {vdd} {2*ramp} {vdd} {3*ramp} 0 {period} 0) td={2*ramp} r=0
-vpc_repeated3 pc_repeated3 0 pwl(0 0 {ramp} {vdd} {2*ramp} {vdd} {3*ramp} 0 {period} 0) td={3*ramp} r=0
 
 * Bits 1 0 1 0 and so on, and a 1 in every cycle, in four-phase form on phase 0
 valternating alternating 0 pulse(0 {vdd} 0 {ramp} {ramp} {ramp} {2*period})
@@ -89,11 +86,11 @@ xalternating alternating alternating alternating alternating alternating_n alter
 + pc_alternating1 alternating_y0 alternating_y1 alternating_y2 alternating_y3
 + alternating_y0_n alternating_y1_n alternating_y2_n alternating_y3_n supply 0 ed_ecrl_reg4
 xalternating_next alternating_y0 alternating_y1 alternating_y2 alternating_y3
-+ alternating_y0_n alternating_y1_n alternating_y2_n alternating_y3_n pc_alternating2
++ alternating_y0_n alternating_y1_n alternating_y2_n alternating_y3_n pc2
 + alternating_z0 alternating_z1 alternating_z2 alternating_z3
 + alternating_z0_n alternating_z1_n alternating_z2_n alternating_z3_n supply 0 ed_ecrl_reg4
 xalternating_last alternating_z0 alternating_z1 alternating_z2 alternating_z3
-+ alternating_z0_n alternating_z1_n alternating_z2_n alternating_z3_n pc_alternating3
++ alternating_z0_n alternating_z1_n alternating_z2_n alternating_z3_n pc3
 + alternating_w0 alternating_w1 alternating_w2 alternating_w3
 + alternating_w0_n alternating_w1_n alternating_w2_n alternating_w3_n supply 0 ed_ecrl_reg4
 
@@ -101,11 +98,11 @@ xrepeated repeated repeated repeated repeated repeated_n repeated_n repeated_n r
 + pc_repeated1 repeated_y0 repeated_y1 repeated_y2 repeated_y3
 + repeated_y0_n repeated_y1_n repeated_y2_n repeated_y3_n supply 0 ed_ecrl_reg4
 xrepeated_next repeated_y0 repeated_y1 repeated_y2 repeated_y3
-+ repeated_y0_n repeated_y1_n repeated_y2_n repeated_y3_n pc_repeated2
++ repeated_y0_n repeated_y1_n repeated_y2_n repeated_y3_n pc2
 + repeated_z0 repeated_z1 repeated_z2 repeated_z3
 + repeated_z0_n repeated_z1_n repeated_z2_n repeated_z3_n supply 0 ed_ecrl_reg4
 xrepeated_last repeated_z0 repeated_z1 repeated_z2 repeated_z3
-+ repeated_z0_n repeated_z1_n repeated_z2_n repeated_z3_n pc_repeated3
++ repeated_z0_n repeated_z1_n repeated_z2_n repeated_z3_n pc3
 + repeated_w0 repeated_w1 repeated_w2 repeated_w3
 + repeated_w0_n repeated_w1_n repeated_w2_n repeated_w3_n supply 0 ed_ecrl_reg4
 

@@ -106,13 +106,6 @@ bool is_input(const CellModel& model, const std::string& name) {
     return std::any_of(model.pins.begin(), model.pins.end(), [&](const auto& pin) { return pin.first == name && pin.second == "input"; });
 }
 
-std::vector<std::string> words_of(const std::string& text) {
-    std::istringstream in(text);
-    std::vector<std::string> found;
-    for (std::string word; in >> word;) found.push_back(word);
-    return found;
-}
-
 // Checks each leakage state as the characteriser reads it, a product of signal pins that sets every
 // input, and every output too in a switch
 void check_leakage(const CellModel& model, const toml::table& table, const std::string& path) {
@@ -135,14 +128,14 @@ void check_statetable(const liberty::Statetable& statetable, const toml::table& 
                       const CellModel& model, std::set<std::string>& nodes) {
     const std::string inputs_place = place_of(path, entry.get("inputs"));
     const std::string inputs_text = "statetable inputs \"" + statetable.inputs + "\"";
-    const std::vector<std::string> inputs = words_of(statetable.inputs);
+    const std::vector<std::string> inputs = liberty::words(statetable.inputs);
     if (inputs.empty()) fail(inputs_place, inputs_text + " name no pin");
     for (const std::string& name : inputs)
         if (!is_input(model, name)) fail(inputs_place, inputs_text + ": " + name + " is no input pin");
 
     const std::string nodes_place = place_of(path, entry.get("nodes"));
     const std::string nodes_text = "statetable nodes \"" + statetable.nodes + "\"";
-    const std::vector<std::string> names = words_of(statetable.nodes);
+    const std::vector<std::string> names = liberty::words(statetable.nodes);
     if (names.empty()) fail(nodes_place, nodes_text + " name no node");
     for (const std::string& name : names) {
         if (is_pin(model, name)) fail(nodes_place, nodes_text + ": " + name + " is a pin");

@@ -206,14 +206,6 @@ private:
 // Statetables
 // ---------------------------------------------------------------------------------------------
 
-std::vector<std::string> words(const std::string& s) {
-    std::istringstream in(s);
-    std::vector<std::string> out;
-    std::string w;
-    while (in >> w) out.push_back(w);
-    return out;
-}
-
 struct Row {
     std::vector<std::string> inputs;
     std::vector<std::string> nodes;
@@ -308,6 +300,14 @@ Levels next_state(const Statetable& table, const Levels& before, const Levels& a
     }
     for (const std::string& name : node_names) next[name] = Level::Unknown;
     return next;
+}
+
+std::vector<std::string> words(const std::string& s) {
+    std::istringstream in(s);
+    std::vector<std::string> out;
+    std::string w;
+    while (in >> w) out.push_back(w);
+    return out;
 }
 
 void check_row(const Statetable& table, const std::string& row) {

@@ -29,6 +29,9 @@ std::vector<std::string> names_in(const std::string& expression);
 // Throws LibertyError for a row of the wrong length or an unknown entry.
 Levels next_state(const Statetable& table, const Levels& before, const Levels& after, const Levels& nodes);
 
+// The words of a statetable's inputs or nodes, split at white space
+std::vector<std::string> words(const std::string& s);
+
 // Checks one row as next_state reads it, against the table's inputs and nodes. Throws LibertyError
 // "statetable row "ROW": reason" for a row of the wrong length or an unknown entry.
 void check_row(const Statetable& table, const std::string& row);
