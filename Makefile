@@ -61,7 +61,8 @@ extract: cells schematics
 # records the new checksum
 CHAR_INPUTS := $(CHAR) cells/template.toml signoff/ed.toml signoff/ed.limits.toml $(CELLS:%=cells/%.toml) \
   $(CELLS:%=$(BUILD)/extracted/%.spice)
-FIGURE_INPUTS := benches/ecrl_chain.sp benches/reg4_skew.sp benches/cmos2ecrl_hold.sp benches/reg4_skew_spread.inc benches/figures.sh signoff/ed.toml signoff/ed.limits.toml \
+FIGURE_INPUTS := benches/ecrl_chain.sp benches/reg4_skew.sp benches/cmos2ecrl_hold.sp benches/reg4_skew_spread.inc benches/pcg_tg_switch.sp \
+  benches/pcg_tg.sp benches/pcg_tg_load.inc benches/pcg_tg_energy.inc benches/figures.sh signoff/ed.toml signoff/ed.limits.toml \
   $(CELLS:%=$(BUILD)/extracted/%.spice)
 unchanged = [ -f $(1) ] && [ "$$(cat $(2) | sha256sum)" = "$$(cat $(1))" ]
 record = cat $(2) | sha256sum > $(1)
@@ -72,7 +73,8 @@ lib: tools extract
 	else rm -f $(BUILD)/lib/inputs.sha256 && $(CHAR) --jobs $(JOBS) --out $(BUILD)/lib $(CELLS:%=cells/%.toml) && \
 	  $(call record,$(BUILD)/lib/inputs.sha256,$(CHAR_INPUTS)); fi
 
-# Take the chain bench's figures for the datasheets
+# Take the benches' figures for the datasheets: the phase energy of the ECRL cells, and the on and
+# off states and the overhead of the switch
 figures: extract
 	@if $(call unchanged,$(BUILD)/figures.sha256,$(FIGURE_INPUTS)); then echo "figures: inputs unchanged since the last run"; \
 	else rm -f $(BUILD)/figures.sha256 && benches/figures.sh $(BUILD)/figures.txt $(CORNERS) && \
@@ -131,13 +133,13 @@ block: cells lib
 	else flow/run.sh flow/ed_pipe16 $(BLOCK) && benches/pipe16_taps.sh $(BLOCK)/ed_pipe16.rc.spice $(BLOCK)/pipe16_taps.inc && \
 	  $(call record,$(BLOCK)/inputs.sha256,$(BLOCK_INPUTS)); fi
 
-# Take the figures of the benches that the documents quote beyond the datasheets: the phase skew
-# of the routed block and the switch's on and off states
-DOC_FIGURE_INPUTS := benches/pipe16_skew.sh benches/pipe16_skew.sp benches/pcg_tg_switch.sp benches/figures.sh signoff/ed.toml \
+# Take the figures of the bench that the documents quote beyond the datasheets, the phase skew of
+# the routed block
+DOC_FIGURE_INPUTS := benches/pipe16_skew.sh benches/pipe16_skew.sp benches/figures.sh signoff/ed.toml \
   signoff/ed.limits.toml $(BUILD)/extracted/ed_pcg_tg.spice $(BLOCK)/ed_pipe16.rc.spice $(BLOCK)/pipe16_taps.inc
 doc-figures: block
 	@if $(call unchanged,$(BUILD)/doc-figures.sha256,$(DOC_FIGURE_INPUTS)); then echo "doc-figures: inputs unchanged since the last run"; \
-	else rm -f $(BUILD)/doc-figures.sha256 && FIGURE_BENCHES="pipe16_skew pcg_tg_switch" benches/figures.sh $(BUILD)/doc-figures.txt $(CORNERS) && \
+	else rm -f $(BUILD)/doc-figures.sha256 && FIGURE_BENCHES=pipe16_skew benches/figures.sh $(BUILD)/doc-figures.txt $(CORNERS) && \
 	  $(call record,$(BUILD)/doc-figures.sha256,$(DOC_FIGURE_INPUTS)); fi
 
 # Write the netlist of ed_pipe16 from its generator

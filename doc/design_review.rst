@@ -5,7 +5,8 @@ This table follows each finding of the review of the eddy-phase plan to its fix 
 or run that covers it. Findings R1 to R9 come from the first review of the architecture. Cases S1
 to S4 come from the second review of the plan, which was done by reading it; the table gives what
 the project's own runs showed for each. Findings U1 to U5 come from trials of the release 1 views
-outside the project. A part that is not built yet reads "open, planned with"
+outside the project. Finding R16 comes from the review of the clamp that every gating slice now
+carries, and U6 and U7 from trials of the release 1 block and switch. A part that is not built yet reads "open, planned with"
 that part, and each open item has a row in ``signoff/pending``.
 
 First review
@@ -241,3 +242,61 @@ of its checks has a planted case in ``tests/cases/block`` that must fail it.
        ``wrdata``, with copies of the comparison just past its tolerance both ways and off by a
        factor of 2 that must fail.
 
+Review of the clamp
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - With the clamp, PC_OUT is driven low while EN is low, yet ed_pcg_tg was modelled as a
+       three-state driver. In Verilog a gated phase went from 0 to z, which the stages behind it
+       took as a rising edge, so their outputs went to x while the circuit held them at 0.
+     - blocks release 2
+     - ed_pcg_tg is a clock gate. Its Liberty function is PC_OUT = PC_IN & EN, with combinational
+       arcs from PC_IN and from EN over the loads that one slice drives in a domain, and its
+       Verilog model is an and gate. ``ed-char`` characterises such a switch from the side levels
+       under which each arc shows.
+     - signoff's logic, liberty and arcs checks of ed_pcg_tg at both corners, which simulate its
+       arcs, and the ctests ``gated: a stage behind ed_pcg_tg keeps clean levels through gating in
+       Verilog`` and ``gated: a three-state model of the slice fails``, which run one stage behind
+       a slice through three gated cycles.
+
+Trials of the release 1 block and switch
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - U6
+     - With EN low, a domain behind ed_pcg_tg floated to 29% to 36% of vdd and had not returned to
+       0 V when the enables rose again, and the first cycle after re-enable cost more than an
+       always-on cycle.
+     - A clamp NMOS of 0.3 um in every slice, from PC_OUT to VSS, with its gate on the slice's own
+       EN_N. It stands after a break in the lower NMOS strip, so the slice keeps its 15 sites.
+     - The row ``pcg_tg_off_peak``, which the ``pcg_tg_switch`` bench now takes over ten gated
+       cycles, and the fault ``no_clamp`` of ``signoff/ed.toml``, a copy of the cell and its
+       schematic without the clamp, which must fail that row.
+   * - U7
+     - In a user's block the phase clock stopped at PC_IN of ed_pcg_tg, the stages behind it were
+       unclocked with unconstrained inputs, and the flow's timing and clock-net checks still
+       passed.
+     - The slice is a clock gate in its Liberty (R16), so the phase clocks are defined on the
+       ungated ports and propagate through the slices. ``flow/ed_pcg_tg.sdc`` sets the margins of
+       the clock-gating check that OpenSTA infers on EN. The flow's timing check fails on any ed
+       cell's phase pin that carries no clock and on any ed cell's data input that is an
+       unconstrained endpoint.
+     - The ctest ``block: the case unclocked_phase fails``, which drops one phase clock from
+       ed_mix, the ctest ``block: ed_mix places, routes and passes every check``, and the block
+       flow of ed_pipe16 in ``make block``, both now without a clock on any PC_OUT.

@@ -28,8 +28,9 @@ en_a\ *k* or en_b\ *k*. The entry and domain A hold 64 stages, and domain B anot
 
 ``flow/ed_pipe16/ed_pipe16.v`` is the structural netlist that the flow places from. It is written
 by ``flow/ed_pipe16/netlist.tcl``, which holds the number of slices a line, and a unit test holds
-the two to each other. ``flow/ed_pipe16/ed_pipe16.sdc`` makes each domain line a clock at the
-outputs of its slices, in the waveform of ``doc/template.rst``.
+the two to each other. ``flow/ed_pipe16/ed_pipe16.sdc`` makes each ungated phase port a clock in
+the waveform of ``doc/template.rst``, which OpenSTA carries through the slices to the domain lines,
+and puts the change of each enable in the middle of the wait of its phase.
 
 Ports
 -----

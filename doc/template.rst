@@ -156,10 +156,22 @@ the slice gives the PMOS twice as many fingers of 0.56 um. Each half holds one N
 PMOS runs of two fingers each, all between PC_IN and PC_OUT, for Wn = 2.24 um and Wp = 4.48 um in
 15 sites. The enable inverter stands in the upper half on the left, on the rails.
 
+The lower NMOS strip also holds the clamp, one finger of 0.3 um after a diffusion break, from
+PC_OUT to VSS with its gate on the slice's own EN_N. While EN is low it holds the domain's line at
+VSS, so the line cannot float up through the leakage of the open gate, and the next enable finds it
+discharged. Since each enable changes only while its phase is low, both ends of the switch are near
+0 V whenever the clamp turns on or off, and it never fights a charged line.
+
 A domain gets the width that it needs from several slices side by side. Each phase of a domain has
 its own enable, and that enable changes only in the wait interval of its phase, the quarter period
 while the phase is low before it rises. A switch that opens or closes during a ramp or a hold cuts
 the phase short, and the stages behind it lose their bit.
+
+Timers see a slice as a clock gate, PC_OUT = PC_IN & EN, with an arc from PC_IN and one from EN. A
+phase clock therefore runs on through the slices to the stages behind them, and OpenSTA infers a
+clock-gating check on EN. ``flow/ed_pcg_tg.sdc`` sets the margins of that check so that it flags an
+enable that changes while its phase is off the ground, from the start of the evaluate ramp to the
+end of the recover ramp. A block that holds ed_pcg_tg reads it after its phase clocks.
 
 When the least Metal1 area lengthens a PMOS strip down into a grid row, the drawer carries the
 strip across the whole row, since a wire that met a drifted strip there from below would leave a
@@ -215,6 +227,30 @@ Phase  Rises (ns)   Falls (ns)    Transition (ns)
 3      18.5         26.5          1.5
 =====  ===========  ============  ===============
 
+Define each phase clock on the block's port of the ungated phase, and propagate it with
+``set_propagated_clock``. OpenSTA then carries it through the gating switches and adds the delay of
+each slice to the clock path of every stage behind it. It times every stage from the Liberty and the
+phase clocks alone, and no clock goes on the output of a switch. A propagated clock takes its slew
+from its port, so give each phase port the transition of the table with ``set_input_transition``.
+
+OpenSTA measures a port at the thresholds of the first Liberty that it reads, so read the ed
+Liberty before the kit's. Otherwise it takes each phase edge at the kit's 50% point and its slew
+between the kit's 20% and 80% points, and the cells see every edge later and steeper than the table
+gives.
+
+Give each enable port an input delay from the fall of its own phase that puts its change in the
+wait interval of that phase. The middle of the wait lies 0.3 T after the fall. The phase is off the
+ground for 0.75 T and above the delay threshold for 0.4 T, so each ramp reaches 0.175 T past its
+edge, and ``flow/ed_pcg_tg.sdc`` sets both margins of the gating check to that. The check then
+passes an enable that changes anywhere in the wait and fails one that changes outside it. For phase
+2 on the port pc2 and its enable en2, at T = 20 ns::
+
+   create_clock -name pc2 -period 20 -waveform {13.5 21.5} [get_ports pc2]
+   set_propagated_clock [get_clocks pc2]
+   set_input_transition 1.5 [get_ports pc2]
+   set_input_delay 6 -clock pc2 -clock_fall [get_ports en2]
+   source flow/ed_pcg_tg.sdc
+
 The Liberty holds D of ed_cmos2ecrl from its setup before the rise of PC until its hold after the
 fall, but OpenSTA takes that hold against the fall before a change of D. ``flow/ed_cmos2ecrl.sdc``
 adds the data check that flags a change of D while PC is high. The datasheet of ed_cmos2ecrl quotes
@@ -247,12 +283,27 @@ the short. A block therefore powers its rows as follows.
   stand two sites apart, which fails NW.b.
 
 The flow checks the result. It stops before it reads the block where the LEF of ed_site or of an
-ed cell of the netlist is missing, and it fails on a phase net that reaches any pin but an ed
-cell's phase pin, such as a buffer's, on a row with an empty site, on a grid via whose metal comes
-closer to a cell's metal of another net than the layer's spacing, on a net other than a clock's
-source that OpenSTA takes for a clock net, on a count of clock nets in global_route that differs
-from OpenSTA's, on a violation of the detailed router, and on a signal pin without an access point.
-It adds no buffer to any net, so the phase lines reach the cells as they are.
+ed cell of the netlist is missing. It then prints a line for each check and stops at the first one
+that fails.
+
+==========  ===================================================================================
+Check       Fails on
+==========  ===================================================================================
+phase_nets  a phase net that reaches any pin but an ed cell's phase pin, such as a buffer's
+fill        a row with an empty site
+grid_vias   a grid via whose metal comes closer to a cell's metal of another net than the
+            layer's spacing
+clock_nets  a net that OpenSTA takes for a clock net but that neither starts a clock nor is a
+            gated phase line, one that a switch drives from PC_OUT
+timing      a phase pin of an ed cell that carries no clock, a data input of an ed cell with no
+            setup or no hold check, or a negative worst setup or hold slack, which covers the data
+            and gating checks too
+routing     a violation of the detailed router, or a net of two or more pins with no wire
+access      a signal pin without an access point
+==========  ===================================================================================
+
+``flow/judge.sh`` also fails a run where global_route counts other clock nets than OpenSTA. The
+flow adds no buffer to any net, so the phase lines reach the cells as they are.
 
 Delay and slew thresholds
 -------------------------

@@ -54,8 +54,11 @@ foreach lib [[ord::get_db] getLibs] {
 }
 if {$sites == 0} { ed_stop "$site_lef defines no site ed_site" }
 foreach cell $block_cells { read_lef $::env(ED_LEF_DIR)/$cell.lef }
-read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+# Read the ed Liberty first, since OpenSTA measures the block's ports at the thresholds of the first
+# Liberty, and the phase clocks' edges and slews are those of the ed cells
 read_liberty $::env(ED_LIB)
+read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 read_verilog $netlist
 link_design $block_name
 read_sdc $::env(ED_BLOCK)/$block_name.sdc

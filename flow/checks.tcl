@@ -31,7 +31,7 @@ proc ed_netlist_cells {text} {
 }
 
 # Tells whether a net is a phase net, one where any ed cell's CLOCK pin is. PINS holds one
-# {instance master pin use} a pin.
+# {instance master pin use direction} a pin.
 proc ed_is_phase_net {pins} {
     foreach pin $pins {
         lassign $pin instance master name use
@@ -51,6 +51,68 @@ proc ed_phase_net_failures {net pins} {
         }
     }
     return $failures
+}
+
+# Tells whether a net is a gated phase line, one that an ed cell drives from a phase pin such as
+# PC_OUT of ed_pcg_tg. PINS holds one {instance master pin use direction} a pin.
+proc ed_is_gated_line {pins} {
+    foreach pin $pins {
+        lassign $pin instance master name use direction
+        if {[string match ed_* $master] && $use eq "CLOCK" && $direction eq "OUTPUT"} { return 1 }
+    }
+    return 0
+}
+
+# Tells how a slack that get_property prints reads: a time, INF where no check reaches the pin, or
+# garbled
+proc ed_slack_reading {slack} {
+    if {$slack eq "INF"} { return unconstrained }
+    if {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $slack]} { return time }
+    return garbled
+}
+
+# Returns a failure for each input of an ed cell that OpenSTA leaves untimed: a phase pin that
+# carries no clock, or a data input with no setup or no hold check. PINS holds one
+# {instance master pin use direction clocks setup_slack hold_slack} a pin, with the clocks' names
+# and the slacks as get_property prints them. The unclocked phase pins come first.
+proc ed_untimed_input_failures {pins} {
+    set unclocked {}
+    set untimed {}
+    foreach pin $pins {
+        lassign $pin instance master name use direction clocks setup hold
+        if {![string match ed_* $master] || $direction ne "INPUT" || $use ni {SIGNAL CLOCK}} continue
+        set where "$instance/$name of $master"
+        if {$use eq "CLOCK"} {
+            if {[llength $clocks] == 0} { lappend unclocked "the phase pin $where carries no clock" }
+            continue
+        }
+
+        # Read both slacks, and name a garbled one as it reads
+        set missing {}
+        foreach {limit slack} [list setup $setup hold $hold] {
+            switch [ed_slack_reading $slack] {
+                unconstrained { lappend missing $limit }
+                garbled { lappend untimed "the input $where has the $limit slack '$slack', which is no time" }
+            }
+        }
+        if {[llength $missing] == 2} {
+            lappend untimed "the input $where is an unconstrained endpoint"
+        } elseif {[llength $missing] == 1} {
+            lappend untimed "the input $where has no $missing check"
+        }
+    }
+    return [concat [lsort -dictionary $unclocked] [lsort -dictionary $untimed]]
+}
+
+# Returns one {instance master pin use direction} for each instance pin of an OpenDB net
+proc ed_net_pins {net} {
+    set pins {}
+    foreach iterm [$net getITerms] {
+        set inst [$iterm getInst]
+        lappend pins [list [$inst getName] [[$inst getMaster] getName] [[$iterm getMTerm] getName] \
+                          [$iterm getSigType] [$iterm getIoType]]
+    }
+    return $pins
 }
 
 # Prints one check's verdict in the line that flow/judge.sh reads, and stops the flow at a failure,
@@ -196,8 +258,9 @@ proc ed_clashes {block pad layer net} {
     return [lsort -unique $found]
 }
 
-# Lists the nets that OpenSTA takes for clock nets but that no clock of the constraints starts on,
-# and prints how many clock nets there are for flow/judge.sh to compare with global_route's count
+# Lists the nets that OpenSTA takes for clock nets but that neither start a clock of the
+# constraints nor are a gated phase line, and prints how many clock nets there are for
+# flow/judge.sh to compare with global_route's count
 proc ed_check_clock_nets {} {
     set sources {}
     foreach clock [all_clocks] {
@@ -208,6 +271,7 @@ proc ed_check_clock_nets {} {
             lappend sources $name
         }
     }
+    set block [ord::get_db_block]
     set failures {}
     set clock_nets {}
     foreach net [get_nets *] {
@@ -218,11 +282,13 @@ proc ed_check_clock_nets {} {
         if {!$clocked} continue
         set name [get_full_name $net]
         lappend clock_nets $name
-        if {$name ni $sources} { lappend failures "$name is a data net" }
+        if {$name in $sources} continue
+        set db_net [$block findNet $name]
+        if {$db_net eq "NULL" || ![ed_is_gated_line [ed_net_pins $db_net]]} { lappend failures "$name is a data net" }
     }
     if {[llength $sources] == 0} { lappend failures "the constraints define no clock" }
     puts "clock nets: [llength $clock_nets]: [lsort $clock_nets]"
-    ed_report clock_nets $failures "[llength $clock_nets] clock nets, each a clock's source: [lsort $clock_nets]"
+    ed_report clock_nets $failures "[llength $clock_nets] clock nets, each a clock's source or a gated phase line: [lsort $clock_nets]"
 }
 
 # Returns the violations that the detailed router's report lists, one line each; a missing report
@@ -252,9 +318,33 @@ proc ed_check_routing {report} {
     ed_report routing $failures "$nets nets routed with no violation"
 }
 
-# Checks that setup, hold and data checks all hold at the corner read
+# Checks that every phase pin of an ed cell carries a clock, that every data input of an ed cell
+# has a setup and a hold check, and that setup, hold, data and gating checks all hold at the corner
+# read
 proc ed_check_timing {} {
-    set failures {}
+    set pins {}
+    set unknown {}
+    foreach inst [[ord::get_db_block] getInsts] {
+        set master [[$inst getMaster] getName]
+        if {![string match ed_* $master]} continue
+        foreach iterm [$inst getITerms] {
+            set name [$inst getName]/[[$iterm getMTerm] getName]
+            set pin [get_pins -quiet $name]
+            if {[llength $pin] != 1} {
+                lappend unknown "OpenSTA finds no pin $name of $master"
+                continue
+            }
+
+            # Add the pin's clocks and slacks to what OpenDB knows of it
+            set clocks {}
+            foreach clock [get_property $pin clocks] { lappend clocks [get_name $clock] }
+            lappend pins [list [$inst getName] $master [[$iterm getMTerm] getName] [$iterm getSigType] \
+                              [$iterm getIoType] $clocks [get_property $pin slack_max] [get_property $pin slack_min]]
+        }
+    }
+    set failures [concat $unknown [ed_untimed_input_failures $pins]]
+    if {[llength $pins] == 0} { lappend failures "the block has no ed cell" }
+
     set worst {}
     foreach {kind limit} {max setup min hold} {
         set slack [sta::worst_slack_cmd $kind]
@@ -267,7 +357,17 @@ proc ed_check_timing {} {
         if {$slack < 0} { lappend failures [format "worst %s slack %.3f ns" $limit [sta::time_sta_ui $slack]] }
         lappend worst [format "%s %.3f ns" $limit [sta::time_sta_ui $slack]]
     }
-    ed_report timing $failures "worst slack [join $worst {, }]"
+
+    # Give the gating checks' own worst slacks, which the worst slacks above include
+    set gating {}
+    if {"gated clock" in [sta::path_group_names]} {
+        foreach {kind limit} {max setup min hold} {
+            set ends [find_timing_paths -path_group [list {gated clock}] -path_delay $kind -sort_by_slack]
+            if {[llength $ends] > 0} { lappend gating [format "%s %.3f ns" $limit [get_property [lindex $ends 0] slack]] }
+        }
+    }
+    if {[llength $gating] > 0} { lappend worst "gating [join $gating {, }]" }
+    ed_report timing $failures "every ed input timed, worst slack [join $worst {, }]"
 }
 
 # Checks that every phase net joins only the phase pins of ed cells and the block's ports, so that
@@ -276,11 +376,7 @@ proc ed_check_phase_nets {} {
     set failures {}
     set phase_nets 0
     foreach net [[ord::get_db_block] getNets] {
-        set pins {}
-        foreach iterm [$net getITerms] {
-            set master [[$iterm getInst] getMaster]
-            lappend pins [list [[$iterm getInst] getName] [$master getName] [[$iterm getMTerm] getName] [$iterm getSigType]]
-        }
+        set pins [ed_net_pins $net]
         if {![ed_is_phase_net $pins]} { continue }
         incr phase_nets
         set failures [concat $failures [ed_phase_net_failures [$net getName] $pins]]

@@ -12,6 +12,8 @@
 #   missing_cell_lef    the LEF of ed_ecrl_reg4 missing
 #   site_elsewhere      a site LEF that defines another site in place of ed_site
 #   buffered_phase      a kit buffer between the port pc1 and the cells on phase 1
+#   unclocked_phase     no clock on the port pc3, so that reg3 takes an unclocked phase as the
+#                       stages behind a switch did in trial finding U7
 set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cases=$root/tests/cases/block
@@ -63,6 +65,11 @@ case "$case" in
     buffered_phase)
         cp -r "$block" "$runs/ed_mix"
         sed -f "$cases/buffered_phase.sed" "$block/ed_mix.v" > "$runs/ed_mix/ed_mix.v" || exit 1
+        block=$runs/ed_mix ;;
+    unclocked_phase)
+        cp -r "$block" "$runs/ed_mix"
+        sed -f "$cases/unclocked_phase.sed" "$block/ed_mix.sdc" > "$runs/ed_mix/ed_mix.sdc" || exit 1
+        cmp -s "$block/ed_mix.sdc" "$runs/ed_mix/ed_mix.sdc" && { echo "block case: unclocked_phase.sed changes nothing"; exit 1; }
         block=$runs/ed_mix ;;
     *) echo "block case: unknown case '$case'"; exit 2 ;;
 esac

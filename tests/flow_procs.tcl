@@ -56,14 +56,55 @@ expect "two ed cells, each once" [ed_netlist_cells $netlist] {ed_cmos2ecrl ed_ec
 expect "a netlist of kit cells alone" [ed_netlist_cells "  sg13g2_buf_1 b (.A(a));"] {}
 
 # Phase nets that join only phase pins, and a buffer on either side of one
-set stage {reg1 ed_ecrl_reg4 PC CLOCK}
-set slice {sw_a0_0 ed_pcg_tg PC_OUT CLOCK}
-set buffer {phase_buffer sg13g2_buf_1 X SIGNAL}
+set stage {reg1 ed_ecrl_reg4 PC CLOCK INPUT}
+set slice {sw_a0_0 ed_pcg_tg PC_OUT CLOCK OUTPUT}
+set buffer {phase_buffer sg13g2_buf_1 X SIGNAL OUTPUT}
 expect "a phase line of ed phase pins" [ed_phase_net_failures pc_a0 [list $slice $stage]] {}
 expect "a buffer driving a phase line" [ed_phase_net_failures pc1 [list $buffer $stage]] {{the phase net pc1 reaches phase_buffer/X of sg13g2_buf_1}}
 expect "the same in the other order" [ed_phase_net_failures pc1 [list $stage $buffer]] {{the phase net pc1 reaches phase_buffer/X of sg13g2_buf_1}}
-expect "a data pin of an ed cell on a phase line" [ed_phase_net_failures pc1 [list $stage {reg2 ed_ecrl_reg4 A0 SIGNAL}]] {{the phase net pc1 reaches reg2/A0 of ed_ecrl_reg4}}
-expect "a kit clock pin with no ed phase pin is no phase net" [ed_phase_net_failures clk [list {flop sg13g2_dfrbpq_1 CLK CLOCK} $buffer]] {}
+expect "a data pin of an ed cell on a phase line" [ed_phase_net_failures pc1 [list $stage {reg2 ed_ecrl_reg4 A0 SIGNAL INPUT}]] {{the phase net pc1 reaches reg2/A0 of ed_ecrl_reg4}}
+expect "a kit clock pin with no ed phase pin is no phase net" [ed_phase_net_failures clk [list {flop sg13g2_dfrbpq_1 CLK CLOCK INPUT} $buffer]] {}
+
+# Gated phase lines, which a slice drives from PC_OUT, and lines that an ed data output or a kit
+# cell drives
+expect "a line behind a slice is gated" [ed_is_gated_line [list $stage $slice]] 1
+expect "an ungated phase line is not" [ed_is_gated_line [list {sw_a0_0 ed_pcg_tg PC_IN CLOCK INPUT} $stage]] 0
+expect "a stage's output is not" [ed_is_gated_line [list {entry0 ed_cmos2ecrl Y SIGNAL OUTPUT} {reg1 ed_ecrl_reg4 A0 SIGNAL INPUT}]] 0
+expect "a kit cell's clock output is not" [ed_is_gated_line [list {gate sg13g2_and2_1 X CLOCK OUTPUT} $stage]] 0
+
+# Slacks as get_property prints them
+expect "a slack reads as a time" [ed_slack_reading 4.250000] time
+expect "a negative slack reads as a time" [ed_slack_reading -0.125] time
+expect "INF reads as no check" [ed_slack_reading INF] unconstrained
+expect "a slack with a stray letter is garbled" [ed_slack_reading 4.2x] garbled
+expect "an empty slack is garbled" [ed_slack_reading {}] garbled
+expect "NaN is garbled" [ed_slack_reading NaN] garbled
+
+# Inputs of ed cells that OpenSTA leaves untimed, one rule at a time
+set clocked {stage0 ed_ecrl_buf_x1 PC CLOCK INPUT pc2 4.7 4.6}
+set timed {stage0 ed_ecrl_buf_x1 A SIGNAL INPUT {} 4.77 4.52}
+set enable {gate2 ed_pcg_tg EN SIGNAL INPUT {} 2.5 2.5}
+set unclocked {reg3 ed_ecrl_reg4 PC CLOCK INPUT {} INF INF}
+set unconstrained {reg3 ed_ecrl_reg4 A0 SIGNAL INPUT {} INF INF}
+set no_hold {entry0 ed_cmos2ecrl D SIGNAL INPUT {} 8.4 INF}
+set garbled {stage1 ed_ecrl_buf_x1 A_N SIGNAL INPUT {} 4.7x 4.5}
+set timed_pins [list $clocked $timed $enable {gate2 ed_pcg_tg PC_IN CLOCK INPUT pc2 4.7 4.6}]
+expect "every input timed" [ed_untimed_input_failures $timed_pins] {}
+expect "outputs and kit inputs are not asked" [ed_untimed_input_failures [list {stage0 ed_ecrl_buf_x1 Y SIGNAL OUTPUT {} INF INF} \
+    {gate2 ed_pcg_tg PC_OUT CLOCK OUTPUT pc2 INF INF} {out0 sg13g2_buf_1 A SIGNAL INPUT {} INF INF} {stage0 ed_ecrl_buf_x1 VDD POWER INOUT {} INF INF}]] {}
+expect "a phase pin with no clock" [ed_untimed_input_failures [concat $timed_pins [list $unclocked]]] \
+    {{the phase pin reg3/PC of ed_ecrl_reg4 carries no clock}}
+expect "a data input with no check" [ed_untimed_input_failures [concat $timed_pins [list $unconstrained]]] \
+    {{the input reg3/A0 of ed_ecrl_reg4 is an unconstrained endpoint}}
+expect "a data input with no hold check" [ed_untimed_input_failures [concat $timed_pins [list $no_hold]]] \
+    {{the input entry0/D of ed_cmos2ecrl has no hold check}}
+expect "a garbled slack fails" [ed_untimed_input_failures [concat $timed_pins [list $garbled]]] \
+    {{the input stage1/A_N of ed_ecrl_buf_x1 has the setup slack '4.7x', which is no time}}
+
+# Two failures, given in both orders, come out the same with the unclocked phase pin first
+set both {{the phase pin reg3/PC of ed_ecrl_reg4 carries no clock} {the input reg3/A0 of ed_ecrl_reg4 is an unconstrained endpoint}}
+expect "two failures" [ed_untimed_input_failures [list $unconstrained $clocked $unclocked]] $both
+expect "the two in the other order" [ed_untimed_input_failures [list $unclocked $clocked $unconstrained]] $both
 
 puts "flow procs: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

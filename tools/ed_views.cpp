@@ -137,15 +137,17 @@ int main(int argc, char** argv) {
             std::string verilog;
             std::string datasheet;
             try {
-                if (!verilog_out.empty()) verilog = ed::views::cell_verilog(model, corners.front().library, corners.front().path, nominal);
+                // Quote a switch that gates a clock at its own nominal load
+                const ed::views::Nominal point{nominal.slew, model.nominal_load > 0 ? model.nominal_load : nominal.load};
+                if (!verilog_out.empty()) verilog = ed::views::cell_verilog(model, corners.front().library, corners.front().path, point);
                 if (!datasheet_out.empty()) {
-                    // Find the bench of a switch in the sign-off configuration
+                    // Find the bench that stands in for the logic of a switch with no function
                     ed::views::SwitchBench bench;
-                    if (model.is_switch()) {
+                    if (model.is_switch() && model.functions.empty()) {
                         if (!signoff) signoff = ed::read_signoff_setup(config);
                         bench = ed::views::switch_bench(*signoff, config, model.name);
                     }
-                    datasheet = ed::views::cell_datasheet({model, corners, nominal, template_path,
+                    datasheet = ed::views::cell_datasheet({model, corners, point, template_path,
                                                            layout_dir + "/lef/" + model.name + ".lef", figures ? &*figures : nullptr, bench,
                                                            &*open_items});
                     if (!std::filesystem::is_regular_file(svg_path, error)) throw ed::views::ViewError(svg_path + ": cannot open: no such file");

@@ -5,6 +5,11 @@ module ed_pcg_tg (PC_IN, PC_OUT, EN);
   input PC_IN, EN;
   output PC_OUT;
 
-  // Pass the phase while EN is high
-  bufif1 pass (PC_OUT, PC_IN, EN);
+  // Pass the phase while EN is high, and hold the line low while it is low
+  and gate (PC_OUT, PC_IN, EN);
+
+  specify
+    (PC_IN => PC_OUT) = (0.055, 0.051);
+    (EN => PC_OUT) = (-0.381, 2.045);
+  endspecify
 endmodule

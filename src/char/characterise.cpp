@@ -121,11 +121,12 @@ public:
         fall_ = {t.slew_lower_fall / 100, t.input_fall / 100, t.slew_upper_fall / 100};
         vdd_ = job.corner.vdd;
 
-        // Take the step of the vectors, which a switch has none of
+        // Take the step of the vectors, which a switch has none of; a gate's runs last its settle time
         if (!job.model.is_switch()) {
             if (job.signoff.step_ns <= 0) throw CharError(job.model.name + ": its [[cell]] in the sign-off configuration has no step_ns");
             step_ = job.signoff.step_ns * 1e-9;
         }
+        if (job.model.is_gate()) step_ = job.model.settle;
         quick_ = std::max(job.setup.walk_slew * 1e-9, step_ / 200);
 
         // Sort the pins
@@ -182,8 +183,10 @@ private:
     double held_capacitance(const HeldCapacitance& held, const std::string& label) const;
     // A leakage state's power, W; a switch has its outputs held by sources as well
     double leakage(const std::string& when, const std::string& label) const;
-    // The Liberty of a switch: its pin capacitances and leakage, and no arc
+    // The Liberty of a switch: its pin capacitances and leakage, and a gate's arcs
     liberty::Cell run_switch(std::vector<std::string>& report);
+    // One run of a gate's arc from the side levels of the other inputs
+    Measured gate_timing(const ArcSpec& arc, const Vector& side, double slew, double load, const std::string& label) const;
     // Searches the constraints of one group together, each pin with its own gap; gives each one's limit
     std::vector<double> constraints(const std::vector<ConstraintRun>& group, const OutputLevels& stored, double data_slew,
                                     double clock_slew, const std::string& label) const;
@@ -361,18 +364,32 @@ double Characteriser::held_capacitance(const HeldCapacitance& held, const std::s
     for (std::size_t k = 0; k < points.size(); ++k) out << (k ? " " : "") << number(points[k].first) << " " << number(points[k].second, 9);
     out << ")\n";
 
-    // Sample the ramp finely, since the charge is the integral of its current. ngspice takes a tenth
-    // of the largest step after each corner of the ramp, and the integral misses half of that step.
+    // Sweep the pin first for the current that flows at each level, as through a clamp that is on.
+    // Then sample the ramp finely, since the charge is the integral of its current. ngspice takes a
+    // tenth of the largest step after each corner of the ramp, and the integral misses half of that step.
     const std::string saved = " v(" + node(held.pin) + ") i(v" + node(held.pin) + ")";
     out << ".option noinit klu method=gear reltol=1e-4 chgtol=1e-18\n.control\nset wr_singlescale\nsave" << saved << "\n";
+    out << "dc v" << node(held.pin) << " 0 " << number(vdd_) << " " << number(vdd_ / 400) << "\n";
+    out << "wrdata sweep.txt" << saved << "\n";
     out << "tran " << number(ramp / 200, 6) << " " << number(end) << " 0 " << number(ramp / 200, 6) << "\n";
     out << "wrdata waves.txt" << saved << "\nquit\n.endc\n.end\n";
     const std::string folder = job_.work + "/" + label;
     spice::run(folder, out.str(), job_.pdk_root);
+    const spice::Waves sweep = spice::Waves::read(folder + "/sweep.txt", {held.pin, "i " + held.pin}, vdd_);
     const spice::Waves waves = spice::Waves::read(folder + "/waves.txt", {held.pin, "i " + held.pin}, end);
 
-    // Take the charge that the source delivers, which flows out of its positive end
-    const double farads = -waves.charge("i " + held.pin) / vdd_;
+    // Take the charge that the source delivers, which flows out of its positive end, less the
+    // current that the sweep gives at each level
+    const std::vector<double>& time = waves.time();
+    const std::vector<double>& volts = waves.column(held.pin);
+    const std::vector<double>& amperes = waves.column("i " + held.pin);
+    double charge = 0;
+    for (std::size_t k = 0; k + 1 < time.size(); ++k) {
+        const double before = amperes[k] - sweep.at("i " + held.pin, volts[k]);
+        const double after = amperes[k + 1] - sweep.at("i " + held.pin, volts[k + 1]);
+        charge += (before + after) / 2 * (time[k + 1] - time[k]);
+    }
+    const double farads = -charge / vdd_;
     if (!(farads > 0)) throw CharError(folder + "/deck.sp: the ramp on " + held.pin + " draws no charge from its source");
     return farads;
 }
@@ -384,10 +401,12 @@ double Characteriser::leakage(const std::string& when, const std::string& label)
         if (std::find(inputs_.begin(), inputs_.end(), pin) == inputs_.end() && std::find(outputs_.begin(), outputs_.end(), pin) == outputs_.end())
             throw CharError(job_.model.source + ": the leakage state '" + when + "' names " + pin + ", which is no pin");
 
-    // Drive a switch's outputs too, since an output of a switch that is off floats and has no DC state
+    // Drive the outputs of a switch with no function too, since such an output floats while the
+    // switch is off and has no DC state
+    const bool held_outputs = job_.model.is_switch() && job_.model.functions.empty();
     std::vector<std::string> driven = inputs_;
     std::vector<std::string> powered = sources_;
-    if (job_.model.is_switch()) {
+    if (held_outputs) {
         driven.insert(driven.end(), outputs_.begin(), outputs_.end());
         powered.insert(powered.end(), outputs_.begin(), outputs_.end());
     }
@@ -399,7 +418,7 @@ double Characteriser::leakage(const std::string& when, const std::string& label)
     out << header("leakage " + when);
     for (const std::string& pin : driven) out << "v" << node(pin) << " " << node(pin) << " 0 " << number(levels[pin] ? vdd_ : 0.0) << "\n";
     for (const std::string& pin : outputs_)
-        if (levels.count(pin) && !job_.model.is_switch()) out << ".nodeset v(" << node(pin) << ")=" << number(levels[pin] ? vdd_ : 0.0) << "\n";
+        if (levels.count(pin) && !held_outputs) out << ".nodeset v(" << node(pin) << ")=" << number(levels[pin] ? vdd_ : 0.0) << "\n";
     out << ".option klu abstol=1e-9 vntol=1e-5 itl1=1000\n.control\nop\nlet leakage_w = 0";
     for (const std::string& source : powered) out << " - v(" << node(source) << ") * i(v" << node(source) << ")";
     out << "\nprint leakage_w\n";
@@ -552,8 +571,20 @@ std::vector<double> Characteriser::hold_after_fall(const std::vector<ConstraintR
     return bisect(failing, passing, passes);
 }
 
+Measured Characteriser::gate_timing(const ArcSpec& arc, const Vector& side, double slew, double load, const std::string& label) const {
+    Vector start = side;
+    start.levels[arc.related] = arc.sense == "positive_unate" ? (arc.rising ? 0 : 1) : (arc.rising ? 1 : 0);
+    Plan plan{{start}, {{{arc.related}, 0, slew}}, load};
+    Schedule times;
+    const spice::Waves waves = simulate(plan, true, 400, label, times);
+    return measure(arc, waves, times, label);
+}
+
 liberty::Cell Characteriser::run_switch(std::vector<std::string>& report) {
     const CellModel& model = job_.model;
+    const LibertySetup& setup = job_.setup;
+    const std::vector<double>& load_index = model.loads.empty() ? setup.loads : model.loads;
+    const std::size_t slews = setup.slews.size(), loads = load_index.size();
 
     // Queue one run for each pin's capacitance and each leakage state
     spice::Pool pool(job_.workers);
@@ -563,10 +594,42 @@ liberty::Cell Characteriser::run_switch(std::vector<std::string>& report) {
     std::vector<double> leakages(model.leakage.size());
     for (std::size_t k = 0; k < model.leakage.size(); ++k)
         pool.add([&, k] { leakages[k] = leakage(model.leakage[k], "leakage" + std::to_string(k)); });
-    say(std::to_string(model.capacitance.size() + model.leakage.size()) + " runs on " + std::to_string(job_.workers) + " workers");
+    std::size_t runs = model.capacitance.size() + model.leakage.size();
+
+    // Find the side levels under which each arc of a gate shows, and queue a run at each point
+    std::vector<std::vector<Vector>> sides(model.arcs.size());
+    std::vector<std::vector<Measured>> measured(model.arcs.size());
+    for (std::size_t a = 0; a < model.arcs.size(); ++a) {
+        sides[a] = sensitising(model, model.arcs[a], inputs_);
+        if (sides[a].empty())
+            throw CharError(model.source + ": no levels of the other inputs let " + model.arcs[a].related + " move " + model.arcs[a].pin + " as " +
+                            model.arcs[a].sense);
+        measured[a].resize(sides[a].size() * slews * loads);
+        for (std::size_t s = 0; s < sides[a].size(); ++s)
+            for (std::size_t i = 0; i < slews; ++i)
+                for (std::size_t j = 0; j < loads; ++j) {
+                    const std::string label = "arc" + std::to_string(a) + "-side" + std::to_string(s) + "-slew" + std::to_string(i) + "-load" + std::to_string(j);
+                    pool.add([&, a, s, i, j, label] {
+                        measured[a][(s * slews + i) * loads + j] = gate_timing(model.arcs[a], sides[a][s], setup.slews[i] * 1e-9, load_index[j] * 1e-12, label);
+                    });
+                    ++runs;
+                }
+    }
+    say(std::to_string(runs) + " runs on " + std::to_string(job_.workers) + " workers");
     pool.wait();
 
-    // Build the cell, with no function and no arc
+    // Check every edge against the thresholds
+    std::vector<std::string> misses;
+    for (std::size_t a = 0; a < model.arcs.size(); ++a)
+        for (std::size_t k = 0; k < measured[a].size(); ++k) {
+            const Measured& m = measured[a][k];
+            const std::string miss = margin_miss(m.from, m.to, model.arcs[a].rising, setup.thresholds, setup.margin, vdd_);
+            if (!miss.empty()) misses.push_back(model.arcs[a].related + " to " + model.arcs[a].pin + " run " + std::to_string(k) + ": " + miss);
+        }
+    if (!misses.empty())
+        throw CharError(model.name + " at " + job_.corner.name + ": " + std::to_string(misses.size()) + " runs miss a threshold by less than the margin; first " + misses.front());
+
+    // Build the cell, with each output's function where the switch gates a clock
     liberty::Cell cell;
     cell.name = model.name;
     cell.area = model.area;
@@ -577,10 +640,63 @@ liberty::Cell Characteriser::run_switch(std::vector<std::string>& report) {
         for (const auto& [pin, direction] : model.pins)
             if (pin == held.pin) entry.direction = direction;
         entry.capacitance = capacitances[k] * 1e12;
+        const auto function = model.functions.find(held.pin);
+        if (function != model.functions.end()) {
+            entry.function = function->second;
+            entry.max_capacitance = load_index.back();
+        }
         cell.pins.push_back(entry);
         cell.notes.push_back("capacitance of " + held.pin + ": a ramp from 0 to vdd with " + held.held + " held");
         report.push_back("capacitance of " + held.pin + " with " + held.held + " held: " + number(capacitances[k] * 1e15, 4) + " fF");
     }
+
+    // Tabulate each arc from its slowest side levels at every point, one timing group a related pin
+    for (std::size_t a = 0; a < model.arcs.size(); ++a) {
+        const ArcSpec& arc = model.arcs[a];
+        std::vector<double> delays, transitions, energies;
+        for (std::size_t i = 0; i < slews; ++i)
+            for (std::size_t j = 0; j < loads; ++j) {
+                std::vector<double> candidates;
+                for (std::size_t s = 0; s < sides[a].size(); ++s) candidates.push_back(measured[a][(s * slews + i) * loads + j].delay);
+                const Measured& m = measured[a][(greatest(candidates) * slews + i) * loads + j];
+                delays.push_back(m.delay * 1e9);
+                transitions.push_back(m.slew * 1e9);
+                energies.push_back(m.energy * 1e12);
+            }
+        const std::string edge = arc.rising ? "rise" : "fall";
+        liberty::Pin* pin = nullptr;
+        for (liberty::Pin& entry : cell.pins)
+            if (entry.name == arc.pin) pin = &entry;
+        if (!pin) throw CharError(model.name + ": no pin " + arc.pin);
+        liberty::Timing* timing = nullptr;
+        for (liberty::Timing& group : pin->timing)
+            if (group.related_pin == arc.related && group.timing_sense == arc.sense) timing = &group;
+        if (!timing) {
+            pin->timing.push_back({arc.related, arc.type, arc.sense, "", {}});
+            timing = &pin->timing.back();
+        }
+        timing->tables["cell_" + edge] = {"ed_delay", setup.slews, load_index, delays};
+        timing->tables[edge + "_transition"] = {"ed_delay", setup.slews, load_index, transitions};
+        liberty::InternalPower* power = nullptr;
+        for (liberty::InternalPower& group : pin->power)
+            if (group.related_pin == arc.related) power = &group;
+        if (!power) {
+            pin->power.push_back({arc.related, "", {}});
+            power = &pin->power.back();
+        }
+        power->tables[edge + "_power"] = {"ed_energy", setup.slews, load_index, energies};
+
+        // Note the side levels
+        for (const Vector& side : sides[a]) {
+            std::string levels;
+            for (const auto& [name, level] : side.levels)
+                if (name != arc.related) levels += (levels.empty() ? "" : " ") + name + "=" + std::to_string(level);
+            const std::string note = arc.related + " to " + arc.pin + " " + edge + ": with " + levels;
+            cell.notes.push_back(note);
+            report.push_back(note);
+        }
+    }
+
     add_leakage(cell, model.leakage, leakages);
     for (std::size_t k = 0; k < model.leakage.size(); ++k)
         report.push_back("leakage with " + model.leakage[k] + ": " + number(leakages[k] * 1e12, 4) + " pW");
@@ -1051,6 +1167,37 @@ std::string margin_miss(double from, double to, bool rising, const liberty::Thre
     else if (high_end < (upper + margin) * vdd)
         why << (rising ? "ends" : "starts") << " at " << number(high_end, 4) << " V, below " << number((upper + margin) * vdd, 4) << " V";
     return why.str();
+}
+
+std::vector<Vector> sensitising(const CellModel& model, const ArcSpec& arc, const std::vector<std::string>& inputs) {
+    const auto function = model.functions.find(arc.pin);
+    if (function == model.functions.end()) throw CharError(model.source + ": no function gives " + arc.pin);
+    std::vector<std::string> others;
+    for (const std::string& pin : inputs)
+        if (pin != arc.related) others.push_back(pin);
+    if (others.size() > 16) throw CharError(model.source + ": " + arc.pin + " has too many side inputs to try every level");
+
+    // Try every level of the other inputs, and keep those under which the related pin moves the output
+    std::vector<Vector> found;
+    for (std::size_t code = 0; code < (std::size_t{1} << others.size()); ++code) {
+        liberty::Levels levels;
+        Vector side;
+        for (std::size_t k = 0; k < others.size(); ++k) {
+            side.levels[others[k]] = static_cast<int>((code >> k) & 1);
+            levels[others[k]] = (code >> k) & 1 ? Level::High : Level::Low;
+        }
+        levels[arc.related] = Level::Low;
+        const Level low = liberty::evaluate(function->second, levels);
+        levels[arc.related] = Level::High;
+        const Level high = liberty::evaluate(function->second, levels);
+        const bool positive = low == Level::Low && high == Level::High;
+        const bool negative = low == Level::High && high == Level::Low;
+        if ((arc.sense == "positive_unate" && positive) || (arc.sense == "negative_unate" && negative)) {
+            side.levels[arc.related] = 0;
+            found.push_back(side);
+        }
+    }
+    return found;
 }
 
 std::size_t greatest(const std::vector<double>& values) {

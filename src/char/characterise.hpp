@@ -65,6 +65,10 @@ std::vector<std::string> set_by(const CellModel& model, const std::vector<Vector
 // them. from and to are the output's volts before and after the edge.
 std::string margin_miss(double from, double to, bool rising, const liberty::Thresholds& thresholds, double margin, double vdd);
 
+// The levels of the other inputs under which an arc's related pin moves its output in the arc's
+// sense, each with the related pin at 0; throws CharError when the output has no function
+std::vector<Vector> sensitising(const CellModel& model, const ArcSpec& arc, const std::vector<std::string>& inputs);
+
 // The index of the greatest value; the first of equal ones. Throws CharError when values is empty.
 std::size_t greatest(const std::vector<double>& values);
 

@@ -107,7 +107,7 @@ bool is_input(const CellModel& model, const std::string& name) {
 }
 
 // Checks each leakage state as the characteriser reads it, a product of signal pins that sets every
-// input, and every output too in a switch
+// input, and every output too in a switch with no function
 void check_leakage(const CellModel& model, const toml::table& table, const std::string& path) {
     const toml::array& states = array_at(table, "leakage");
     for (std::size_t k = 0; k < states.size(); ++k) {
@@ -117,7 +117,7 @@ void check_leakage(const CellModel& model, const toml::table& table, const std::
         for (const auto& [pin, level] : levels)
             if (!is_pin(model, pin)) fail(place, "the leakage state '" + when + "' names " + pin + ", which is no pin");
         for (const auto& [pin, direction] : model.pins)
-            if ((direction == "input" || model.is_switch()) && !levels.count(pin))
+            if ((direction == "input" || (model.is_switch() && model.functions.empty())) && !levels.count(pin))
                 fail(place, "the leakage state '" + when + "' does not set " + pin);
     }
 }
@@ -154,11 +154,56 @@ void check_statetable(const liberty::Statetable& statetable, const toml::table& 
 
 // Reads a switch's [model]: a held state for each signal pin's capacitance, the leakage states and
 // the Verilog body, and nothing of a cell with logic
+// Reads each output's function, of input pins and the given statetable nodes
+void read_functions(CellModel& model, const toml::table& table, const std::string& source_path, const std::set<std::string>& nodes) {
+    const toml::node* function_node = table.get("functions");
+    const toml::table* functions = function_node ? function_node->as_table() : nullptr;
+    if (!functions) fail(place_of(source_path, &table), "[model] has no functions");
+    for (const auto& [key, text] : *functions) {
+        const std::string pin(key.str());
+        const std::string place = place_of(source_path, &text);
+        const auto expression = text.value<std::string>();
+        if (!expression) fail(place, "a function is not a string");
+        if (!is_pin(model, pin)) fail(place, "a function names an unknown pin " + pin);
+        if (is_input(model, pin)) fail(place, "a function gives the input pin " + pin);
+        std::vector<std::string> names;
+        try {
+            names = liberty::names_in(*expression);
+        } catch (const liberty::LibertyError& error) {
+            fail(place, "function " + pin + ": " + error.what());
+        }
+        for (const std::string& name : names)
+            if (!is_input(model, name) && !nodes.count(name))
+                fail(place, "function " + pin + ": expression \"" + *expression + "\": " + name + " is no input pin nor statetable node");
+        model.functions[pin] = *expression;
+    }
+    for (const auto& [pin, direction] : model.pins)
+        if (direction != "input" && !model.functions.count(pin)) fail(place_of(source_path, function_node), "no function gives the output " + pin);
+}
+
+// Reads the arcs, each from an input pin or a clock to an output
+void read_arcs(CellModel& model, const toml::table& table, const std::string& source_path) {
+    const std::set<std::string> arc_types{"rising_edge", "falling_edge", "combinational"};
+    for (const toml::node& node : array_at(table, "arcs")) {
+        const toml::table* entry = node.as_table();
+        if (!entry) fail(place_of(source_path, &node), "an arc is not a table");
+        ArcSpec arc{string_at(*entry, "pin", source_path, &node), string_at(*entry, "related", source_path, &node),
+                    string_at(*entry, "type", source_path, &node), string_at(*entry, "sense", source_path, &node),
+                    edge_of(string_at(*entry, "edge", source_path, &node), place_of(source_path, &node))};
+        if (!arc_types.count(arc.type)) fail(place_of(source_path, &node), "unknown arc type " + arc.type);
+        for (const std::string& pin : {arc.pin, arc.related})
+            if (!is_pin(model, pin)) fail(place_of(source_path, &node), "an arc names an unknown pin " + pin);
+        model.arcs.push_back(arc);
+    }
+}
+
 void read_switch(CellModel& model, const toml::table& table, const std::string& source_path) {
-    for (const char* key : {"statetable", "functions", "arcs", "constraints"})
+    for (const char* key : {"statetable", "constraints"})
         if (table.get(key))
             fail(place_of(source_path, table.get(key)),
                  std::string("[model] holds capacitance, so it is a switch and has no ") + key);
+    if (table.get("arcs") && !table.get("functions"))
+        fail(place_of(source_path, table.get("arcs")), "a switch with arcs needs functions, of its inputs alone");
     const toml::node* node = table.get("capacitance");
     const toml::table* states = node->as_table();
     if (!states) fail(place_of(source_path, node), "capacitance is not a table of each pin and the state of the others");
@@ -186,6 +231,36 @@ void read_switch(CellModel& model, const toml::table& table, const std::string& 
         for (const auto& [other, other_direction] : model.pins)
             if (other != pin && !held.levels.count(other)) fail(place_of(source_path, value), what + " does not set " + other);
         model.capacitance.push_back(held);
+    }
+
+    // Read a clock gate's function, its arcs and the grid and time of its timing runs
+    if (table.get("functions")) {
+        read_functions(model, table, source_path, {});
+        read_arcs(model, table, source_path);
+        for (const toml::node& node : array_at(table, "arcs")) {
+            const toml::table& entry = *node.as_table();
+            const std::string type = string_at(entry, "type", source_path, &node);
+            const std::string sense = string_at(entry, "sense", source_path, &node);
+            if (type != "combinational") fail(place_of(source_path, &node), "a switch's arcs are combinational, not " + type);
+            if (sense != "positive_unate" && sense != "negative_unate")
+                fail(place_of(source_path, &node), "a switch's arcs are positive_unate or negative_unate, not " + sense);
+        }
+        for (const ArcSpec& arc : model.arcs)
+            if (!is_input(model, arc.related) || is_input(model, arc.pin))
+                fail(place_of(source_path, table.get("arcs")), "the arc from " + arc.related + " to " + arc.pin + " does not run from an input to an output");
+        if (!model.arcs.empty()) {
+            model.settle = number_at(table, "settle_ns", source_path) * 1e-9;
+            if (model.settle <= 0) fail(place_of(source_path, table.get("settle_ns")), "settle_ns must be above 0");
+        }
+        if (table.get("loads_pf")) {
+            model.loads = numbers_at(table, "loads_pf", source_path);
+            if (model.loads.front() <= 0) fail(place_of(source_path, table.get("loads_pf")), "loads_pf must be above 0");
+        }
+        if (table.get("nominal_load_pf")) {
+            model.nominal_load = number_at(table, "nominal_load_pf", source_path);
+            if (model.loads.empty() || model.nominal_load < model.loads.front() || model.nominal_load > model.loads.back())
+                fail(place_of(source_path, table.get("nominal_load_pf")), "nominal_load_pf lies outside the switch's loads_pf");
+        }
     }
 
     model.leakage = strings_at(table, "leakage", source_path);
@@ -474,44 +549,9 @@ CellModel read_cell_model(const std::string& source_path) {
         model.statetables.push_back(statetable);
     }
 
-    // Read each output's function, of input pins and statetable nodes
-    const toml::node* function_node = table.get("functions");
-    const toml::table* functions = function_node ? function_node->as_table() : nullptr;
-    if (!functions) fail(place_of(source_path, &table), "[model] has no functions");
-    for (const auto& [key, text] : *functions) {
-        const std::string pin(key.str());
-        const std::string place = place_of(source_path, &text);
-        const auto expression = text.value<std::string>();
-        if (!expression) fail(place, "a function is not a string");
-        if (!is_pin(model, pin)) fail(place, "a function names an unknown pin " + pin);
-        if (is_input(model, pin)) fail(place, "a function gives the input pin " + pin);
-        std::vector<std::string> names;
-        try {
-            names = liberty::names_in(*expression);
-        } catch (const liberty::LibertyError& error) {
-            fail(place, "function " + pin + ": " + error.what());
-        }
-        for (const std::string& name : names)
-            if (!is_input(model, name) && !nodes.count(name))
-                fail(place, "function " + pin + ": expression \"" + *expression + "\": " + name + " is no input pin nor statetable node");
-        model.functions[pin] = *expression;
-    }
-    for (const auto& [pin, direction] : model.pins)
-        if (direction != "input" && !model.functions.count(pin)) fail(place_of(source_path, function_node), "no function gives the output " + pin);
-
-    // Read the arcs and constraints
-    const std::set<std::string> arc_types{"rising_edge", "falling_edge", "combinational"};
-    for (const toml::node& node : array_at(table, "arcs")) {
-        const toml::table* entry = node.as_table();
-        if (!entry) fail(place_of(source_path, &node), "an arc is not a table");
-        ArcSpec arc{string_at(*entry, "pin", source_path, &node), string_at(*entry, "related", source_path, &node),
-                    string_at(*entry, "type", source_path, &node), string_at(*entry, "sense", source_path, &node),
-                    edge_of(string_at(*entry, "edge", source_path, &node), place_of(source_path, &node))};
-        if (!arc_types.count(arc.type)) fail(place_of(source_path, &node), "unknown arc type " + arc.type);
-        for (const std::string& pin : {arc.pin, arc.related})
-            if (!is_pin(model, pin)) fail(place_of(source_path, &node), "an arc names an unknown pin " + pin);
-        model.arcs.push_back(arc);
-    }
+    // Read each output's function, of input pins and statetable nodes, and the arcs
+    read_functions(model, table, source_path, nodes);
+    read_arcs(model, table, source_path);
     for (const toml::node& node : array_at(table, "constraints")) {
         const toml::table* entry = node.as_table();
         if (!entry) fail(place_of(source_path, &node), "a constraint is not a table");

@@ -77,8 +77,9 @@ struct HeldCapacitance {
     std::map<std::string, int> levels;  // every other signal pin, 0 or 1
 };
 
-// A cell's model, from the [model] table of its source, with its pins and area. A switch has no
-// logic: its model holds capacitance in place of a statetable, functions, arcs and constraints.
+// A cell's model, from the [model] table of its source, with its pins and area. A switch's model
+// holds capacitance in place of a statetable and constraints. A switch that gates a clock also has
+// functions of its inputs alone and combinational arcs, on a load index of its own.
 struct CellModel {
     std::string name;
     std::string source;
@@ -93,8 +94,12 @@ struct CellModel {
     std::vector<HeldCapacitance> capacitance;  // a switch's signal pins, in pin order
     std::vector<std::string> leakage;  // when, as a product of every input and output
     std::string verilog;               // behaviour, in the module body
+    std::vector<double> loads;         // pF, a switch's load index, where the library's does not serve
+    double settle = 0;                 // s, how long a switch's timing run goes on after its input edge
+    double nominal_load = 0;           // pF, a switch's nominal load for its views, 0 for the library's
 
     bool is_switch() const { return !capacitance.empty(); }
+    bool is_gate() const { return is_switch() && !arcs.empty(); }
 };
 
 LibertySetup read_liberty_setup(const std::string& template_path);

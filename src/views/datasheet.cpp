@@ -349,20 +349,34 @@ std::vector<std::string> body_lines(const std::string& body) {
     return lines;
 }
 
+// The function of each output of a cell, "PC_OUT = PC_IN & EN"
+std::vector<std::string> function_lines(const liberty::Group& cell) {
+    std::vector<std::string> lines;
+    for (const liberty::Group* pin : cell.all("pin")) {
+        const std::string expression = attribute_or_empty(*pin, "function");
+        if (!expression.empty()) lines.push_back(name_of(*pin) + " = " + expression);
+    }
+    if (lines.empty()) fail(place_of(cell), title_of(cell) + " has no function");
+    return lines;
+}
+
 std::string switch_datasheet(const DatasheetInput& input, const CellWords& words, const std::vector<const liberty::Group*>& cells,
                              double width, double height) {
     const CellModel& model = input.model;
+    const bool gate = !model.functions.empty();
     const SwitchBench& bench = input.bench;
-    if (bench.name.empty() || bench.deck.empty() || bench.config.empty())
-        fail(model.source, "the datasheet of a switch needs the bench that stands in for its logic and arcs");
+    if (!gate && (bench.name.empty() || bench.deck.empty() || bench.config.empty()))
+        fail(model.source, "the datasheet of a switch with no function needs the bench that stands in for its logic and arcs");
+    if (gate && !input.figures) fail(model.source, "the datasheet of a switch that gates a clock needs a figures file with its switch_figures");
     std::ostringstream out;
-    out << opening(input, words, bench.config);
+    out << opening(input, words, gate ? input.figures->path : bench.config);
 
     // Pins, each with the levels at which the others were held
     out << heading("Pins", '-') << "\n";
     out << wrapped("The table gives the capacitance of each pin at each corner. ``ed-char`` measured it on the netlist of "
                    "``signoff extract`` as the charge that a ramp from 0 to vdd on the pin draws, divided by vdd, with the "
-                   "other pins held as the row says.")
+                   "other pins held as the row says. It takes out the current that a DC sweep of the pin draws at each "
+                   "level, which a device that is on, such as a clamp, conducts.")
         << "\n";
     std::vector<std::string> header{"Pin", "Direction"};
     for (const CornerLibrary& corner : input.corners) header.push_back(corner.name + " (fF)");
@@ -383,26 +397,86 @@ std::string switch_datasheet(const DatasheetInput& input, const CellWords& words
     }
     out << simple_table(header, rows) << "\n";
 
-    // What stands in for the timing, and the Verilog body
-    out << heading("Switching", '-') << "\n";
-    out << wrapped(model.name + " has no logic, so its Liberty gives it no function and no timing arcs, only the capacitance "
-                   "of each pin and the leakage. The bench ``" + bench.deck + "`` gives its on-state behaviour, and ``signoff sim " +
-                   bench.config + " " + bench.name + "`` prints its figures at each corner.")
-        << "\n";
     const std::vector<std::string> body = body_lines(model.verilog);
     if (body.empty()) fail(model.source, "[model] has no verilog, the behaviour of the module");
-    out << wrapped("The Verilog model has no specify block. Its body is this.") << "\n::\n\n";
-    for (const std::string& line : body) out << (line.empty() ? "" : "   " + line) << "\n";
-    out << "\n";
-    if (!words.unknown.empty()) out << wrapped(escaped(words.unknown)) << "\n";
-    out << constraints_section(words);
-    out << area_section(width, height);
+    if (gate) {
+        // Function and Verilog body
+        out << heading("Function", '-') << "\n";
+        out << wrapped("Each line gives an output as a function of the inputs. The Verilog model has the same behaviour, "
+                       "with the typical corner's delays in its specify block. Its body is this.")
+            << "\n::\n\n";
+        for (const std::string& line : function_lines(*cells.front())) out << "   " << line << "\n";
+        out << "\n::\n\n";
+        for (const std::string& line : body) out << (line.empty() ? "" : "   " + line) << "\n";
+        out << "\n";
+        if (!words.unknown.empty()) out << wrapped(escaped(words.unknown)) << "\n";
+        out << constraints_section(words);
+        out << area_section(width, height);
+
+        // Delays at the switch's own nominal point
+        const Nominal& nominal = input.nominal;
+        std::vector<std::vector<Measured>> arcs;
+        for (std::size_t k = 0; k < cells.size(); ++k) arcs.push_back(arcs_of(input.corners[k].library, *cells[k], nominal));
+        out << heading("Delays", '-') << "\n";
+        out << wrapped("Each delay and output slew holds at an input slew of " + three_digits(nominal.slew) + " ns and a load of " +
+                       three_digits(nominal.load * 1000) + " fF on one slice, the switch's nominal point. ``ed-char`` made them on "
+                       "the netlist of ``signoff extract``, with the other input at the level that lets the arc through. The "
+                       "tables run over the loads that one slice drives in a domain, and the Verilog model quotes the delays of " +
+                       input.corners.front().name + ".")
+            << "\n";
+        header = {"Arc", "Edge"};
+        for (const CornerLibrary& corner : input.corners) {
+            header.push_back(corner.name + " delay (ps)");
+            header.push_back(corner.name + " slew (ps)");
+        }
+        rows = merged(arcs, input.corners, model.name, "arc");
+        for (auto& row : rows) row[0] = escaped(row[0]);
+        out << simple_table(header, rows) << "\n";
+
+        // Bench figures of the on and off states
+        out << heading("On and off", '-') << "\n";
+        out << wrapped("``signoff sim signoff/ed.toml BENCH`` prints each of these figures at each corner, on the netlists of "
+                       "``signoff extract``, with the bench that the row names.")
+            << "\n";
+        header = {"Figure", "Bench"};
+        for (const CornerLibrary& corner : input.corners) header.push_back(corner.name);
+        rows.clear();
+        for (const SwitchFigure& figure : words.switch_figures) {
+            std::vector<std::string> row{escaped(figure.about) + (figure.unit.empty() ? "" : " (" + figure.unit + ")"),
+                                         "``" + figure.figure.substr(0, figure.figure.find('.')) + "``"};
+            for (const CornerLibrary& corner : input.corners) {
+                // Write a count whole
+                const double value = input.figures->at(corner.name, figure.figure);
+                const bool count = figure.unit.empty() && value == std::round(value);
+                row.push_back(count ? std::to_string(std::llround(value)) : three_digits(value));
+            }
+            rows.push_back(row);
+        }
+        out << simple_table(header, rows) << "\n";
+        if (!words.measurement.empty()) out << wrapped(escaped(words.measurement)) << "\n";
+    } else {
+        // What stands in for the timing, and the Verilog body
+        out << heading("Switching", '-') << "\n";
+        out << wrapped(model.name + " has no logic, so its Liberty gives it no function and no timing arcs, only the capacitance "
+                       "of each pin and the leakage. The bench ``" + bench.deck + "`` gives its on-state behaviour, and ``signoff sim " +
+                       bench.config + " " + bench.name + "`` prints its figures at each corner.")
+            << "\n";
+        out << wrapped("The Verilog model has no specify block. Its body is this.") << "\n::\n\n";
+        for (const std::string& line : body) out << (line.empty() ? "" : "   " + line) << "\n";
+        out << "\n";
+        if (!words.unknown.empty()) out << wrapped(escaped(words.unknown)) << "\n";
+        out << constraints_section(words);
+        out << area_section(width, height);
+    }
 
     // Leakage of each state, and the mean
     out << heading("Leakage", '-') << "\n";
-    out << wrapped("``ed-char`` simulated the leakage of each state on the netlist of ``signoff extract``, with every pin held "
-                   "by a source at the level that the state gives, since the output of a switch that is off floats. The last "
-                   "row is the cell_leakage_power of each corner, the mean of the states.")
+    out << wrapped(gate ? "``ed-char`` simulated the leakage of each state on the netlist of ``signoff extract``, with every input "
+                          "held by a source at the level that the state gives and the output left to the cell. The last row is the "
+                          "cell_leakage_power of each corner, the mean of the states."
+                        : "``ed-char`` simulated the leakage of each state on the netlist of ``signoff extract``, with every pin held "
+                          "by a source at the level that the state gives, since the output of a switch that is off floats. The last "
+                          "row is the cell_leakage_power of each corner, the mean of the states.")
         << "\n";
     std::vector<std::vector<Measured>> states(cells.size());
     for (std::size_t k = 0; k < cells.size(); ++k) {
@@ -561,6 +635,32 @@ CellWords read_cell_words(const CellModel& model) {
     const toml::node* energy_node = table->get("phase_energy");
     if (model.is_switch()) {
         if (energy_node) fail(path + ":" + std::to_string(line_of(*energy_node)), "phase_energy is given for a switch, which draws no phase of its own");
+
+        // Read a clock gate's bench figures
+        const toml::node* figures_node = table->get("switch_figures");
+        if (!figures_node) {
+            if (!model.functions.empty()) fail(model_place, "[model] has no switch_figures, a list of { figure, unit, about } from the switch's benches");
+            return words;
+        }
+        const toml::array* figures = figures_node->as_array();
+        if (!figures || figures->empty()) fail(path + ":" + std::to_string(line_of(*figures_node)), "switch_figures is not a list of { figure, unit, about }");
+        for (const toml::node& node : *figures) {
+            const std::string place = path + ":" + std::to_string(line_of(node));
+            const toml::table* entry = node.as_table();
+            if (!entry) fail(place, "an entry of switch_figures is not a table { figure, unit, about }");
+            const auto text_of = [&](const char* key) -> std::optional<std::string> {
+                const toml::node* value = entry->get(key);
+                if (!value || !value->value<std::string>()) return std::nullopt;
+                return trim(*value->value<std::string>());
+            };
+            const auto figure = text_of("figure"), unit = text_of("unit"), about = text_of("about");
+            if (!figure || figure->find('.') == std::string::npos) fail(place, "switch_figures.figure is not a BENCH.NAME");
+            if (!unit) fail(place, "switch_figures.unit is not text; give \"\" for a count");
+            if (!about || about->empty()) fail(place, "switch_figures.about is not text");
+            for (const SwitchFigure& other : words.switch_figures)
+                if (other.figure == *figure) fail(place, "switch_figures gives " + *figure + " twice");
+            words.switch_figures.push_back({*figure, *unit, *about});
+        }
         return words;
     }
     const std::string form = "a list of { pattern, figure, about }, one a data pattern";

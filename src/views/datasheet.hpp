@@ -51,12 +51,20 @@ struct PhaseEnergy {
     std::string about;    // what draws that energy, on which data, and where
 };
 
+// A bench figure of a switch, such as its on-resistance, quoted at each corner
+struct SwitchFigure {
+    std::string figure;  // BENCH.NAME
+    std::string unit;    // ohm, ps, %, or empty for a count
+    std::string about;   // what the figure is, and where the bench takes it
+};
+
 // The datasheet's own words, from [model] of the cell source
 struct CellWords {
     std::string summary;
     std::map<std::string, std::string> pins;  // signal pin, what it does
     std::string unknown;                      // where the model is unknown and the circuit is not, if anywhere
     std::vector<PhaseEnergy> phase_energy;    // one a data pattern, in the order of the source
+    std::vector<SwitchFigure> switch_figures; // a switch's bench figures, in the order of the source
     std::string sdc_path;                     // constraints that a timer needs beyond the Liberty, if any
     std::string sdc_about;                    // why, and where they go
     std::string sdc_text;                     // the lines of that file
@@ -68,7 +76,8 @@ struct CellWords {
 // sdc, with the file that sdc names. Throws ViewError naming the file and line when either is missing or not text, when a signal
 // pin has no description, when a description names no signal pin, and when the sdc file is missing
 // or empty. phase_energy is a list of { pattern, figure, about }, and a pattern given twice fails. A
-// switch has no phase_energy, and one that gives it fails.
+// switch has no phase_energy, and one that gives it fails. A switch that gates a clock has
+// switch_figures, a list of { figure, unit, about }, and one without them fails.
 CellWords read_cell_words(const CellModel& model);
 
 // The bench that stands in for a switch's logic and arcs, from the sign-off configuration
@@ -98,15 +107,16 @@ struct DatasheetInput {
     Nominal nominal;
     std::string template_path;           // where the nominal point is written
     std::string lef_path;
-    const Figures* figures = nullptr;    // none is an error, except for a switch
-    SwitchBench bench;                   // a switch's, which it needs
+    const Figures* figures = nullptr;    // none is an error, except for a switch with no function
+    SwitchBench bench;                   // the stand-in of a switch with no function, which it needs
     const OpenItems* open_items = nullptr;  // none is an error
 };
 
 // The reStructuredText datasheet of a cell. Throws ViewError, or the Liberty reader's error, for a
 // missing source key, pin, table or figure, for an open item that the list does not hold, and for
-// a nominal point outside a table. A switch's
-// datasheet gives its pins, area and leakage states, and its bench in place of timing and energy.
+// a nominal point outside a table. A switch's datasheet gives its pins, area and leakage states. A
+// switch that gates a clock adds its function, delays and bench figures; one with no function
+// names its bench in place of timing and energy.
 std::string cell_datasheet(const DatasheetInput& input);
 
 }  // namespace ed::views

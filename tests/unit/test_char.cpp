@@ -6,6 +6,7 @@
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -307,10 +308,12 @@ TEST_CASE("a switch's model reads its held states, and a garbled one fails", "[c
     CHECK(model.capacitance[2].pin == "EN");
     CHECK_FALSE(ed::read_cell_model(kSource + "/cells/ed_ecrl_buf_x1.toml").is_switch());
 
-    // Read the library's own switch
+    // Read the library's own switch, a clock gate
     const ed::CellModel slice = ed::read_cell_model(kSource + "/cells/ed_pcg_tg.toml");
     CHECK(slice.is_switch());
+    CHECK(slice.is_gate());
     CHECK(slice.capacitance.size() == slice.pins.size());
+    CHECK_FALSE(model.is_gate());
 
     // Fail on a stray pin, an unset pin, a missing state, a state of the pin itself, and an arc
     CHECK_THAT(char_error([] { ed::read_cell_model(char_case("switch_stray_pin.toml")); }),
@@ -322,7 +325,51 @@ TEST_CASE("a switch's model reads its held states, and a garbled one fails", "[c
     CHECK_THAT(char_error([] { ed::read_cell_model(char_case("switch_self.toml")); }),
                ContainsSubstring("the capacitance state of EN sets EN itself"));
     CHECK_THAT(char_error([] { ed::read_cell_model(char_case("switch_with_arcs.toml")); }),
-               ContainsSubstring("so it is a switch and has no arcs"));
+               ContainsSubstring("a switch with arcs needs functions, of its inputs alone"));
+}
+
+TEST_CASE("a clock gate's model reads its function, arcs and load index, and a garbled one fails", "[char]") {
+    std::cout << "char: [model] of a clock gate" << std::endl;
+    const ed::CellModel model = ed::read_cell_model(char_case("gate.toml"));
+    CHECK(model.is_gate());
+    CHECK(model.functions == std::map<std::string, std::string>{{"OUT", "IN & EN"}});
+    REQUIRE(model.arcs.size() == 4);
+    CHECK(model.arcs[2].related == "EN");
+    CHECK(model.arcs[2].rising);
+    CHECK_FALSE(model.arcs[3].rising);
+    CHECK(model.loads == std::vector<double>{0.005, 0.02, 0.05, 0.1, 0.2});
+    CHECK_THAT(model.settle, WithinAbs(10e-9, 1e-15));
+    CHECK_THAT(model.nominal_load, WithinAbs(0.05, 1e-12));
+
+    // Fail on an edge arc, an arc that does not run from an input, no settle time and a nominal load past the index
+    CHECK_THAT(char_error([] { ed::read_cell_model(char_case("gate_edge_arc.toml")); }),
+               ContainsSubstring("a switch's arcs are combinational, not rising_edge"));
+    CHECK_THAT(char_error([] { ed::read_cell_model(char_case("gate_side_input.toml")); }),
+               ContainsSubstring("the arc from OUT to OUT does not run from an input to an output"));
+    CHECK_THAT(char_error([] { ed::read_cell_model(char_case("gate_no_settle.toml")); }), ContainsSubstring("missing key 'settle_ns'"));
+    CHECK_THAT(char_error([] { ed::read_cell_model(char_case("gate_nominal_outside.toml")); }),
+               ContainsSubstring("nominal_load_pf lies outside the switch's loads_pf"));
+}
+
+TEST_CASE("the levels that let an arc through are found for either input, and none for a sense the function lacks", "[char]") {
+    std::cout << "char: side levels of a clock gate's arcs" << std::endl;
+    const ed::CellModel model = ed::read_cell_model(char_case("gate.toml"));
+    const std::vector<std::string> inputs{"IN", "EN"};
+    const auto from_in = ed::sensitising(model, model.arcs[0], inputs);
+    REQUIRE(from_in.size() == 1);
+    CHECK(from_in[0].levels == std::map<std::string, int>{{"EN", 1}, {"IN", 0}});
+    const auto from_en = ed::sensitising(model, model.arcs[3], inputs);
+    REQUIRE(from_en.size() == 1);
+    CHECK(from_en[0].levels == std::map<std::string, int>{{"EN", 0}, {"IN", 1}});
+
+    // An or gives the falling arc from IN only with EN low, and an and lowers nothing as EN rises
+    ed::CellModel either = model;
+    either.functions["OUT"] = "IN | EN";
+    const auto from_in_or = ed::sensitising(either, model.arcs[1], inputs);
+    REQUIRE(from_in_or.size() == 1);
+    CHECK(from_in_or[0].levels.at("EN") == 0);
+    const ed::CellModel lowering = ed::read_cell_model(char_case("gate_no_sense.toml"));
+    CHECK(ed::sensitising(lowering, lowering.arcs[3], inputs).empty());
 }
 
 namespace {
@@ -404,6 +451,119 @@ TEST_CASE("a switch is characterised by held ramps and leakage, and written with
         CHECK_THAT(std::stod(pin->attribute("capacitance")), WithinAbs(picofarads, 0.001 * picofarads));
         CHECK(pin->groups.empty());
     }
+}
+
+namespace {
+
+// The time at which a ramp of length ramp from 0 to vdd, passed through a resistor into a
+// capacitor with time constant tau, brings the capacitor to share of vdd
+double rc_crossing(double ramp, double tau, double share) {
+    const auto volts = [&](double t) {
+        if (t <= ramp) return (t - tau * (1 - std::exp(-t / tau))) / ramp;
+        const double at_end = (ramp - tau * (1 - std::exp(-ramp / tau))) / ramp;
+        return 1 - (1 - at_end) * std::exp(-(t - ramp) / tau);
+    };
+    double low = 0, high = ramp + 50 * tau;
+    for (int round = 0; round < 200; ++round) {
+        const double middle = (low + high) / 2;
+        (volts(middle) < share ? low : high) = middle;
+    }
+    return low;
+}
+
+// A job at the typical corner on the clock gate of tests/cases/char
+ed::CharJob gate_job(const ed::CellModel& model, const std::string& label) {
+    ed::CharJob job = switch_job(model, label);
+    job.netlist = char_case("gate.spice");
+    return job;
+}
+
+}  // namespace
+
+TEST_CASE("a clock gate is characterised against the closed form of its switches and written with its function", "[char]") {
+    std::cout << "char: clock gate of ideal switches in ngspice" << std::endl;
+    const ed::CellModel model = ed::read_cell_model(char_case("gate.toml"));
+    std::vector<std::string> report;
+    const ed::liberty::Cell cell = ed::characterise(gate_job(model, "gate"), report);
+
+    // Compare each pin with its capacitors; OUT's clamp conducts while it is measured
+    const std::map<std::string, double> picofarads{{"IN", 0.003}, {"OUT", 0.01}, {"EN", 0.002}};
+    REQUIRE(cell.pins.size() == 3);
+    const ed::liberty::Pin* out = nullptr;
+    for (const ed::liberty::Pin& pin : cell.pins) {
+        INFO(pin.name);
+        REQUIRE(pin.capacitance);
+        CHECK_THAT(*pin.capacitance, WithinAbs(picofarads.at(pin.name), 0.005 * picofarads.at(pin.name)));
+        CHECK_FALSE(pin.clock);
+        if (pin.name == "OUT") out = &pin;
+    }
+    REQUIRE(out);
+    CHECK(out->function == "IN & EN");
+    CHECK(out->state_function.empty());
+    REQUIRE(out->max_capacitance);
+    CHECK_THAT(*out->max_capacitance, WithinAbs(0.2, 1e-12));
+
+    // Find one timing group a related pin, each with both edges
+    REQUIRE(out->timing.size() == 2);
+    CHECK(out->timing[0].related_pin == "IN");
+    CHECK(out->timing[1].related_pin == "EN");
+    for (const ed::liberty::Timing& timing : out->timing) {
+        INFO(timing.related_pin);
+        CHECK(timing.timing_type == "combinational");
+        CHECK(timing.timing_sense == "positive_unate");
+        for (const char* table : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+            INFO(table);
+            REQUIRE(timing.tables.count(table));
+            CHECK(timing.tables.at(table).index_2 == model.loads);
+        }
+    }
+    REQUIRE(out->power.size() == 2);
+
+    // IN rising at a slew of 0.45 ns, 1.5 ns from 0 to vdd between 55% and 85%, into 10 fF and a load of 20 fF
+    const double ramp = 0.45e-9 / 0.3;
+    const double tau = 1e3 * 30e-15;
+    const double delay = rc_crossing(ramp, tau, 0.7) - 0.7 * ramp;
+    std::cout << "char: IN to OUT rise " << out->timing[0].tables.at("cell_rise").at(2, 1) * 1e3 << " ps against " << delay * 1e12
+              << " ps by the closed form" << std::endl;
+    CHECK_THAT(out->timing[0].tables.at("cell_rise").at(2, 1) * 1e-9, WithinAbs(delay, 0.01 * delay));
+    const double slew = rc_crossing(ramp, tau, 0.85) - rc_crossing(ramp, tau, 0.55);
+    CHECK_THAT(out->timing[0].tables.at("rise_transition").at(2, 1) * 1e-9, WithinAbs(slew, 0.01 * slew));
+
+    // EN rising at the same slew closes s_pass at vdd/2, after which OUT charges from IN alone
+    const double closed = 0.5 * ramp;
+    const double en_delay = closed + tau * std::log(1 / 0.3) - 0.7 * ramp;
+    std::cout << "char: EN to OUT rise " << out->timing[1].tables.at("cell_rise").at(2, 1) * 1e3 << " ps against " << en_delay * 1e12
+              << " ps by the closed form" << std::endl;
+    CHECK_THAT(out->timing[1].tables.at("cell_rise").at(2, 1) * 1e-9, WithinAbs(en_delay, 0.01 * std::fabs(en_delay) + 1e-12));
+
+    // Leakage of r_leak in each state, with IN's source adding nothing of note
+    REQUIRE(cell.leakage_states.size() == 2);
+    CHECK_THAT(cell.leakage_states[0].value, WithinAbs(1200, 1.2));
+    CHECK_THAT(cell.leakage_states[1].value, WithinAbs(1200, 1.2));
+
+    // Write and read back the function and both timing groups
+    ed::liberty::Library library;
+    library.name = "ed_case";
+    library.templates = {{"ed_delay", false, "input_net_transition", "total_output_net_capacitance", {0.03, 0.15, 0.45, 0.9, 1.5}, model.loads},
+                         {"ed_energy", true, "input_transition_time", "total_output_net_capacitance", {0.03, 0.15, 0.45, 0.9, 1.5}, model.loads}};
+    library.cells.push_back(cell);
+    std::ostringstream written;
+    ed::liberty::write_library(written, library);
+    const ed::liberty::Group read = ed::liberty::read_text(written.str(), "gate.lib");
+    const ed::liberty::Group* read_cell = read.find("cell", "ed_case_gate");
+    REQUIRE(read_cell);
+    const ed::liberty::Group* read_out = read_cell->find("pin", "OUT");
+    REQUIRE(read_out);
+    CHECK(read_out->attribute("function") == "IN & EN");
+    CHECK(read_out->all("timing").size() == 2);
+}
+
+TEST_CASE("a clock gate's arc that its function cannot show fails before a timing run", "[char]") {
+    std::cout << "char: clock gate with an arc of the wrong sense" << std::endl;
+    const ed::CellModel model = ed::read_cell_model(char_case("gate_no_sense.toml"));
+    std::vector<std::string> report;
+    CHECK_THAT(char_error([&] { ed::characterise(gate_job(model, "gate-no-sense"), report); }),
+               ContainsSubstring("no levels of the other inputs let EN move OUT as negative_unate"));
 }
 
 TEST_CASE("a switch pin that draws no charge or an unset output fails, and a cell with logic still needs its step", "[char]") {

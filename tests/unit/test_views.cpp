@@ -531,6 +531,97 @@ TEST_CASE("a switch's datasheet without its bench, or with a phase energy, fails
                ContainsSubstring("the [[cell]] of vw_switch names no bench"));
 }
 
+namespace {
+
+// The clock-gate case at its own nominal load, with its bench figures
+const views::Nominal kGateNominal{1.5, 0.05};
+
+views::DatasheetInput gate_datasheet(const std::string& source, const views::Figures* figures) {
+    views::DatasheetInput input = case_datasheet(source, "gate_typ.lib", "gate_slow.lib", "vw_gate.lef");
+    input.nominal = kGateNominal;
+    input.figures = figures;
+    return input;
+}
+
+const views::Figures& gate_figures() {
+    static const views::Figures figures = views::read_figures(views_case("gate_figures.txt"), {"typ_1p20V_25C", "slow_1p08V_125C"});
+    return figures;
+}
+
+}  // namespace
+
+TEST_CASE("the Verilog of a clock gate is its body with the delays at its own nominal load", "[views]") {
+    std::cout << "views: Verilog of vw_gate\n";
+    const ed::CellModel model = ed::read_cell_model(views_case("vw_gate.toml"));
+    const lib::Group library = lib::read_file(views_case("gate_typ.lib"));
+    const std::string verilog = views::cell_verilog(model, library, "gate_typ.lib", kGateNominal);
+
+    // Each delay lies four ninths of the way from 10 fF to 100 fF on the row of 1.5 ns
+    CHECK_THAT(verilog, ContainsSubstring("  // Pass the phase while EN is high\n  and gate (PC_OUT, PC_IN, EN);\n"));
+    CHECK_THAT(verilog, ContainsSubstring("  specify\n    (PC_IN => PC_OUT) = (0.056, 0.057);\n    (EN => PC_OUT) = (-0.211, 1.556);\n  endspecify\n"));
+
+    // At the library's nominal load of 2 fF, below the switch's loads, it fails
+    CHECK_THAT(error_of([&] { views::cell_verilog(model, library, "gate_typ.lib", kNominal); }), ContainsSubstring("gate_typ.lib"));
+
+    // Compile it
+    const auto path = ed::test::scratch("views") / "vw_gate.v";
+    std::ofstream(path) << verilog;
+    const std::string command = "iverilog -g2012 -o /dev/null " + path.string();
+    std::cout << "views: running " << command << "\n";
+    CHECK(std::system(command.c_str()) == 0);
+}
+
+TEST_CASE("the datasheet of a clock gate", "[views]") {
+    std::cout << "views: datasheet of vw_gate\n";
+    const std::string sheet = views::cell_datasheet(gate_datasheet("vw_gate.toml", &gate_figures()));
+
+    // The sections of a clock gate in order, and none of a stage's
+    std::size_t at = 0;
+    for (const char* part : {".. image:: vw_gate.svg", "\nPins\n", "\nFunction\n", "\nArea\n", "\nDelays\n", "\nOn and off\n", "\nLeakage\n",
+                             "\nOpen items\n"}) {
+        INFO(part);
+        const std::size_t found = sheet.find(part, at);
+        REQUIRE(found != std::string::npos);
+        at = found;
+    }
+    for (const char* part : {"\nSwitching\n", "\nSetup and hold\n", "\nEnergy\n", "\nStart states\n"}) {
+        INFO(part);
+        CHECK(sheet.find(part) == std::string::npos);
+    }
+    std::string note = sheet.substr(0, sheet.find("; do not edit.") + 14);
+    for (std::size_t at = note.find("\n   "); at != std::string::npos; at = note.find("\n   ", at)) note.replace(at, 4, " ");
+    CHECK_THAT(note, ContainsSubstring(views_case("vw_gate.lef") + " and " + views_case("gate_figures.txt") + "; do not edit."));
+
+    // The function, the body, and the delays at 1.5 ns and 50 fF, typical then slow
+    const std::string rows = squeezed(sheet);
+    CHECK_THAT(sheet, ContainsSubstring("::\n\n   PC_OUT = PC_IN & EN\n\n::\n\n   // Pass the phase while EN is high\n   and gate (PC_OUT, PC_IN, EN);\n"));
+    CHECK_THAT(rows, ContainsSubstring("an input slew of 1.50 ns and a load of 50.0 fF on one slice"));
+    CHECK_THAT(rows, ContainsSubstring("\nPC_IN to PC_OUT rise 55.6 1540 111 1540\n"));
+    CHECK_THAT(rows, ContainsSubstring("\nPC_IN to PC_OUT fall 56.7 1540 113 1540\n"));
+    CHECK_THAT(rows, ContainsSubstring("\nEN to PC_OUT rise -211 1540 -422 1540\n"));
+    CHECK_THAT(rows, ContainsSubstring("\nEN to PC_OUT fall 1560 1540 3110 1540\n"));
+
+    // The bench figures, each with its unit and bench
+    CHECK_THAT(rows, ContainsSubstring("\non-resistance (ohm) ``vw_bench`` 1170 2190\n"));
+    CHECK_THAT(rows, ContainsSubstring("\nslices in front of the load ``vw_load`` 86 86\n"));
+
+    // Capacitances with the levels held, and the leakage of each state
+    CHECK_THAT(rows, ContainsSubstring("\nPC_OUT output 6.10 12.2 PC_IN low, EN low the gated phase\n"));
+    CHECK_THAT(rows, ContainsSubstring("\nEN & PC_IN 30.0 200\n"));
+    CHECK_THAT(rows, ContainsSubstring("the output left to the cell"));
+}
+
+TEST_CASE("a clock gate's datasheet without its figures file, a figure or its switch_figures fails", "[views]") {
+    std::cout << "views: clock-gate datasheet inputs that are missing\n";
+    CHECK_THAT(error_of([&] { views::cell_datasheet(gate_datasheet("vw_gate.toml", nullptr)); }),
+               ContainsSubstring("needs a figures file with its switch_figures"));
+    const views::Figures partial = views::read_figures(views_case("figures.txt"), {"typ_1p20V_25C", "slow_1p08V_125C"});
+    CHECK_THAT(error_of([&] { views::cell_datasheet(gate_datasheet("vw_gate.toml", &partial)); }),
+               ContainsSubstring("figures.txt: no vw_bench.on_resistance_ohm for corner typ_1p20V_25C"));
+    CHECK_THAT(error_of([&] { views::cell_datasheet(gate_datasheet("gate_no_figures.toml", &gate_figures())); }),
+               ContainsSubstring("[model] has no switch_figures"));
+}
+
 TEST_CASE("a datasheet links the power clock and ends with the open items of its cell", "[views]") {
     std::cout << "views: open items of vw_stage and vw_switch\n";
     const views::Figures figures = views::read_figures(views_case("figures.txt"), kCorners);

@@ -1,4 +1,4 @@
-# A switch whose model also holds an arc
+# A switch whose model holds an arc and no function for it to follow
 [cell]
 name = "ed_case_switch"
 sites = 5

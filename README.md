@@ -57,7 +57,7 @@ The specification part of the configuration, `signoff/ed.limits.toml`, is a lock
 | ed_ecrl_buf_x1 | one dual-rail ECRL pipeline stage | A, A_N, PC, Y, Y_N, VDD, VSS | 2.40 um by 7.56 um, 5 sites | SPICE, GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_ecrl_buf_x1.rst) |
 | ed_ecrl_reg4 | four stages on one shared phase, copies of ed_ecrl_buf_x1 | A0..A3, A0_N..A3_N, PC, Y0..Y3, Y0_N..Y3_N, VDD, VSS | 9.60 um by 7.56 um, 20 sites | SPICE, GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_ecrl_reg4.rst) |
 | ed_cmos2ecrl | entry from a static CMOS bit D to a dual-rail stage, with its inverter inside | D, PC, Y, Y_N, VDD, VSS | 4.32 um by 7.56 um, 9 sites | SPICE, GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_cmos2ecrl.rst) |
-| ed_pcg_tg | one slice of a transmission-gate gating switch, Wp = 2 Wn, with its enable inverter inside | PC_IN, PC_OUT, EN, VDD, VSS | 7.20 um by 7.56 um, 15 sites | SPICE, GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_pcg_tg.rst) |
+| ed_pcg_tg | one slice of a transmission-gate gating switch, Wp = 2 Wn, with its enable inverter and a clamp that holds PC_OUT at VSS while EN is low, a clock gate PC_OUT = PC_IN & EN | PC_IN, PC_OUT, EN, VDD, VSS | 7.20 um by 7.56 um, 15 sites | SPICE, GDS, LEF, Liberty at both corners, Verilog, [datasheet](doc/cells/ed_pcg_tg.rst) |
 
 Each ECRL cell has one phase pin, joined inside the cell, and the two rails of each output pair are wired as images of each other. `doc/template.rst` explains both, and [its section on the power clock](doc/template.rst#power-clock) gives the four phases, their intervals at T = 20 ns, which phase feeds which stage, and where the CLK of a static cell that captures an output may rise. Each datasheet ends with the rows of `signoff/pending` that concern its cell.
 
@@ -73,8 +73,12 @@ You place the cells with OpenROAD in ordinary sg13g2_stdcell rows. `flow/block.t
 
 - Read `lef/ed_site.lef` and add the site with `initialize_floorplan -additional_sites ed_site`.
 - Keep every cell out from under the via stacks that your power grid drops onto the Metal1 rails, and fill the rows with the kit's fillers afterwards. The cells cross the middle VDD rail on Metal2, where a grid via would short VDD to them.
-- Define each phase as a clock with the waveform of `doc/template.rst`, and insert no buffer on the phase lines.
+- Read the ed Liberty before the kit's. OpenSTA measures the block's ports at the thresholds of the first Liberty that it reads, and the phase ports need the ed cells' 70% point.
+- Define each phase as a clock on the block's port of the ungated phase, with the waveform of `doc/template.rst`. Propagate the clocks with `set_propagated_clock`, and give each phase port the nominal slew with `set_input_transition`. Put no clock on a switch's PC_OUT, and insert no buffer on the phase lines.
+- Give each enable port an input delay that puts its change in the wait interval of its own phase, and read `flow/ed_pcg_tg.sdc` after the phase clocks if your block holds ed_pcg_tg, so that OpenSTA flags an enable that changes while its phase is off the ground.
 - Read `flow/ed_cmos2ecrl.sdc` after the phase clocks, if your block holds ed_cmos2ecrl, so that OpenSTA flags a change of D while its phase is high.
+
+OpenSTA then carries each phase through its switches and times every stage behind them from the Liberty and the phase clocks alone. The timing check of `flow/block.tcl` fails on a phase pin of an ed cell that carries no clock and on a data input of an ed cell that has no setup or no hold check.
 
 OpenSTA's `report_power` does not model the power clock. It counts the Liberty energy of each output edge and the charge of each net as if a supply gave it and the ground took it, so it shows no charge recovery. Each datasheet gives the energy that a stage draws through its phase per cycle, in one phase row for each of the three data patterns mixed, alternating and repeated. A stage draws several times as much with alternating data as with repeated data, so take the row that comes nearest to your data. For a block, add up those rows of its stages, or simulate its phase lines.
 
@@ -82,7 +86,9 @@ The Verilog models read with no warning in `yosys` with `read_slang` and in Icar
 
 ## Gating switches
 
-ed_pcg_tg is a slice of a transmission-gate switch between an ungated phase and a domain's phase line, with Wn = 2.24 um and Wp = 4.48 um. Its Liberty gives the capacitance of each pin and the leakage, and no timing arcs, since a switch has no logic. The `pcg_tg_switch` bench stands in for its logic check: one slice with EN high and one with EN low, each behind 50 fF. Each phase of a domain has its own enable, which changes only in the wait interval of that phase. `doc/template.rst` describes the slice, and its datasheet gives its figures.
+ed_pcg_tg is a slice of a transmission-gate switch between an ungated phase and a domain's phase line, with Wn = 2.24 um and Wp = 4.48 um. While EN is low, a clamp NMOS of 0.3 um holds PC_OUT at VSS, so a gated domain's line stays at 0 V however long it is off, and the next enable finds it discharged. The slice is therefore a clock gate. Its Liberty function is PC_OUT = PC_IN & EN, with arcs from PC_IN and from EN over the loads that one slice drives in a domain, and its Verilog model is an and gate, so a gated phase reads 0 and the stages behind it keep their state. Each phase of a domain has its own enable, which changes only in the wait interval of that phase. `doc/template.rst` describes the slice, and its datasheet gives its figures.
+
+The `pcg_tg_switch` bench runs one slice with EN high and one with EN low, each behind 50 fF, for ten cycles at T = 20 ns. It prints the on-state delays and high level, the on-resistance, which is the mean of V(PC_IN, PC_OUT) over the mean current into the load during the rising ramp, and the highest level of the gated line over the ten cycles and in the last of them. `tests/pcg_tg_resistance.sh` compares the on-resistance with a second simulation of one slice and of an ideal resistor of that value, each driving 50 fF. A planted copy of the cell without its clamp must fail the row pcg_tg_off_peak.
 
 The `pcg_tg` bench shows what the switch costs the domain that it feeds. It puts 128 ed_ecrl_buf_x1 stages on phase 1 behind 86 slices of ed_pcg_tg in parallel with EN high, and the same 128 stages on a phase source of their own, in one transient at T = 20 ns. Each stage takes the sequence 0 0 1 1 delayed by as many cycles as its place modulo 4, so that half of the stages toggle in every cycle, and drives a next stage on phase 2. The bench prints E_on and E_0, the energies that the two phase sources deliver over one period after two cycles of start-up, and E_OH,rel by equation 4 of "Power-Clock Gating in Adiabatic Logic Circuits", section 3, for the row tg_overhead. It also prints the swing at PC_OUT, the number of slices and their total NMOS and PMOS width, by which that paper plots a transmission gate.
 
