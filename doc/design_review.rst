@@ -299,4 +299,7 @@ Trials of the release 1 block and switch
        unconstrained endpoint.
      - The ctest ``block: the case unclocked_phase fails``, which drops one phase clock from
        ed_mix, the ctest ``block: ed_mix places, routes and passes every check``, and the block
-       flow of ed_pipe16 in ``make block``, both now without a clock on any PC_OUT.
+       flow of ed_pipe16 in ``make block``, both now without a clock on any PC_OUT. The ctests
+       ``enable rule`` time en2 of ed_mix changing in the wait of its phase, met, and in the
+       middle of evaluate, in the middle of recover and 0.1 ns outside the wait, violated, at both
+       corners, with a control that passes the change in evaluate without the rule.

@@ -50,7 +50,8 @@ y_n[15:0]     output     complement rails of the exit
 
 Each enable obeys the switch's rule: it changes only in the wait interval of its own phase, the
 quarter period while that phase is low before it rises. d obeys rule S1 of ed_cmos2ecrl. While a
-line's enable is low, its stages see no phase, and both rails of every stage after them stay low.
+line's enable is low, the clamps of its slices hold the line at VSS, its stages see no phase, and
+both rails of every stage after them stay low.
 
 Flow
 ----
@@ -105,16 +106,16 @@ core area                                     9434.88 um2
 instances                                     95 cells and 528 fillers
 cell area                                     5167 um2
 effective utilisation of the core             0.548
-phase_skew at typ_1p20V_25C                   26.4 ps
-phase_skew at slow_1p08V_125C                 36.0 ps
-phase capacitance of pc0 at typ_1p20V_25C     935 fF
-phase capacitance of pc1 at typ_1p20V_25C     890 fF
-phase capacitance of pc2 at typ_1p20V_25C     917 fF
-phase capacitance of pc3 at typ_1p20V_25C     957 fF
-phase capacitance of pc0 at slow_1p08V_125C   918 fF
-phase capacitance of pc1 at slow_1p08V_125C   874 fF
-phase capacitance of pc2 at slow_1p08V_125C   899 fF
-phase capacitance of pc3 at slow_1p08V_125C   936 fF
+phase_skew at typ_1p20V_25C                   24.1 ps
+phase_skew at slow_1p08V_125C                 33.5 ps
+phase capacitance of pc0 at typ_1p20V_25C     943 fF
+phase capacitance of pc1 at typ_1p20V_25C     948 fF
+phase capacitance of pc2 at typ_1p20V_25C     968 fF
+phase capacitance of pc3 at typ_1p20V_25C     988 fF
+phase capacitance of pc0 at slow_1p08V_125C   925 fF
+phase capacitance of pc1 at slow_1p08V_125C   930 fF
+phase capacitance of pc2 at slow_1p08V_125C   948 fF
+phase capacitance of pc3 at slow_1p08V_125C   964 fF
 ============================================  =====================
 
 The limit of phase_skew is 50 ps. signoff's run prints the same figures and judges them.

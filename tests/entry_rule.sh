@@ -15,11 +15,8 @@ case=${1:-}
 corner=${2:-typ_1p20V_25C}
 runs=${ENTRY_RUNS:-$root/build/entry-rule}/$case-$corner
 rule=$root/flow/ed_cmos2ecrl.sdc
-
-fail() {
-    echo "entry rule: FAIL: $*"
-    exit 1
-}
+rule_name="entry rule"
+source "$root/tests/sta_rule.sh"
 
 rm -rf "$runs"
 mkdir -p "$runs"
@@ -51,19 +48,13 @@ case "$case" in
     *) echo "entry rule: unknown case '$case'"; exit 2 ;;
 esac
 export ED_LIB=$root/build/lib/ed_$corner.lib
-[ -f "$ED_LIB" ] || fail "$ED_LIB is missing"
-[ -z "$ED_RULE" ] || [ -f "$ED_RULE" ] || fail "$ED_RULE is missing"
-command -v sta > /dev/null || fail "sta is not on PATH"
+need_files "$ED_LIB"
+[ -z "$ED_RULE" ] || need_files "$ED_RULE"
 
 # Time the pair, then read the two slacks
-(cd "$runs" && sta -no_init -exit "$ED_CASES/timing.tcl" > sta.out 2>&1) || fail "sta stopped, see $runs/sta.out"
-grep -E "^(Warning|Error)" "$runs/sta.out" && fail "sta complained, see $runs/sta.out"
-setup=$(sed -n 's/^entry rule: worst setup slack \(.*\) ns$/\1/p' "$runs/sta.out")
-hold=$(sed -n 's/^entry rule: worst hold slack \(.*\) ns$/\1/p' "$runs/sta.out")
-[ -n "$setup" ] && [ -n "$hold" ] || fail "sta printed no slack, see $runs/sta.out"
-
-# OpenSTA gives a slack of 1e30 where it times no path at all
-awk -v s="$setup" -v h="$hold" 'BEGIN { exit !(s > 1e29 || h > 1e29) }' && fail "sta timed no setup or no hold, see $runs/sta.out"
+run_sta "$ED_CASES/timing.tcl"
+read_slack setup setup
+read_slack hold hold
 echo "entry rule: D changes at $ED_LAUNCH ns; worst setup slack $setup ns, hold $hold ns"
 if awk -v s="$setup" -v h="$hold" 'BEGIN { exit !(s < 0 || h < 0) }'; then found=violated; else found=met; fi
 [ "$found" = "$expected" ] || fail "the checks at D were $found, and the case expects them $expected"

@@ -147,7 +147,7 @@ On two cores, characterisation took 227 s at typ_1p20V_25C and 221 s at slow_1p0
 |---|---|
 | `make views` | copies the views just built into `spice/`, `lef/`, `lib/`, `verilog/` and `doc/cells/` |
 | `make lib` | extracts the cells and characterises them at every corner |
-| `make checks` | runs the project's checks of the built views: simulations written apart from ed-char of one delay, one setup and one hold of ed_ecrl_buf_x1, swept setup and hold of D of ed_cmos2ecrl, and the entry's sizing run as drawn, against the typical Liberty, the `reg4_skew` bench against a second simulation of bit 0, the alternating-data energy of the `ecrl_chain` bench against a second simulation, the matching of each output pair's extracted capacitances and of each stage's delays with ed_ecrl_buf_x1's, the chain from ed_cmos2ecrl through three ed_ecrl_buf_x1 in Verilog and ngspice, the capacitance of EN of ed_pcg_tg against a second simulation, the delay of line a1 of ed_pipe16 against a second simulation of it alone, the block flow on `flow/ed_mix` with its planted faults, rule S1 of ed_cmos2ecrl in OpenSTA at both corners and in its Verilog model, the Verilog models in slang and Icarus, and every figure of `doc/figures.list` against the run that made it, after `make residuals`, `make entry-sizing`, `make review` and `make doc-figures` |
+| `make checks` | runs the project's checks of the built views: simulations written apart from ed-char of one delay, one setup and one hold of ed_ecrl_buf_x1, swept setup and hold of D of ed_cmos2ecrl, and the entry's sizing run as drawn, against the typical Liberty, the `reg4_skew` bench against a second simulation of bit 0, the alternating-data energy of the `ecrl_chain` bench against a second simulation, the matching of each output pair's extracted capacitances and of each stage's delays with ed_ecrl_buf_x1's, the chain from ed_cmos2ecrl through three ed_ecrl_buf_x1 in Verilog and ngspice, the capacitance of EN and the on-resistance of ed_pcg_tg against second simulations, the delay of line a1 of ed_pipe16 against a second simulation of it alone, the block flow on `flow/ed_mix` with its planted faults, rule S1 of ed_cmos2ecrl in OpenSTA at both corners and in its Verilog model, the enable rule of ed_pcg_tg in OpenSTA at both corners, the Verilog models in slang and Icarus, and every figure of `doc/figures.list` against the run that made it, after `make residuals`, `make entry-sizing`, `make review` and `make doc-figures` |
 | `make residuals` | prints the residual study behind the library's thresholds |
 | `make entry-sizing` | prints the delays of ed_cmos2ecrl for several widths of its input inverter |
 | `make bench` | prints how long `ed-layout` takes for each cell, and how long `ed-char` takes for each cell at both corners |
@@ -157,7 +157,7 @@ On two cores, characterisation took 227 s at typ_1p20V_25C and 221 s at slow_1p0
 | `make block` | places and routes `ed_pipe16` with OpenROAD, runs its checks, streams its GDS, extracts it with Magic and writes the probes of the `pipe16_skew` bench, in `build/blocks/ed_pipe16`, when its inputs have changed since the last run |
 | `make doc-figures` | runs the `pipe16_skew` and `pcg_tg_switch` benches at both corners with `signoff sim` and writes their figures, which the documents quote, into `build/doc-figures.txt` |
 | `make block-netlist` | writes `flow/ed_pipe16/ed_pipe16.v` again from its generator |
-| `make unit` | runs the unit tests alone, with the example deck at both corners and the netlister's and tools' error cases |
+| `make unit` | runs the unit tests alone, with the example deck at both corners, a stage behind ed_pcg_tg gated in Verilog, and the netlister's and tools' error cases |
 | `make clean` | removes `build/` |
 
 ## Running a tool alone
