@@ -10,6 +10,17 @@ corner_value() {
     ' signoff/ed.limits.toml
 }
 
+# Prints the model and temperature lines of a corner from the locked limits, and gives status 1
+# where the limits lack the corner
+corner_lines() {
+    local process temp
+    process=$(corner_value "$1" process)
+    temp=$(corner_value "$1" temp)
+    [ -n "$process" ] && [ -n "$temp" ] || return 1
+    echo ".lib cornerMOSlv.lib mos_$process"
+    echo ".temp $temp"
+}
+
 # Lays out a run folder for the kit's models: one thread, the compiled devices, and the lv MOS corners
 kit_folder() {
     {

@@ -51,17 +51,14 @@ stated=$(awk '
 [[ $stated =~ ^[0-9.eE+-]+$ ]] || fail "$library gives no capacitance of EN of ed_pcg_tg"
 
 # Lay out the run folder, and write the deck at the typical corner
-process=$(corner_value "$corner" process)
 vdd=$(corner_value "$corner" vdd)
-temp=$(corner_value "$corner" temp)
-[ -n "$process" ] && [ -n "$vdd" ] && [ -n "$temp" ] || fail "signoff/ed.limits.toml has no corner $corner"
+models=$(corner_lines "$corner") && [ -n "$vdd" ] || fail "signoff/ed.limits.toml has no corner $corner"
 rm -rf "$folder"
 mkdir -p "$folder"
 kit_folder "$folder"
 {
     head -n 1 "$deck"
-    echo ".lib cornerMOSlv.lib mos_$process"
-    echo ".temp $temp"
+    echo "$models"
     echo ".param vdd=$vdd"
     echo ".include \"$(realpath "$netlist")\""
     tail -n +2 "$deck"

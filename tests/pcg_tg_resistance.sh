@@ -80,17 +80,14 @@ resistance=$(awk -v stated="$stated" -v factor="$factor" 'BEGIN { printf "%.6g",
 echo "pcg_tg_resistance: the bench gives $stated ohm, and the resistor is $factor times that, $resistance ohm"
 
 # Lay out the run folder, and write the deck at the typical corner
-process=$(corner_value "$corner" process)
 vdd=$(corner_value "$corner" vdd)
-temp=$(corner_value "$corner" temp)
-[ -n "$process" ] && [ -n "$vdd" ] && [ -n "$temp" ] || fail "signoff/ed.limits.toml has no corner $corner"
+models=$(corner_lines "$corner") && [ -n "$vdd" ] || fail "signoff/ed.limits.toml has no corner $corner"
 rm -rf "$folder"
 mkdir -p "$folder"
 kit_folder "$folder"
 {
     head -n 1 "$deck"
-    echo ".lib cornerMOSlv.lib mos_$process"
-    echo ".temp $temp"
+    echo "$models"
     echo ".param vdd=$vdd resistance=$resistance"
     echo ".include \"$(realpath "$netlist")\""
     tail -n +2 "$deck"

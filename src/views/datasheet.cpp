@@ -234,6 +234,18 @@ std::vector<std::vector<std::string>> merged(const std::vector<std::vector<Measu
     return rows;
 }
 
+// The delay and output slew of every arc at every corner, two columns a corner
+std::string delays_table(const std::vector<std::vector<Measured>>& arcs, const std::vector<CornerLibrary>& corners, const std::string& cell) {
+    std::vector<std::string> header{"Arc", "Edge"};
+    for (const CornerLibrary& corner : corners) {
+        header.push_back(corner.name + " delay (ps)");
+        header.push_back(corner.name + " slew (ps)");
+    }
+    std::vector<std::vector<std::string>> rows = merged(arcs, corners, cell, "arc");
+    for (auto& row : rows) row[0] = escaped(row[0]);
+    return simple_table(header, rows);
+}
+
 // The rise_power plus fall_power of each output at the nominal point, summed over the outputs, fJ
 double liberty_energy(const liberty::Group& library, const liberty::Group& cell, const CellModel& model, const Nominal& nominal) {
     double energy = 0;
@@ -424,14 +436,7 @@ std::string switch_datasheet(const DatasheetInput& input, const CellWords& words
                        "tables run over the loads that one slice drives in a domain, and the Verilog model quotes the delays of " +
                        input.corners.front().name + ".")
             << "\n";
-        header = {"Arc", "Edge"};
-        for (const CornerLibrary& corner : input.corners) {
-            header.push_back(corner.name + " delay (ps)");
-            header.push_back(corner.name + " slew (ps)");
-        }
-        rows = merged(arcs, input.corners, model.name, "arc");
-        for (auto& row : rows) row[0] = escaped(row[0]);
-        out << simple_table(header, rows) << "\n";
+        out << delays_table(arcs, input.corners, model.name) << "\n";
 
         // Bench figures of the on and off states
         out << heading("On and off", '-') << "\n";
@@ -880,14 +885,7 @@ std::string cell_datasheet(const DatasheetInput& input) {
                    "``. ``ed-char`` made them on the netlist of ``signoff extract``. The Verilog model quotes the delays of " +
                    typical.name + ".")
         << "\n";
-    header = {"Arc", "Edge"};
-    for (const CornerLibrary& corner : input.corners) {
-        header.push_back(corner.name + " delay (ps)");
-        header.push_back(corner.name + " slew (ps)");
-    }
-    rows = merged(arcs, input.corners, model.name, "arc");
-    for (auto& row : rows) row[0] = escaped(row[0]);
-    out << simple_table(header, rows) << "\n";
+    out << delays_table(arcs, input.corners, model.name) << "\n";
 
     // Setup and hold
     if (std::any_of(constraints.begin(), constraints.end(), [](const auto& c) { return !c.empty(); })) {
