@@ -21,7 +21,7 @@ kit=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell
 rule_name="enable rule"
 source "$root/tests/sta_rule.sh"
 
-# Slacks may part from the hand values by this much, in ns
+# Slacks may part from the waveform's values by this much, in ns
 tolerance=0.05
 
 rm -rf "$runs"
@@ -77,20 +77,20 @@ grep "^enable rule: " "$runs/sta.out"
 read_slack setup "gating setup"
 read_slack hold "gating hold"
 
-# Work out the slacks by hand. Every change here lies between a fall of pc2 at 1.5 ns and the next
+# Work out the slacks from the waveform. Every change here lies between a fall of pc2 at 1.5 ns and the next
 # at 21.5 ns, modulo 20 ns. OpenSTA takes both checks against that first fall and the rise after it
 # at 13.5 ns, so the setup slack is the time from the change to the end of the open interval, and
 # the hold slack the time from its start to the change. Under the rule a change at 7 ns thus has a
 # setup slack of 10 - 7 = 3 ns and a hold slack of 7 - 5 = 2 ns.
-read -r hand_setup hand_hold < <(awk -v change="$ED_CHANGE" -v from="$open_from" -v to="$open_to" 'BEGIN {
+read -r waveform_setup waveform_hold < <(awk -v change="$ED_CHANGE" -v from="$open_from" -v to="$open_to" 'BEGIN {
     change -= 20 * int(change / 20)
     printf "%.3f %.3f\n", to - change, change - from
 }')
-echo "enable rule: by hand, gating setup slack $hand_setup ns, hold $hand_hold ns"
-awk -v s="$setup" -v h="$hold" -v hs="$hand_setup" -v hh="$hand_hold" -v t="$tolerance" \
+echo "enable rule: from the waveform, gating setup slack $waveform_setup ns, hold $waveform_hold ns"
+awk -v s="$setup" -v h="$hold" -v hs="$waveform_setup" -v hh="$waveform_hold" -v t="$tolerance" \
     'BEGIN { exit !((s - hs) ^ 2 > t ^ 2 || (h - hh) ^ 2 > t ^ 2) }' &&
-    fail "the slacks part from the hand values by more than $tolerance ns"
-echo "enable rule: the slacks agree with the hand values within $tolerance ns"
+    fail "the slacks part from the waveform's values by more than $tolerance ns"
+echo "enable rule: the slacks agree with the waveform's values within $tolerance ns"
 
 # Name the checks that failed
 failed=$(awk -v s="$setup" -v h="$hold" 'BEGIN {
