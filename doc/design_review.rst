@@ -84,8 +84,9 @@ First review
      - blocks every landing
      - Small grids, one deck for several states, and step times printed by ``.ci/run``.
      - ``.ci/run`` prints its step times, and the README gives one run on eight cores and one
-       limited to two. In the last run on two cores, characterisation kept within its budget by
-       30 s. The study's sweep is open.
+       limited to two. In the last run on two cores, characterisation ran 106 s past its budget,
+       which the row ``todo:ci:two_cores`` of ``signoff/pending`` holds open. The study's sweep is
+       open.
    * - R9
      - Contacted gates at 0.51 um drift off the 0.48 um column grid.
      - costly rework

@@ -112,17 +112,17 @@ The machine image provides the kit under `$PDK_ROOT` (default `/opt/pdk`), the O
 
 | Step | 8 cores | 2 cores | Budget on 2 cores |
 |---|---|---|---|
-| packages and build | 23 s | 69 s | 5 min |
-| unit tests | 5 s | 12 s | 1 min |
-| layout, schematics, extraction | 2 s | 1 s | 2 min |
-| characterisation | 116 s | 450 s | 8 min |
-| views | 104 s | 107 s | |
-| place and route of ed_pipe16 | 49 s | 67 s | 6 min |
-| checks of the views, layout benchmark, review decks | 249 s | 324 s | |
-| make test, with the signoff run | 276 s | 559 s | 30 min |
-| whole run | 824 s | 1589 s | 52 min |
+| packages and build | 31 s | 86 s | 5 min |
+| unit tests | 8 s | 22 s | 1 min |
+| layout, schematics, extraction | 1 s | 3 s | 2 min |
+| characterisation | 133 s | 586 s | 8 min |
+| views | 120 s | 228 s | |
+| place and route of ed_pipe16 | 60 s | 96 s | 6 min |
+| checks of the views, layout benchmark, review decks | 276 s | 410 s | |
+| make test, with the signoff run | 397 s | 830 s | 30 min |
+| whole run | 1026 s | 2261 s | 52 min |
 
-On two cores, characterisation took 227 s at typ_1p20V_25C and 221 s at slow_1p08V_125C, 30 s inside its budget, where the run before this issue's changes took 570 s. The times vary from run to run, so no test holds them, unlike the other figures of the documents.
+On two cores, characterisation took 272 s at typ_1p20V_25C and 311 s at slow_1p08V_125C, 106 s past its budget, where the run before the clamp took 450 s. ed_pcg_tg now takes 107 runs a corner with its clock-gating arcs, where it took 7, and the views step now runs the switch bench and the tg_overhead bench at both corners for the datasheet of ed_pcg_tg. The times vary from run to run, so no test holds them, unlike the other figures of the documents.
 
 ## Folders
 
