@@ -10,17 +10,6 @@ corner_value() {
     ' signoff/ed.limits.toml
 }
 
-# Prints the model and temperature lines of a corner from the locked limits, and gives status 1
-# where the limits lack the corner
-corner_lines() {
-    local process temp
-    process=$(corner_value "$1" process)
-    temp=$(corner_value "$1" temp)
-    [ -n "$process" ] && [ -n "$temp" ] || return 1
-    echo ".lib cornerMOSlv.lib mos_$process"
-    echo ".temp $temp"
-}
-
 # Lays out a run folder for the kit's models: one thread, the compiled devices, and the lv MOS corners
 kit_folder() {
     {
@@ -30,6 +19,30 @@ kit_folder() {
         done
     } > "$1/.spiceinit"
     ln -s "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib" "$1/cornerMOSlv.lib"
+}
+
+# Lays out a run folder at a corner and writes its deck.sp from a deck of the tests: the deck's title
+# line, the corner's models and temperature, vdd and any other parameters given, the netlist, and
+# the rest of the deck. Gives status 1 where the locked limits lack the corner.
+#   corner_deck FOLDER CORNER DECK NETLIST ["name=value ..."]
+corner_deck() {
+    local folder=$1 corner=$2 deck=$3 netlist=$4 parameters=${5:-}
+    local process vdd temp
+    process=$(corner_value "$corner" process)
+    vdd=$(corner_value "$corner" vdd)
+    temp=$(corner_value "$corner" temp)
+    [ -n "$process" ] && [ -n "$vdd" ] && [ -n "$temp" ] || return 1
+    rm -rf "$folder"
+    mkdir -p "$folder"
+    kit_folder "$folder"
+    {
+        head -n 1 "$deck"
+        echo ".lib cornerMOSlv.lib mos_$process"
+        echo ".temp $temp"
+        echo ".param vdd=$vdd${parameters:+ $parameters}"
+        echo ".include \"$(realpath "$netlist")\""
+        tail -n +2 "$deck"
+    } > "$folder/deck.sp"
 }
 
 # Runs deck.sp of a run folder into run.out, and gives status 1 on a failed run or on a line of

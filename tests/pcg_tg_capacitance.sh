@@ -51,18 +51,7 @@ stated=$(awk '
 [[ $stated =~ ^[0-9.eE+-]+$ ]] || fail "$library gives no capacitance of EN of ed_pcg_tg"
 
 # Lay out the run folder, and write the deck at the typical corner
-vdd=$(corner_value "$corner" vdd)
-models=$(corner_lines "$corner") && [ -n "$vdd" ] || fail "signoff/ed.limits.toml has no corner $corner"
-rm -rf "$folder"
-mkdir -p "$folder"
-kit_folder "$folder"
-{
-    head -n 1 "$deck"
-    echo "$models"
-    echo ".param vdd=$vdd"
-    echo ".include \"$(realpath "$netlist")\""
-    tail -n +2 "$deck"
-} > "$folder/deck.sp"
+corner_deck "$folder" "$corner" "$deck" "$netlist" || fail "signoff/ed.limits.toml has no corner $corner"
 
 # Run and read the measure
 run_deck "$folder" "pcg_tg_capacitance at $corner" || exit 1

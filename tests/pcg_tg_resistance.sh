@@ -80,18 +80,7 @@ resistance=$(awk -v stated="$stated" -v factor="$factor" 'BEGIN { printf "%.6g",
 echo "pcg_tg_resistance: the bench gives $stated ohm, and the resistor is $factor times that, $resistance ohm"
 
 # Lay out the run folder, and write the deck at the typical corner
-vdd=$(corner_value "$corner" vdd)
-models=$(corner_lines "$corner") && [ -n "$vdd" ] || fail "signoff/ed.limits.toml has no corner $corner"
-rm -rf "$folder"
-mkdir -p "$folder"
-kit_folder "$folder"
-{
-    head -n 1 "$deck"
-    echo "$models"
-    echo ".param vdd=$vdd resistance=$resistance"
-    echo ".include \"$(realpath "$netlist")\""
-    tail -n +2 "$deck"
-} > "$folder/deck.sp"
+corner_deck "$folder" "$corner" "$deck" "$netlist" "resistance=$resistance" || fail "signoff/ed.limits.toml has no corner $corner"
 
 # Run and read the two energies
 run_deck "$folder" "pcg_tg_resistance at $corner" || exit 1

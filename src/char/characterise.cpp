@@ -113,6 +113,29 @@ void add_leakage(liberty::Cell& cell, const std::vector<std::string>& states, co
     if (!states.empty()) cell.leakage = sum / static_cast<double>(states.size());
 }
 
+// One arc's tables from its slowest start state at every point: delay and slew in ns, energy in
+// pJ, and how many points each state was the slowest at. measured holds each state's points in turn.
+struct ArcTables {
+    std::vector<double> delays, transitions, energies;
+    std::map<std::size_t, int> slowest_count;
+};
+
+ArcTables slowest_tables(const std::vector<Measured>& measured, std::size_t states, std::size_t slews, std::size_t loads) {
+    ArcTables tables;
+    for (std::size_t i = 0; i < slews; ++i)
+        for (std::size_t j = 0; j < loads; ++j) {
+            std::vector<double> candidates;
+            for (std::size_t s = 0; s < states; ++s) candidates.push_back(measured[(s * slews + i) * loads + j].delay);
+            const std::size_t s = greatest(candidates);
+            ++tables.slowest_count[s];
+            const Measured& m = measured[(s * slews + i) * loads + j];
+            tables.delays.push_back(m.delay * 1e9);
+            tables.transitions.push_back(m.slew * 1e9);
+            tables.energies.push_back(m.energy * 1e12);
+        }
+    return tables;
+}
+
 class Characteriser {
 public:
     explicit Characteriser(const CharJob& job) : job_(job) {
@@ -185,6 +208,8 @@ private:
     double leakage(const std::string& when, const std::string& label) const;
     // The Liberty of a switch: its pin capacitances and leakage, and a gate's arcs
     liberty::Cell run_switch(std::vector<std::string>& report);
+    // Throws CharError where any run misses a threshold by less than the margin, and reports the least clearance
+    void check_margins(const std::vector<std::vector<Measured>>& measured, std::vector<std::string>& report) const;
     // One run of a gate's arc from the side levels of the other inputs
     Measured gate_timing(const ArcSpec& arc, const Vector& side, double slew, double load, const std::string& label) const;
     // Searches the constraints of one group together, each pin with its own gap; gives each one's limit
@@ -571,6 +596,24 @@ std::vector<double> Characteriser::hold_after_fall(const std::vector<ConstraintR
     return bisect(failing, passing, passes);
 }
 
+void Characteriser::check_margins(const std::vector<std::vector<Measured>>& measured, std::vector<std::string>& report) const {
+    const CellModel& model = job_.model;
+    const LibertySetup& setup = job_.setup;
+    std::vector<std::string> misses;
+    double least = 1;
+    for (std::size_t a = 0; a < model.arcs.size(); ++a)
+        for (std::size_t k = 0; k < measured[a].size(); ++k) {
+            const Measured& m = measured[a][k];
+            const std::string miss = margin_miss(m.from, m.to, model.arcs[a].rising, setup.thresholds, setup.margin, vdd_);
+            if (!miss.empty()) misses.push_back(model.arcs[a].related + " to " + model.arcs[a].pin + " run " + std::to_string(k) + ": " + miss);
+            const double lower = setup.thresholds.slew_lower_rise / 100, upper = setup.thresholds.slew_upper_rise / 100;
+            const double low_end = model.arcs[a].rising ? m.from : m.to, high_end = model.arcs[a].rising ? m.to : m.from;
+            least = std::min({least, lower - low_end / vdd_, high_end / vdd_ - upper});
+        }
+    if (!misses.empty()) throw CharError(model.name + " at " + job_.corner.name + ": " + std::to_string(misses.size()) + " runs miss a threshold by less than the margin; first " + misses.front());
+    report.push_back("least clearance of a threshold: " + number(100 * least, 3) + "% of vdd, against a margin of " + number(100 * setup.margin, 3) + "%");
+}
+
 Measured Characteriser::gate_timing(const ArcSpec& arc, const Vector& side, double slew, double load, const std::string& label) const {
     Vector start = side;
     start.levels[arc.related] = arc.sense == "positive_unate" ? (arc.rising ? 0 : 1) : (arc.rising ? 1 : 0);
@@ -619,15 +662,7 @@ liberty::Cell Characteriser::run_switch(std::vector<std::string>& report) {
     pool.wait();
 
     // Check every edge against the thresholds
-    std::vector<std::string> misses;
-    for (std::size_t a = 0; a < model.arcs.size(); ++a)
-        for (std::size_t k = 0; k < measured[a].size(); ++k) {
-            const Measured& m = measured[a][k];
-            const std::string miss = margin_miss(m.from, m.to, model.arcs[a].rising, setup.thresholds, setup.margin, vdd_);
-            if (!miss.empty()) misses.push_back(model.arcs[a].related + " to " + model.arcs[a].pin + " run " + std::to_string(k) + ": " + miss);
-        }
-    if (!misses.empty())
-        throw CharError(model.name + " at " + job_.corner.name + ": " + std::to_string(misses.size()) + " runs miss a threshold by less than the margin; first " + misses.front());
+    if (!model.arcs.empty()) check_margins(measured, report);
 
     // Build the cell, with each output's function where the switch gates a clock
     liberty::Cell cell;
@@ -653,16 +688,7 @@ liberty::Cell Characteriser::run_switch(std::vector<std::string>& report) {
     // Tabulate each arc from its slowest side levels at every point, one timing group a related pin
     for (std::size_t a = 0; a < model.arcs.size(); ++a) {
         const ArcSpec& arc = model.arcs[a];
-        std::vector<double> delays, transitions, energies;
-        for (std::size_t i = 0; i < slews; ++i)
-            for (std::size_t j = 0; j < loads; ++j) {
-                std::vector<double> candidates;
-                for (std::size_t s = 0; s < sides[a].size(); ++s) candidates.push_back(measured[a][(s * slews + i) * loads + j].delay);
-                const Measured& m = measured[a][(greatest(candidates) * slews + i) * loads + j];
-                delays.push_back(m.delay * 1e9);
-                transitions.push_back(m.slew * 1e9);
-                energies.push_back(m.energy * 1e12);
-            }
+        const ArcTables tables = slowest_tables(measured[a], sides[a].size(), slews, loads);
         const std::string edge = arc.rising ? "rise" : "fall";
         liberty::Pin* pin = nullptr;
         for (liberty::Pin& entry : cell.pins)
@@ -675,8 +701,8 @@ liberty::Cell Characteriser::run_switch(std::vector<std::string>& report) {
             pin->timing.push_back({arc.related, arc.type, arc.sense, "", {}});
             timing = &pin->timing.back();
         }
-        timing->tables["cell_" + edge] = {"ed_delay", setup.slews, load_index, delays};
-        timing->tables[edge + "_transition"] = {"ed_delay", setup.slews, load_index, transitions};
+        timing->tables["cell_" + edge] = {"ed_delay", setup.slews, load_index, tables.delays};
+        timing->tables[edge + "_transition"] = {"ed_delay", setup.slews, load_index, tables.transitions};
         liberty::InternalPower* power = nullptr;
         for (liberty::InternalPower& group : pin->power)
             if (group.related_pin == arc.related) power = &group;
@@ -684,7 +710,7 @@ liberty::Cell Characteriser::run_switch(std::vector<std::string>& report) {
             pin->power.push_back({arc.related, "", {}});
             power = &pin->power.back();
         }
-        power->tables[edge + "_power"] = {"ed_energy", setup.slews, load_index, energies};
+        power->tables[edge + "_power"] = {"ed_energy", setup.slews, load_index, tables.energies};
 
         // Note the side levels
         for (const Vector& side : sides[a]) {
@@ -871,19 +897,7 @@ liberty::Cell Characteriser::run(std::vector<std::string>& report) {
     pool.wait();
 
     // Check every edge against the thresholds
-    std::vector<std::string> misses;
-    double least = 1;
-    for (std::size_t a = 0; a < model.arcs.size(); ++a)
-        for (std::size_t k = 0; k < measured[a].size(); ++k) {
-            const Measured& m = measured[a][k];
-            const std::string miss = margin_miss(m.from, m.to, model.arcs[a].rising, setup.thresholds, setup.margin, vdd_);
-            if (!miss.empty()) misses.push_back(model.arcs[a].related + " to " + model.arcs[a].pin + " run " + std::to_string(k) + ": " + miss);
-            const double lower = setup.thresholds.slew_lower_rise / 100, upper = setup.thresholds.slew_upper_rise / 100;
-            const double low_end = model.arcs[a].rising ? m.from : m.to, high_end = model.arcs[a].rising ? m.to : m.from;
-            least = std::min({least, lower - low_end / vdd_, high_end / vdd_ - upper});
-        }
-    if (!misses.empty()) throw CharError(model.name + " at " + job_.corner.name + ": " + std::to_string(misses.size()) + " runs miss a threshold by less than the margin; first " + misses.front());
-    report.push_back("least clearance of a threshold: " + number(100 * least, 3) + "% of vdd, against a margin of " + number(100 * setup.margin, 3) + "%");
+    check_margins(measured, report);
 
     // Build the cell
     liberty::Cell cell;
@@ -926,37 +940,25 @@ liberty::Cell Characteriser::run(std::vector<std::string>& report) {
     std::map<std::pair<std::string, std::string>, liberty::InternalPower> powers;
     for (std::size_t a = 0; a < model.arcs.size(); ++a) {
         const ArcSpec& arc = model.arcs[a];
-        std::vector<double> delays, transitions, energies;
-        std::map<std::size_t, int> slowest_count;
-        for (std::size_t i = 0; i < slews; ++i)
-            for (std::size_t j = 0; j < loads; ++j) {
-                std::vector<double> candidates;
-                for (std::size_t s = 0; s < arc_states[a].size(); ++s) candidates.push_back(measured[a][(s * slews + i) * loads + j].delay);
-                const std::size_t s = greatest(candidates);
-                ++slowest_count[s];
-                const Measured& m = measured[a][(s * slews + i) * loads + j];
-                delays.push_back(m.delay * 1e9);
-                transitions.push_back(m.slew * 1e9);
-                energies.push_back(m.energy * 1e12);
-            }
+        ArcTables tables = slowest_tables(measured[a], arc_states[a].size(), slews, loads);
         const std::string edge = arc.rising ? "rise" : "fall";
         liberty::Timing timing;
         timing.related_pin = arc.related;
         timing.timing_type = arc.type;
         timing.timing_sense = arc.sense;
-        timing.tables["cell_" + edge] = table("ed_delay", setup.slews, setup.loads, delays);
-        timing.tables[edge + "_transition"] = table("ed_delay", setup.slews, setup.loads, transitions);
+        timing.tables["cell_" + edge] = table("ed_delay", setup.slews, setup.loads, std::move(tables.delays));
+        timing.tables[edge + "_transition"] = table("ed_delay", setup.slews, setup.loads, std::move(tables.transitions));
         pin_named(arc.pin).timing.push_back(timing);
         liberty::InternalPower& power = powers[{arc.pin, arc.related}];
         power.related_pin = arc.related;
-        power.tables[edge + "_power"] = table("ed_energy", setup.slews, setup.loads, energies);
+        power.tables[edge + "_power"] = table("ed_energy", setup.slews, setup.loads, std::move(tables.energies));
 
         // Note where the arc starts
         for (std::size_t s = 0; s < arc_states[a].size(); ++s) {
             const StartState& state = arc_states[a][s];
             const std::string note = arc.related + " to " + arc.pin + " " + edge + ": from vector " + std::to_string(state.step - 1) + " (" +
                                      vector_text(vectors_[state.step - 1]) + ", " + levels_text(state.before) + "), slowest at " +
-                                     std::to_string(slowest_count[s]) + " of " + std::to_string(slews * loads) + " points";
+                                     std::to_string(tables.slowest_count[s]) + " of " + std::to_string(slews * loads) + " points";
             cell.notes.push_back(note);
             report.push_back(note);
         }
