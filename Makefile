@@ -135,7 +135,7 @@ block: cells lib
 
 # Take the figures of the bench that the documents quote beyond the datasheets, the phase skew of
 # the routed block
-DOC_FIGURE_INPUTS := benches/pipe16_skew.sh benches/pipe16_skew.sp benches/figures.sh signoff/ed.toml \
+DOC_FIGURE_INPUTS := benches/pipe16_skew.sh benches/pipe16_skew.sp benches/pipe16_worst.sh benches/figures.sh signoff/ed.toml \
   signoff/ed.limits.toml $(BUILD)/extracted/ed_pcg_tg.spice $(BLOCK)/ed_pipe16.rc.spice $(BLOCK)/pipe16_taps.inc
 doc-figures: block
 	@if $(call unchanged,$(BUILD)/doc-figures.sha256,$(DOC_FIGURE_INPUTS)); then echo "doc-figures: inputs unchanged since the last run"; \

@@ -1,22 +1,89 @@
 #!/usr/bin/env bash
 # pipe16_skew bench runner
-# signoff runs this once for each corner. It completes benches/pipe16_skew.sp with the corner's
-# models and the extracted ed_pcg_tg, runs ngspice on one thread in $SIGNOFF_DIR, and prints the
-# bench's figures. The deck reads the routed block that `make block` extracted.
+# signoff runs this once for each corner. For every data set on d and every load on the exit rails
+# it completes benches/pipe16_skew.sp with the corner's models, the data and the load, and runs
+# ngspice on one thread in a folder of its own under $SIGNOFF_DIR, PIPE16_JOBS runs at a time.
+# benches/pipe16_worst.sh then prints the worst deviation over every run and pair. The deck reads
+# the routed block that `make block` extracted.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/benches/kit.sh"
 block=${PIPE16_BLOCK:-$root/build/blocks/ed_pipe16}
 body=${PIPE16_DECK:-$root/benches/pipe16_skew.sp}
-figures=(phase_skew_ps phase_skew_a_ps phase_skew_b_ps)
-for line in a0 a1 a2 a3 b0 b1 b2 b3; do
-    figures+=("${line}_rise_delay_ps" "${line}_fall_delay_ps" "${line}_rise_switch_ps" "${line}_fall_switch_ps")
-done
-for phase in 0 1 2 3; do figures+=("pc${phase}_line_ff"); done
+jobs=${PIPE16_JOBS:-4}
+
+# Data sets and exit loads in fF. The balanced set comes first, since the line figures are its own.
+data_sets=(balanced toggling a_repeats b_repeats)
+loads=(2 8)
 
 fail() {
     echo "pipe16_skew: FAIL: $*"
     exit 1
+}
+
+# Prints bit BIT of a data set in cycle CYCLE. In the judged cycle 2, balanced gives every line as
+# many toggling as repeating stages, toggling makes every stage toggle, a_repeats makes domain A
+# repeat and domain B toggle, and b_repeats the reverse.
+bit_value() {
+    local set=$1 bit=$2 cycle=$3
+    case $set in
+        balanced) echo $(( (cycle + bit) % 4 >= 2 )) ;;
+        toggling) echo $(( cycle % 2 )) ;;
+        a_repeats) echo $(( cycle >= 1 )) ;;
+        b_repeats) echo $(( cycle >= 2 )) ;;
+        *) return 1 ;;
+    esac
+}
+
+# Prints the sources of d for a data set, each bit changing 4 ns before its cycle starts, in the
+# wait of phase 0 (rule S1)
+data_sources() {
+    local set=$1 bit cycle value previous points
+    local levels=(0 "{vdd}")
+    echo "* Data $set"
+    for bit in $(seq 0 15); do
+        previous=$(bit_value "$set" "$bit" 0) || return 1
+        points="0 ${levels[$previous]}"
+        for cycle in 1 2 3; do
+            value=$(bit_value "$set" "$bit" "$cycle")
+            if [ "$value" != "$previous" ]; then
+                points="$points $((20 * cycle - 4))n ${levels[$previous]} $((20 * cycle - 4)).1n ${levels[$value]}"
+            fi
+            previous=$value
+        done
+        echo "vd$bit d[$bit] 0 pwl($points 80n ${levels[$previous]})"
+    done
+}
+
+# Prints a load of LOAD fF on every exit rail
+exit_loads() {
+    local load=$1 bit
+    echo "* Exit loads"
+    for bit in $(seq 0 15); do
+        echo "cy$bit y[$bit] 0 ${load}f"
+        echo "cyn$bit y_n[$bit] 0 ${load}f"
+    done
+}
+
+# Writes and runs the deck of one data set and load in its own folder, and leaves the exit status
+# of ngspice in the folder
+run_one() {
+    local set=$1 load=$2
+    local folder=$SIGNOFF_DIR/${set}_${load}f
+    rm -rf "$folder"
+    mkdir -p "$folder"
+    kit_folder "$folder"
+    {
+        echo "* ed_pipe16 phase-to-phase skew at $SIGNOFF_CORNER, data $set, exit load $load fF"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $SIGNOFF_NETLIST"
+        sed -e '1d' -e '/^\.param vdd=/d' -e "s#\$ROOT/build/blocks/ed_pipe16#$block#g" -e '/^\.end$/d' "$body"
+        data_sources "$set"
+        exit_loads "$load"
+        echo ".end"
+    } > "$folder/deck.sp"
+    (cd "$folder" && ngspice -b deck.sp > run.out 2>&1)
+    echo $? > "$folder/status"
 }
 
 # Check the inputs
@@ -26,28 +93,36 @@ done
 for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$body" "$block/ed_pipe16.rc.spice" "$block/pipe16_taps.inc"; do
     [ -f "$file" ] || fail "$file is missing"
 done
+[ -d "$SIGNOFF_DIR" ] || fail "$SIGNOFF_DIR is missing"
+[[ "$jobs" =~ ^[1-9][0-9]*$ ]] || fail "PIPE16_JOBS is not a count: $jobs"
 
-# Write the deck: the corner, the cells, and the bench with the block's folder in place of $ROOT
-cd "$SIGNOFF_DIR" || fail "$SIGNOFF_DIR is missing"
-kit_folder .
-{
-    echo "* ed_pipe16 phase-to-phase skew at $SIGNOFF_CORNER"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    sed -e '1d' -e '/^\.param vdd=/d' -e "s#\$ROOT/build/blocks/ed_pipe16#$block#g" "$body"
-} > pipe16_skew.deck.sp
-
-# Run it and print the figures, failing on any that is missing
-ngspice -b pipe16_skew.deck.sp > pipe16_skew.out 2>&1 || fail "ngspice failed at $SIGNOFF_CORNER, see $SIGNOFF_DIR/pipe16_skew.out"
-
-# Stop where ngspice dropped a line of the deck, which it does with a warning alone
-if grep -Eq "^(Error|Warning: .*ignored)" pipe16_skew.out; then
-    fail "ngspice failed at $SIGNOFF_CORNER: $(grep -Em1 "^(Error|Warning: .*ignored)" pipe16_skew.out)"
-fi
-: > figures.txt
-for name in "${figures[@]}"; do
-    value=$(awk -v name="$name" '$1 == name && $2 == "=" { print $3; exit }' pipe16_skew.out)
-    [[ "$value" =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "the figure $name was not measured at $SIGNOFF_CORNER, see $SIGNOFF_DIR/pipe16_skew.out"
-    echo "$name = $value" >> figures.txt
+# Run every data set at every load, PIPE16_JOBS at a time
+folders=()
+running=0
+for set in "${data_sets[@]}"; do
+    for load in "${loads[@]}"; do
+        if [ "$running" -ge "$jobs" ]; then
+            wait -n
+            running=$((running - 1))
+        fi
+        echo "pipe16_skew: running data $set with $load fF on each exit rail at $SIGNOFF_CORNER"
+        run_one "$set" "$load" &
+        running=$((running + 1))
+        folders+=("$SIGNOFF_DIR/${set}_${load}f")
+    done
 done
-cat figures.txt
+wait
+
+# Stop on a failed run, or where ngspice dropped a line of the deck or a measure, which it does
+# with a message alone
+failure="^(Error|Warning: .*ignored)|Expression err|Cannot compute"
+for folder in "${folders[@]}"; do
+    [ "$(cat "$folder/status" 2>/dev/null)" = 0 ] || fail "ngspice failed at $SIGNOFF_CORNER, see $folder/run.out"
+    if grep -Eq "$failure" "$folder/run.out"; then
+        fail "ngspice failed at $SIGNOFF_CORNER: $(grep -Em1 "$failure" "$folder/run.out" | cut -c1-200), see $folder/run.out"
+    fi
+done
+
+# Print the worst over the runs, and the line figures of the balanced run at 2 fF
+"$root/benches/pipe16_worst.sh" "${folders[@]}" > "$SIGNOFF_DIR/figures.txt" || { cat "$SIGNOFF_DIR/figures.txt"; exit 1; }
+cat "$SIGNOFF_DIR/figures.txt"

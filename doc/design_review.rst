@@ -6,8 +6,9 @@ or run that covers it. Findings R1 to R9 come from the first review of the archi
 to S4 come from the second review of the plan, which was done by reading it; the table gives what
 the project's own runs showed for each. Findings U1 to U5 come from trials of the release 1 views
 outside the project. Finding R16 comes from the review of the clamp that every gating slice now
-carries, and U6 and U7 from trials of the release 1 block and switch. A part that is not built yet reads "open, planned with"
-that part, and each open item has a row in ``signoff/pending``.
+carries, R15 from the review of the phase skew bench, and U6 and U7 from trials of the release 1
+block and switch. A part that is not built yet reads "open, planned with" that part, and each open
+item has a row in ``signoff/pending``.
 
 First review
 ------------
@@ -268,6 +269,24 @@ Review of the clamp
        arcs, and the ctests ``gated: a stage behind ed_pcg_tg keeps clean levels through gating in
        Verilog`` and ``gated: a three-state model of the slice fails``, which run one stage behind
        a slice through three gated cycles.
+
+Review of the phase skew
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The skew bench ran balanced data alone, which hid the lag of lines whose stages all toggle.
+     - wrong result
+     - Four data sets, two exit loads, every successive pair. 36 slices a line, 40 on b3.
+     - The row phase_skew at both corners.
 
 Trials of the release 1 block and switch
 ----------------------------------------

@@ -17,8 +17,8 @@ entry           16 ed_cmos2ecrl on line a0
 domain A        four ed_ecrl_reg4 on line a1, four on line a2, and on line a3 four
                 ed_ecrl_buf_x1 for bits 0 to 3 beside three ed_ecrl_reg4 for bits 4 to 15
 domain B        four ed_ecrl_reg4 on each of the lines b0, b1, b2 and b3
-switches        six slices of ed_pcg_tg in front of each of the eight domain lines,
-                13.4 um of NMOS and 26.9 um of PMOS a line
+switches        36 slices of ed_pcg_tg in front of each domain line, 80.6 um of NMOS and
+                161.3 um of PMOS, and 40 in front of line b3, which also charges the exit
 exit            the outputs of line b3 at the ports y and y_n
 ==============  ==========================================================================
 
@@ -73,22 +73,48 @@ Flow
 Phase skew
 ----------
 
-The ``pipe16_skew`` bench runs the extracted block at each corner with every enable high and each
-bit of d running 0 0 1 1, shifted one cycle from bit to bit. On each domain line it takes the
-latest 50% crossing of any tap of the line, which is its farthest load, and measures it from the
-50% crossing of the line's ungated phase. Since the ungated phases lie a quarter period apart, the
-deviation of a line from a quarter period after the line before it is the difference of their
-delays. phase_skew_ps is the largest deviation on either edge in either domain, for the row
-phase_skew of the specification. The bench also prints the phase capacitance of each ungated line,
-the charge that it draws on its rising ramp over vdd, which the oscillator study reads.
+The rise of a domain line behind its slices lags its phase by a time that grows with the charge
+that the line's stages draw, and a stage that toggles draws about twice the charge of one that
+repeats its bit. Each line has as many slices as keep this lag within the skew target for every
+data set and exit load that the bench runs.
 
-A unit test runs the bench on a stand-in block of RC lines, whose lags are their Elmore delays, and
-a check of the built block compares the delay of line a1 behind its switch input with a second
-simulation of a1 alone: its six extracted slices and its four extracted ed_ecrl_reg4, with the
-rest of the line's extracted capacitance lumped on PC_OUT.
+The ``pipe16_skew`` bench runs the extracted block at each corner with every enable high, once for
+each data set on d and each load on every exit rail, eight runs a corner. Each run judges cycle 2,
+the third period, and the start of cycle 3. The exit loads are 2 fF and 8 fF, the
+max_capacitance of the cells' outputs.
 
-Magic leaves out coupling capacitors under 0.1 fF, which keeps a run of the bench to about a
-minute on one thread. It gives the resistance of the twelve phase nets only.
+=============  ==============================================  ===================================
+Data set       Each bit of d                                   Lines in cycle 2
+=============  ==============================================  ===================================
+balanced       0 0 1 1, shifted one cycle from bit to bit      as many toggling as repeating
+                                                               stages on every line
+toggling       0 1 0 1, every bit alike                        every stage toggles
+a_repeats      0, then 1 from cycle 1                          domain A repeats, domain B toggles
+b_repeats      0, then 1 from cycle 2                          domain A toggles, domain B repeats
+=============  ==============================================  ===================================
+
+On each domain line the bench takes the latest 50% crossing of any tap of the line, which is its
+farthest load, and measures it from the 50% crossing of the line's ungated phase. Since the
+ungated phases lie a quarter period apart, the deviation of a line from a quarter period after the
+line before it is the difference of their delays. The bench takes it for every pair of successive
+lines on both edges: a0 to a1, a1 to a2 and a2 to a3 and the same in domain B within cycle 2, a3
+to a0 and b3 to b0 of cycle 3, and a3 to b0 of cycle 3, whose stages take their bits from a3.
+phase_skew_ps is the largest deviation over every pair, edge and run, for the row phase_skew of
+the specification, and the bench names the pair, edge, data set and load that gave it. It also
+prints the worst deviation of each run, and from the balanced run at 2 fF the delay of each line
+and the phase capacitance of each ungated line, the charge that it draws on its rising ramp over
+vdd, which the oscillator study reads.
+
+Unit tests run the worst-case script on written run outputs and the bench on a stand-in block of
+RC lines, whose lags are their Elmore delays. A check of the built block compares the delay of
+line a1 behind its switch input with a second simulation of a1 alone: its extracted slices and its
+four extracted ed_ecrl_reg4, with the rest of the line's extracted capacitance lumped on PC_OUT.
+The same check runs a copy of the bench with the balanced data alone, which must give a smaller
+phase_skew.
+
+Magic leaves out coupling capacitors under 0.1 fF and gives the resistance of the twelve phase
+nets only. A run of the bench takes about five minutes on one thread, and the runner keeps
+``PIPE16_JOBS`` runs under way, four unless you set it.
 
 Figures
 -------
@@ -98,24 +124,50 @@ skew from ``signoff sim signoff/ed.toml pipe16_skew`` at each corner, which ``ma
 runs after the block. ``tests/doc_figures.sh`` holds each of them to its run. The README's table of
 run times gives how long the block flow takes.
 
-============================================  =====================
+============================================  =======================
 Figure                                        Value
-============================================  =====================
-die                                           134.40 um by 90.72 um
-core area                                     9434.88 um2
-instances                                     95 cells and 528 fillers
-cell area                                     5167 um2
-effective utilisation of the core             0.548
-phase_skew at typ_1p20V_25C                   24.1 ps
-phase_skew at slow_1p08V_125C                 33.5 ps
-phase capacitance of pc0 at typ_1p20V_25C     943 fF
-phase capacitance of pc1 at typ_1p20V_25C     948 fF
-phase capacitance of pc2 at typ_1p20V_25C     968 fF
-phase capacitance of pc3 at typ_1p20V_25C     988 fF
-phase capacitance of pc0 at slow_1p08V_125C   925 fF
-phase capacitance of pc1 at slow_1p08V_125C   930 fF
-phase capacitance of pc2 at slow_1p08V_125C   948 fF
-phase capacitance of pc3 at slow_1p08V_125C   964 fF
-============================================  =====================
+============================================  =======================
+die                                           196.80 um by 181.44 um
+core area                                     31135.10 um2
+instances                                     339 cells and 1708 fillers
+cell area                                     18449 um2
+effective utilisation of the core             0.593
+phase_skew at typ_1p20V_25C                   37.3 ps
+phase_skew at slow_1p08V_125C                 41.9 ps
+phase capacitance of pc0 at typ_1p20V_25C     3365 fF
+phase capacitance of pc1 at typ_1p20V_25C     3087 fF
+phase capacitance of pc2 at typ_1p20V_25C     3126 fF
+phase capacitance of pc3 at typ_1p20V_25C     3333 fF
+phase capacitance of pc0 at slow_1p08V_125C   3285 fF
+phase capacitance of pc1 at slow_1p08V_125C   3058 fF
+phase capacitance of pc2 at slow_1p08V_125C   3095 fF
+phase capacitance of pc3 at slow_1p08V_125C   3300 fF
+============================================  =======================
+
+At both corners the worst deviation is that of line b0 rising in cycle 3, when its stages repeat
+and it rises early, behind line b3 rising in cycle 2, when its stages toggle. Both come with the
+data a_repeats, at 8 fF at typ_1p20V_25C and at 2 fF at slow_1p08V_125C. The worst deviation of
+each run gives the skew behind the slices for each data set and exit load.
+
+============================================  =======================
+Run                                           Worst deviation
+============================================  =======================
+balanced with 2 fF at typ_1p20V_25C           8.6 ps
+balanced with 8 fF at typ_1p20V_25C           8.6 ps
+toggling with 2 fF at typ_1p20V_25C           28.1 ps
+toggling with 8 fF at typ_1p20V_25C           28.1 ps
+a_repeats with 2 fF at typ_1p20V_25C          36.8 ps
+a_repeats with 8 fF at typ_1p20V_25C          37.3 ps
+b_repeats with 2 fF at typ_1p20V_25C          29.8 ps
+b_repeats with 8 fF at typ_1p20V_25C          29.8 ps
+balanced with 2 fF at slow_1p08V_125C         15.8 ps
+balanced with 8 fF at slow_1p08V_125C         15.8 ps
+toggling with 2 fF at slow_1p08V_125C         35.8 ps
+toggling with 8 fF at slow_1p08V_125C         35.8 ps
+a_repeats with 2 fF at slow_1p08V_125C        41.9 ps
+a_repeats with 8 fF at slow_1p08V_125C        37.9 ps
+b_repeats with 2 fF at slow_1p08V_125C        34.9 ps
+b_repeats with 8 fF at slow_1p08V_125C        34.9 ps
+============================================  =======================
 
 The limit of phase_skew is 50 ps. signoff's run prints the same figures and judges them.

@@ -1,8 +1,8 @@
 # ed_pipe16, the routed block of the library
 
-# Floorplan in microns: 260 sites by ten pairs of kit rows
-set block_die {0 0 134.4 90.72}
-set block_core {4.8 7.56 129.6 83.16}
+# Floorplan in microns: 390 sites by 22 pairs of kit rows
+set block_die {0 0 196.8 181.44}
+set block_core {4.8 7.56 192.0 173.88}
 set block_density 0.8
 
 # Straps of TopMetal1, alternately VDD and VSS

@@ -2,7 +2,10 @@
 # Writes ed_pipe16.v beside this script, or to the path given. Run it with tclsh after a change to
 # the block's plan.
 
-set slices 6
+# Slices in front of each domain line. A line whose stages all toggle lags one whose stages all
+# repeat, and the slices keep that difference within the skew target. Line b3 also charges the
+# exit rails.
+set slices {a0 36 a1 36 a2 36 a3 36 b0 36 b1 36 b2 36 b3 40}
 set bits 16
 set here [file dirname [file normalize [info script]]]
 set out [expr {$argc > 0 ? [lindex $argv 0] : [file join $here ed_pipe16.v]}]
@@ -34,7 +37,7 @@ proc registers {prefix first count in out phase} {
 # Writes the switch slices that feed one domain's line
 proc switches {domain phase} {
     global slices
-    for {set slice 0} {$slice < $slices} {incr slice} {
+    for {set slice 0} {$slice < [dict get $slices $domain$phase]} {incr slice} {
         emit "  ed_pcg_tg sw_$domain${phase}_$slice (.PC_IN(pc$phase), .PC_OUT(pc_$domain$phase), .EN(en_$domain$phase));"
     }
 }
