@@ -96,21 +96,21 @@ b_repeats      0, then 1 from cycle 2                          domain A toggles,
 On each domain line the bench takes the latest 50% crossing of any tap of the line, which is its
 farthest load, and measures it from the 50% crossing of the line's ungated phase. Since the
 ungated phases lie a quarter period apart, the deviation of a line from a quarter period after the
-line before it is the difference of their delays. The bench takes it for every pair of successive
-lines on both edges: a0 to a1, a1 to a2 and a2 to a3 and the same in domain B within cycle 2, a3
-to a0 and b3 to b0 of cycle 3, and a3 to b0 of cycle 3, whose stages take their bits from a3.
-phase_skew_ps is the largest deviation over every pair, edge and run, for the row phase_skew of
-the specification, and the bench names the pair, edge, data set and load that gave it. It also
-prints the worst deviation of each run, and from the balanced run at 2 fF the delay of each line
-and the phase capacitance of each ungated line, the charge that it draws on its rising ramp over
-vdd, which the oscillator study reads.
+line before it is the difference of their delays. The bench takes it on both edges for every pair
+of successive lines. Within cycle 2 these are a0 to a1, a1 to a2 and a2 to a3, and the same lines
+of domain B. Across the cycle boundary they are a3 to a0 and b3 to b0 of cycle 3, and a3 to b0 of
+cycle 3, whose stages take their bits from a3. phase_skew_ps is the largest deviation over every
+pair, edge and run, for the row phase_skew of the specification, and the bench names the pair,
+edge, data set and load that gave it. It also prints the worst deviation of each run, and from the
+balanced run at 2 fF the delay of each line and the phase capacitance of each ungated line, the
+charge that it draws on its rising ramp over vdd, which the oscillator study reads.
 
 Unit tests run the worst-case script on written run outputs and the bench on a stand-in block of
 RC lines, whose lags are their Elmore delays. A check of the built block compares the delay of
-line a1 behind its switch input with a second simulation of a1 alone: its extracted slices and its
-four extracted ed_ecrl_reg4, with the rest of the line's extracted capacitance lumped on PC_OUT.
-The same check runs a copy of the bench with the balanced data alone, which must give a smaller
-phase_skew.
+line a1 behind its switch input, from the run of ``make doc-figures``, with a second simulation of
+a1 alone. That simulation holds the line's extracted slices and its four extracted ed_ecrl_reg4,
+with the rest of the line's extracted capacitance lumped on PC_OUT. The same check runs a copy of
+the bench with the balanced data alone, which must give a smaller phase_skew.
 
 Magic leaves out coupling capacitors under 0.1 fF and gives the resistance of the twelve phase
 nets only. A run of the bench takes about five minutes on one thread, and the runner keeps

@@ -464,6 +464,10 @@ case $part in
     worst) worst_part ;;
     elmore) elmore_part ;;
     line) line_part ;;
-    all) worst_part && elmore_part && line_part ;;
+    all)
+        worst_part
+        elmore_part
+        line_part
+        ;;
 esac
 tally

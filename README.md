@@ -108,21 +108,21 @@ The machine image provides the kit under `$PDK_ROOT` (default `/opt/pdk`), the O
 
 ## Run times
 
-`.ci/run` prints the time of each step. These times come from two runs of `.ci/run` on clean clones with an empty HOME on 2026-12-23, one on all eight cores and one under `taskset -c 0,1`, beside the plan's budgets. The plan gives no budget of their own to the views, the checks of the views, the layout benchmark and the review decks.
+`.ci/run` prints the time of each step. The eight-core times come from a run of `.ci/run` on a clean clone with an empty HOME on 2026-12-24, on all eight cores. The two-core times come from a run under `taskset -c 0,1` on 2026-12-23, of an earlier tree whose ed_pipe16 had six slices a line and whose skew bench ran one data set. No two-core run of this tree was made. The plan gives no budget of its own to the views, the checks of the views, the layout benchmark and the review decks.
 
-| Step | 8 cores | 2 cores | Budget on 2 cores |
+| Step | 8 cores | 2 cores, earlier tree | Budget on 2 cores |
 |---|---|---|---|
-| packages and build | 31 s | 86 s | 5 min |
-| unit tests | 8 s | 22 s | 1 min |
+| packages and build | 21 s | 86 s | 5 min |
+| unit tests | 10 s | 22 s | 1 min |
 | layout, schematics, extraction | 1 s | 3 s | 2 min |
-| characterisation | 133 s | 586 s | 8 min |
-| views | 120 s | 228 s | |
-| place and route of ed_pipe16 | 60 s | 96 s | 6 min |
-| checks of the views, layout benchmark, review decks | 276 s | 410 s | |
-| make test, with the signoff run | 397 s | 830 s | 30 min |
-| whole run | 1026 s | 2261 s | 52 min |
+| characterisation | 101 s | 586 s | 8 min |
+| views | 101 s | 228 s | |
+| place and route of ed_pipe16 | 173 s | 96 s | 6 min |
+| checks of the views, layout benchmark, review decks | 1252 s | 410 s | |
+| make test, with the signoff run | 1472 s | 830 s | 30 min |
+| whole run | 3131 s | 2261 s | 52 min |
 
-On two cores, characterisation took 272 s at typ_1p20V_25C and 311 s at slow_1p08V_125C, 106 s past its budget, where the run before the clamp took 450 s. ed_pcg_tg now takes 107 runs a corner with its clock-gating arcs, where it took 7, and the views step now runs the switch bench and the tg_overhead bench at both corners for the datasheet of ed_pcg_tg. The times vary from run to run, so no test holds them, unlike the other figures of the documents.
+The pipe16_skew bench takes most of the checks and of make test. It makes eight runs a corner of about five minutes each on one thread, at both corners in `make doc-figures` and again in the signoff run, and the check of line a1 adds two runs. On two cores the earlier tree's characterisation took 272 s at typ_1p20V_25C and 311 s at slow_1p08V_125C, 106 s past its budget, since ed_pcg_tg takes 107 runs a corner with its clock-gating arcs. The times vary from run to run, so no test holds them, unlike the other figures of the documents.
 
 ## Folders
 
