@@ -12,6 +12,9 @@ block=${PIPE16_BLOCK:-$root/build/blocks/ed_pipe16}
 body=${PIPE16_DECK:-$root/benches/pipe16_skew.sp}
 jobs=${PIPE16_JOBS:-4}
 
+# ngspice drops a line of the deck or a measure with a message alone and still exits with 0
+failure="^(Error|Warning: .*ignored)|Expression err|Cannot compute"
+
 # Data sets and exit loads in fF. The balanced set comes first, since the line figures are its own.
 data_sets=(balanced toggling a_repeats b_repeats)
 loads=(2 8)
@@ -65,8 +68,8 @@ exit_loads() {
     done
 }
 
-# Writes and runs the deck of one data set and load in its own folder, and leaves the exit status
-# of ngspice in the folder
+# Writes and runs the deck of one data set and load in its own folder, and leaves the status of
+# the run in the folder
 run_one() {
     local set=$1 load=$2
     local folder=$SIGNOFF_DIR/${set}_${load}f
@@ -82,7 +85,7 @@ run_one() {
         exit_loads "$load"
         echo ".end"
     } > "$folder/deck.sp"
-    (cd "$folder" && ngspice -b deck.sp > run.out 2>&1)
+    run_deck "$folder" "pipe16_skew $set ${load}f" "$failure"
     echo $? > "$folder/status"
 }
 
@@ -113,13 +116,10 @@ for set in "${data_sets[@]}"; do
 done
 wait
 
-# Stop on a failed run, or where ngspice dropped a line of the deck or a measure, which it does
-# with a message alone
-failure="^(Error|Warning: .*ignored)|Expression err|Cannot compute"
+# Stop on the first failed run, with its first failed line
 for folder in "${folders[@]}"; do
-    [ "$(cat "$folder/status" 2>/dev/null)" = 0 ] || fail "ngspice failed at $SIGNOFF_CORNER, see $folder/run.out"
-    if grep -Eq "$failure" "$folder/run.out"; then
-        fail "ngspice failed at $SIGNOFF_CORNER: $(grep -Em1 "$failure" "$folder/run.out" | cut -c1-200), see $folder/run.out"
+    if [ "$(cat "$folder/status" 2>/dev/null)" != 0 ]; then
+        fail "ngspice failed at $SIGNOFF_CORNER: $(grep -Eim1 "$failure" "$folder/run.out" | cut -c1-200), see $folder/run.out"
     fi
 done
 
