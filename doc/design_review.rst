@@ -6,9 +6,10 @@ or run that covers it. Findings R1 to R9 come from the first review of the archi
 to S4 come from the second review of the plan, which was done by reading it; the table gives what
 the project's own runs showed for each. Findings U1 to U5 come from trials of the release 1 views
 outside the project. Finding R16 comes from the review of the clamp that every gating slice now
-carries, R15 from the review of the phase skew bench, and U6 and U7 from trials of the release 1
-block and switch. A part that is not built yet reads "open, planned with" that part, and each open
-item has a row in ``signoff/pending``.
+carries, R15 from the review of the phase skew bench, R17 from reruns of the decks behind the
+datasheet figures, and U6 and U7 from trials of the release 1 block and switch. A part that is not
+built yet reads "open, planned with" that part, and each open item has a row in
+``signoff/pending``.
 
 First review
 ------------
@@ -287,6 +288,25 @@ Review of the phase skew
      - wrong result
      - Four data sets, two exit loads, every successive pair. 36 slices a line, 40 on b3.
      - The row phase_skew at both corners.
+
+Conditions of the datasheets
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - Datasheets gave setup and hold without their 0.5 fF output load, and repeated-data energy
+       without its stage, stage 2 behind ideal sources.
+     - misleading
+     - Both named beside their figures.
+     - The load, by the ed-views unit test of the small case.
 
 Trials of the release 1 block and switch
 ----------------------------------------

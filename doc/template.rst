@@ -339,7 +339,8 @@ of the run that it names, as ``doc/figures.list`` lists them.
 
 The tables index the phase's slew from 0.03 ns to 1.5 ns, which is a whole ramp of 0.1 ns to 5 ns,
 and the load from 0.5 fF to 8 fF, five points each. The setup and hold tables take the first and
-last slew of both pins. Datasheets and Verilog delays quote the nominal point, a 1.5 ns slew (the
+last slew of both pins with the first load on each output, and a larger load needs a longer setup
+and hold than they give. Datasheets and Verilog delays quote the nominal point, a 1.5 ns slew (the
 5 ns ramp of the 20 ns period) with 2 fF on the output.
 
 Numbers

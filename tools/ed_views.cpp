@@ -147,7 +147,7 @@ int main(int argc, char** argv) {
                         if (!signoff) signoff = ed::read_signoff_setup(config);
                         bench = ed::views::switch_bench(*signoff, config, model.name);
                     }
-                    datasheet = ed::views::cell_datasheet({model, corners, point, template_path,
+                    datasheet = ed::views::cell_datasheet({model, corners, point, setup.loads.front(), template_path,
                                                            layout_dir + "/lef/" + model.name + ".lef", figures ? &*figures : nullptr, bench,
                                                            &*open_items});
                     if (!std::filesystem::is_regular_file(svg_path, error)) throw ed::views::ViewError(svg_path + ": cannot open: no such file");

@@ -889,9 +889,13 @@ std::string cell_datasheet(const DatasheetInput& input) {
 
     // Setup and hold
     if (std::any_of(constraints.begin(), constraints.end(), [](const auto& c) { return !c.empty(); })) {
+        if (!(input.constraint_load > 0)) fail(input.template_path, "the output load of the setup and hold is not above 0");
+        const std::string load = three_digits(input.constraint_load * 1000) + " fF";
         out << heading("Setup and hold", '-') << "\n";
-        out << wrapped("Each time holds at a slew of " + three_digits(nominal.slew) + " ns on both pins, and ``ed-char`` "
-                       "made them on the netlist of ``signoff extract``. A negative setup lets the pin change that much "
+        out << wrapped("Each time holds at a slew of " + three_digits(nominal.slew) + " ns on both pins and a load of " + load +
+                       " on each output, the least load of the delay tables, and ``ed-char`` made them on the netlist of "
+                       "``signoff extract``. The times grow with the output load, so a stage that drives more than " + load +
+                       " needs a longer setup and hold than the table gives. A negative setup lets the pin change that much "
                        "after the clock edge, and a negative hold that much before it.")
             << "\n";
         header = {"Pin", "Kind", "Edge"};

@@ -105,6 +105,7 @@ struct DatasheetInput {
     CellModel model;
     std::vector<CornerLibrary> corners;  // the typical corner first
     Nominal nominal;
+    double constraint_load = 0;          // pF on each output at every setup and hold
     std::string template_path;           // where the nominal point is written
     std::string lef_path;
     const Figures* figures = nullptr;    // none is an error, except for a switch with no function

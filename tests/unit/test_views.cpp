@@ -6,6 +6,7 @@
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
 #include <cstdlib>
 #include <fstream>
 #include <functional>
@@ -32,6 +33,9 @@ std::string views_case(const std::string& name) { return std::string(ED_SOURCE_D
 
 // The nominal point of tests/cases/views/template.toml
 const views::Nominal kNominal{0.3, 0.002};
+
+// The least load of the same template, pF
+const double kConstraintLoad = 0.001;
 
 const std::vector<std::string> kCorners{"typ_1p20V_25C", "slow_1p08V_125C"};
 
@@ -70,6 +74,7 @@ views::DatasheetInput case_datasheet(const std::string& source, const std::strin
     input.corners = {{"typ_1p20V_25C", views_case(typical), lib::read_file(views_case(typical))},
                      {"slow_1p08V_125C", views_case(slow), lib::read_file(views_case(slow))}};
     input.nominal = kNominal;
+    input.constraint_load = kConstraintLoad;
     input.template_path = views_case("template.toml");
     input.lef_path = views_case(lef);
     input.open_items = &case_open_items();
@@ -375,6 +380,12 @@ TEST_CASE("the datasheet of the small case", "[views]") {
     CHECK_THAT(rows, ContainsSubstring("\nPC to Y fall 80.0 50.0 80.0 50.0\n"));
     CHECK_THAT(rows, ContainsSubstring("\nA hold after PC rises rise -250 -250\n"));
     CHECK_THAT(rows, ContainsSubstring("\nA_N setup before PC falls rise 300 300\n"));
+
+    // The setup and hold name their output load, read across the wrapped lines
+    std::string prose = sheet;
+    std::replace(prose.begin(), prose.end(), '\n', ' ');
+    CHECK_THAT(prose, ContainsSubstring("Each time holds at a slew of 0.300 ns on both pins and a load of 1.00 fF on each output,"));
+    CHECK_THAT(prose, ContainsSubstring("a stage that drives more than 1.00 fF needs a longer setup and hold"));
     CHECK_THAT(rows, ContainsSubstring("\ntyp_1p20V_25C 12.5\n"));
     CHECK_THAT(rows, ContainsSubstring("\ntyp_1p20V_25C Liberty, from VDD and VSS 1.10\n"));
     CHECK_THAT(rows, ContainsSubstring("\ntyp_1p20V_25C Liberty, from VDD and VSS 1.10\ntyp_1p20V_25C phase, mixed data, through PC per cycle 2.93\n"
@@ -445,6 +456,12 @@ TEST_CASE("a datasheet without a summary, a pin description or a list of phase e
                ContainsSubstring("typical_only.txt: no ecrl_chain.energy_fj for corner slow_1p08V_125C"));
     CHECK_THAT(error_of([&] { views::cell_datasheet(small_datasheet("vw_stage.toml", nullptr)); }),
                ContainsSubstring("needs a figures file"));
+
+    // A setup and hold without the load that they hold at
+    views::DatasheetInput no_load = small_datasheet("vw_stage.toml", &figures);
+    no_load.constraint_load = 0;
+    CHECK_THAT(error_of([&] { views::cell_datasheet(no_load); }),
+               ContainsSubstring("template.toml: the output load of the setup and hold is not above 0"));
 
     // A LEF without the size
     views::DatasheetInput no_size = small_datasheet("vw_stage.toml", &figures);
