@@ -380,12 +380,6 @@ TEST_CASE("the datasheet of the small case", "[views]") {
     CHECK_THAT(rows, ContainsSubstring("\nPC to Y fall 80.0 50.0 80.0 50.0\n"));
     CHECK_THAT(rows, ContainsSubstring("\nA hold after PC rises rise -250 -250\n"));
     CHECK_THAT(rows, ContainsSubstring("\nA_N setup before PC falls rise 300 300\n"));
-
-    // The setup and hold name their output load, read across the wrapped lines
-    std::string prose = sheet;
-    std::replace(prose.begin(), prose.end(), '\n', ' ');
-    CHECK_THAT(prose, ContainsSubstring("Each time holds at a slew of 0.300 ns on both pins and a load of 1.00 fF on each output,"));
-    CHECK_THAT(prose, ContainsSubstring("a stage that drives more than 1.00 fF needs a longer setup and hold"));
     CHECK_THAT(rows, ContainsSubstring("\ntyp_1p20V_25C 12.5\n"));
     CHECK_THAT(rows, ContainsSubstring("\ntyp_1p20V_25C Liberty, from VDD and VSS 1.10\n"));
     CHECK_THAT(rows, ContainsSubstring("\ntyp_1p20V_25C Liberty, from VDD and VSS 1.10\ntyp_1p20V_25C phase, mixed data, through PC per cycle 2.93\n"
@@ -395,6 +389,12 @@ TEST_CASE("the datasheet of the small case", "[views]") {
     CHECK_THAT(sheet, ContainsSubstring("The cell is 1.92 um by 7.56 um"));
     CHECK_THAT(sheet, ContainsSubstring("   statetable (\"PC A A_N\", \"IQ\")\n     R H L : - : H\n"));
     CHECK_THAT(sheet, ContainsSubstring("- PC to Y fall: from vector 6 (A=0 A_N=0 PC=1, Y=1 Y_N=0), slowest at 4 of 4 points\n"));
+
+    // The setup and hold name their output load, read across the wrapped lines
+    std::string prose = sheet;
+    std::replace(prose.begin(), prose.end(), '\n', ' ');
+    CHECK_THAT(prose, ContainsSubstring("Each time holds at a slew of 0.300 ns on both pins and a load of 1.00 fF on each output,"));
+    CHECK_THAT(prose, ContainsSubstring("a stage that drives more than 1.00 fF needs a longer setup and hold"));
 
     // The energy section names each pattern with its bench before the rows
     CHECK_THAT(rows, ContainsSubstring("\nPattern Bench Drawn by\n"));
